@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/lpf.toml
 COSIM := build/lpf_cal_cosim.vvp
+JOBS ?= 8
 
-.PHONY: all rtl tables test pytest signoff pending clean review-r1 review-r5
+.PHONY: all rtl tables test pytest signoff pending clean review-r1 review-r5 monte-carlo crossings
 
 all: rtl
 	$(PYTHON) -m lpf.calibrate_tt $(CONFIG)
@@ -36,3 +37,9 @@ review-r1: rtl
 
 review-r5: rtl
 	$(PYTHON) -m lpf.review r5
+
+monte-carlo: rtl
+	$(PYTHON) -m lpf.records monte_carlo -j $(JOBS)
+
+crossings: rtl
+	$(PYTHON) -m lpf.records crossings -j $(JOBS)

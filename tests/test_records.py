@@ -1,0 +1,27 @@
+"""Reading a sample run's figures for the Monte Carlo record."""
+
+from lpf import records
+
+
+def test_figures_of_a_finished_run(tmp_path):
+    (tmp_path / "post.log").write_text("f3db_hz = 9876.5\ndc_gain = 0.998\ncode = 14\n")
+    figures, reason = records._post_figures(tmp_path)
+    assert figures["f3db_hz"] == 9876.5 and figures["code"] == 14 and reason == ""
+
+
+def test_a_run_without_post_log_is_a_failure_with_its_reason(tmp_path):
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\nsimulation aborted\n")
+    figures, reason = records._post_figures(tmp_path)
+    assert figures is None and "Timestep too small" in reason
+
+
+def test_a_post_log_without_the_code_is_a_failure(tmp_path):
+    (tmp_path / "post.log").write_text("f3db_hz = 9876.5\n")
+    figures, reason = records._post_figures(tmp_path)
+    assert figures is None and "code" in reason
+
+
+def test_a_garbled_value_is_not_read_as_a_figure(tmp_path):
+    (tmp_path / "post.log").write_text("f3db_hz = nan-ish\ncode = 14\n")
+    figures, reason = records._post_figures(tmp_path)
+    assert figures is None and "f3db_hz" in reason
