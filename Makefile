@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lpf.toml
 COSIM := build/lpf_cal_cosim.vvp
 
-.PHONY: all rtl tables test pytest signoff pending clean review-r1 review-r5
+.PHONY: all rtl tables layout layout-rules test pytest signoff pending clean review-r1 review-r5
 
 all: rtl
 	$(PYTHON) -m lpf.calibrate_tt $(CONFIG)
@@ -15,6 +15,11 @@ $(COSIM): rtl/lpf_cal.sv tb/lpf_cal_cosim.sv
 
 tables:
 	$(PYTHON) -m lpf.gmid --out build/tables
+
+layout: build/gds/lpf_bias_core.gds
+
+build/gds/lpf_bias_core.gds: layout/lpf_bias_core.py
+	$(PYTHON) layout/lpf_bias_core.py $@
 
 test: pytest signoff pending
 

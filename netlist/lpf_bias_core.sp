@@ -163,18 +163,4 @@ XR67 t1 VSS VSS rppd w=0.5u l=87.7u b=0 ; segment of 1
 XMT0 t1 tb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
 XI0 tb0 trim0 VDD VSS sg13g2_inv_1
 
-* WIRE LOAD
-XCW1 g VSS cparasitic c=5f
-XCW2 x1 VSS cparasitic c=3f
-XCW3 p VSS cparasitic c=5f
-XCW4 q VSS cparasitic c=3f
-XCW5 y1 VSS cparasitic c=2f
-XCW6 y2 VSS cparasitic c=2f
-XCW7 y3 VSS cparasitic c=2f
-XCW8 d1 VSS cparasitic c=2f
-XCW9 d2 VSS cparasitic c=3f
-XCW10 s2 VSS cparasitic c=3f
-XCW11 w VSS cparasitic c=2f
-XCW12 iref VSS cparasitic c=5f
-
 .ends lpf_bias_core

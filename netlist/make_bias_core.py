@@ -69,11 +69,6 @@ for bit, units in segments:
     a(mos(f"XMT{bit}", top, f"tb{bit}", node, "VSS", "nmos", P["sw_w"], 0.13, "R_on 1.8 kOhm at slow, 40 pA off at fast"))
     a(f"XI{bit} tb{bit} trim{bit} VDD VSS sg13g2_inv_1")
 a("")
-a("* WIRE LOAD")
-for k, (net, cap) in enumerate((("g", 5), ("x1", 3), ("p", 5), ("q", 3), ("y1", 2), ("y2", 2), ("y3", 2),
-                                ("d1", 2), ("d2", 3), ("s2", 3), ("w", 2), ("iref", 5)), 1):
-    a(f"XCW{k} {net} VSS cparasitic c={cap}f")
-a("")
 a(".ends lpf_bias_core")
 folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
 (folder / "lpf_bias_core.sp").write_text("* Typed out by netlist/make_bias_core.py from its sizes; edit the script and run it again.\n" + "\n".join(L) + "\n")
