@@ -21,6 +21,9 @@ layout: build/gds/lpf_bias_core.gds
 build/gds/lpf_bias_core.gds: layout/lpf_bias_core.py
 	$(PYTHON) layout/lpf_bias_core.py $@
 
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/gds/lpf_bias_core.gds
+
 test: pytest signoff pending
 
 pytest:
