@@ -50,3 +50,14 @@ Each entry is a design failure met while building the first cut: what failed, it
 - After the tail array diode went to 8 I_ref, the sign-off run's calibrate rows with mismatch gave 9390 Hz at slow sample 2 and 9399 Hz at fast sample 2, below 9.4 kHz (12 samples from 9390 to 9892 Hz; 9383 Hz at slow sample 2 once the bench started with uic, next entry). The cause is the corner's systematic 3 to 4 % low offset above, on which a mismatch sample's spread lands. The row is listed open until the replica and stage A get more output resistance.
 - The calibrate bench's operating point at t = 0, with the supply still at zero, converged only through ngspice's transient fallback at slow. The bench now starts from the supply ramp with uic, as the power, THD and start-up benches do. At tt the corner stayed 9686.8 Hz (code 14); at slow it moved from 9630.4 to 9623.3 Hz (code 6).
 - The calibrate post script kept its own copy of lpf_cal's settle cycles to place each trial's window. It now reads the window from the logic's cal_rst, chop and cal_sample lines. Its first edge finder took a line that was already past the level at the start as an edge, so at tt sample 4, where cal_rst rises on the same clock edge as trim2, the window came out empty and the post failed (clean-clone CI run). The finder now counts only a crossing at or after the start, with a pytest case for a line already high there. The settle error, which read one point at the window's edge, landed in the replica's switching kick once the edge moved by the bridge delay (1.16 instead of 1.00 % at fast); it now reads the half period before cal_rst falls.
+
+## Drawn bias core
+
+The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bias_core.toml (KLayout DRC, Magic extraction and netgen LVS, core_startup). The whole circuit simulates its extracted netlist.
+
+- We did not know whether Magic would give an sg13_lv_nmos in an isolated p-well its own body net. A single 4u/8u device in an NWell ring on nBuLay, with a p-tie strapped to its source, extracted with its body on the source net, and with the strap removed the body stayed on the tie's own net and LVS failed as it should. The isolated wells of M1, M2, XMN3 and XMN41..44 are kept. Magic grows its p-well only about 1.1 um around diffusion, so every row in an isolated well carries its own tie strip within 0.6 um.
+- That first trial failed KLayout's nmosi.b, because Activ inside the isolated well must sit 1.24 um inside nBuLay. Every Activ in an isolated well is now 0.62 um from the NWell ring, whose nBuLay reaches 0.65 um under it.
+- The first extraction of the whole core merged the segment of one unit (XR67) with the right dummy resistor, because the dummy's side line did not reach its heads. With the line joined, LVS matched and both dummies drop out as shorted.
+- KLayout then reported pSD.b, EXTB.b, EXTB.c and Sal.b between neighbouring resistors at the 1 um pitch, where each unit's implant and salicide block, copied from the PCell, stopped 0.14 um short of the next. They are now drawn once over the whole array. The 0.3 um wide start-up injectors failed M1.d with bare 0.16 um strips, so narrow strips are widened to 0.22 um and lengthened away from the gate bar. Tracks with a single hook, the capacitor's via stacks and vias at 2.5 nm positions failed M3.d, M4.d, V1.a and V2.a, and were lengthened, enlarged and snapped to the 5 nm grid.
+- Dropping the estimated wire loads (XCW1 to XCW12) left core_dc on the schematic at 13.125 / 17.748 / 8.475 UT for M1's V_DS and 1.3260 / 1.3115 / 1.3517 for V_R/(UT ln4) at tt, slow and fast, against 13.125 / 17.748 / 8.477 and 1.3260 / 1.3115 / 1.3519 with them. The extracted core gives 13.126 / 17.748 / 8.477 and 1.3262 / 1.3115 / 1.3521. No other schematic change was needed for the match.
+- The whole circuit's startup bench reads I_ref as the current of the core's device XMPC3 by name. The extracted netlist renumbers its devices, so with the drawn core that bench stops with "no writable vector" and gives no bias_startup or review_t_ready figure. The same current flows in lpf_bias_dist's input device XNC0, which keeps its name.
