@@ -178,7 +178,10 @@ def stack_vias(x, y, top_layer):
 
 # WIRING
 class Wiring:
-    """Hand-placed wires: Metal2 stubs from device pins to Metal3 tracks of a channel, Metal4 trunks between channels."""
+    """Hand-placed wires: Metal2 stubs from device pins to Metal3 tracks of a channel, Metal4 trunks between channels.
+
+    Every wire is claimed with its net, and the script stops where two nets would come closer than 0.21 um.
+    """
 
     def __init__(self):
         self.shapes = []
@@ -295,12 +298,10 @@ wires.hook(trims, "VDD", 12.6, row_y + 3.78)
 # M1 is split in two halves of two fingers in their own VSS wells above and below M2's well, with dummies at the
 # other ends of their rows; M2's four units sit in one well tied to s2.
 XA = 92.0
-SHIFT = 0.45
-walls = []
-y = 1.05
-inner0 = y
-ptap = y + 0.62
-tie(XA - 0.0, ptap, XA + 34.72, ptap + 0.36, "p")
+SHIFT = 0.45  # M2's rows, so that their centre meets the centroid of M1's two halves
+inner0 = 1.05
+ptap = inner0 + 0.62
+tie(XA, ptap, XA + 34.72, ptap + 0.36, "p")
 e1 = ptap + 0.36 + 0.6 + 4
 dummy_low = Stack(XA, e1, 4, 8, 2, +1, every=True)
 m1_low = Stack(XA + 17.66, e1, 4, 8, 2, +1)
@@ -394,7 +395,7 @@ mn3_x = XA + 38.0
 mn3 = Stack(mn3_x, ei, 1, 2, 1, -1)
 tie(mn3_x, ei + 1.6, mn3.x1, ei + 1.96, "p")
 mn3.strap(0, ei + 1.6)
-ring3 = isolate(mn3_x - 0.62, mn3.x1 + 0.62, [ei - 0.54 - 0.62 + 0.0, ei + 1.96 + 0.62])
+ring3 = isolate(mn3_x - 0.62, mn3.x1 + 0.62, [ei - 0.54 - 0.62, ei + 1.96 + 0.62])
 wires.hook(nmos, "d1", mn3.strips[0], mn3.pin)
 wires.hook(nmos, "x1", mn3.strips[1], mn3.pin)
 wires.hook(nmos, "x1", (mn3.gx0 + mn3.gx1) / 2, mn3.bar)
