@@ -81,3 +81,11 @@ def test_unreadable_file_fails(tmp_path):
     path.write_bytes(b"not a layout")
     assert rules.main([str(path)]) == 2
     assert rules.main([str(tmp_path / "absent.gds")]) == 2
+
+
+def test_drawn_core_meets_both_rules():
+    path = rules.Path(__file__).resolve().parents[1] / "build/gds/lpf_bias_core.gds"
+    assert path.is_file(), "build the core first with make layout"
+    shapes = rules.read(path)
+    assert rules.latchup(shapes) == []
+    assert rules.wide_spacing(shapes) == []
