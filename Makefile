@@ -3,9 +3,9 @@ CONFIG := signoff/lpf.toml
 COSIM := build/lpf_cal_cosim.vvp
 JOBS ?= 8
 
-.PHONY: all rtl tables test pytest signoff pending clean review-r1 review-r5 monte-carlo crossings
+.PHONY: all rtl tables layout layout-rules test pytest signoff pending clean review-r1 review-r5 monte-carlo crossings
 
-all: rtl
+all: rtl layout
 	$(PYTHON) -m lpf.calibrate_tt $(CONFIG)
 
 rtl: $(COSIM)
@@ -17,13 +17,22 @@ $(COSIM): rtl/lpf_cal.sv tb/lpf_cal_cosim.sv
 tables:
 	$(PYTHON) -m lpf.gmid --out build/tables
 
+layout: build/gds/lpf_bias_core.gds
+
+build/gds/lpf_bias_core.gds: layout/lpf_bias_core.py
+	$(PYTHON) layout/lpf_bias_core.py $@
+
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/gds/lpf_bias_core.gds
+
 test: pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/lpf_bias_core.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -32,14 +41,14 @@ pending:
 clean:
 	rm -rf build
 
-review-r1: rtl
+review-r1: rtl layout
 	$(PYTHON) -m lpf.review r1
 
-review-r5: rtl
+review-r5: rtl layout
 	$(PYTHON) -m lpf.review r5
 
-monte-carlo: rtl
+monte-carlo: rtl layout
 	$(PYTHON) -m lpf.records monte_carlo -j $(JOBS)
 
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) -m lpf.records crossings -j $(JOBS)
