@@ -41,8 +41,9 @@ def _copy(root, target):
         (target / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(root / name, target / name)
     (target / "build").mkdir(exist_ok=True)
-    for built in (root / "build").glob("*.vvp"):
-        shutil.copy2(built, target / "build" / built.name)
+    for built in [*(root / "build").glob("*.vvp"), *(root / "build").glob("gds/*.gds")]:
+        (target / built.relative_to(root)).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(built, target / built.relative_to(root))
 
 
 def _sim(folder, benches, corner, extra=()):
@@ -89,7 +90,8 @@ def run_r1(root, commit):
     move = (after["f3db_hz"] / before["f3db_hz"] - 1) * 100
     met = abs(move) < 0.3
     text = ("# Review run R1\n\nCalibrated corner with a 1 mV offset forced into one replica pair device, against "
-            f"none, bench calibrate at tt, from the schematic (`make review-r1` on {commit}, patch {R1_PATCH}).\n\n"
+            f"none, bench calibrate at tt, with the core extracted from its layout and every other block from its "
+            f"schematic (`make review-r1` on {commit}, patch {R1_PATCH}).\n\n"
             "| Copy | Code | Corner (Hz) |\n|---|---|---|\n"
             f"| plain | {before['code']:.0f} | {before['f3db_hz']:.1f} |\n"
             f"| with offset | {after['code']:.0f} | {after['f3db_hz']:.1f} |\n\n"
@@ -102,7 +104,9 @@ def run_r5(root, commit):
     sigma = vittoz_pair_sigma()
     offsets = [f"{k * 3 * sigma * 1e3:.3f}m" for k in (-1, 0, 1)]
     stdout = _sim(changed, ["core_dc", "calibrate"], ",".join(R5_CORNERS),
-                  ["-j", str(len(offsets) * len(R5_CORNERS)), "--at", "r5_offset=" + ",".join(offsets)])
+                  ["-j", str(len(offsets) * len(R5_CORNERS)), "--at", "r5_offset=" + ",".join(offsets),
+                   # The offset is patched into the schematic, so the drawn core's extraction must not replace it.
+                   "--schematic"])
     rows, inside = [], True
     for corner in R5_CORNERS:
         for offset in offsets:
