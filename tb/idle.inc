@@ -1,4 +1,4 @@
-* Bench around lpf with the logic idle at code 10000: supply, references, the signal source and the next stage
+* Bench around lpf with the logic idle at a fixed code (10000 unless code is set): supply, references, the signal source and the next stage
 vgnd VSS 0 0
 vcm_src vcm_drv 0 {vcm_level}
 rcm vcm_drv vcm 10k
@@ -14,12 +14,17 @@ rrefp refp_drv refp 1k
 rrefn refn_drv refn 1k
 
 * LOGIC LEVELS
-vhigh logic_high 0 {vdd * supply_scale}
-rt4 logic_high trim4 1k
-rt3 trim3 VSS 1k
-rt2 trim2 VSS 1k
-rt1 trim1 VSS 1k
-rt0 trim0 VSS 1k
+.param code=16
+vt4 t4_drv 0 {vdd * supply_scale * (floor(code / 16) - 2 * floor(code / 32))}
+vt3 t3_drv 0 {vdd * supply_scale * (floor(code / 8) - 2 * floor(code / 16))}
+vt2 t2_drv 0 {vdd * supply_scale * (floor(code / 4) - 2 * floor(code / 8))}
+vt1 t1_drv 0 {vdd * supply_scale * (floor(code / 2) - 2 * floor(code / 4))}
+vt0 t0_drv 0 {vdd * supply_scale * (code - 2 * floor(code / 2))}
+rt4 t4_drv trim4 1k
+rt3 t3_drv trim3 1k
+rt2 t2_drv trim2 1k
+rt1 t1_drv trim1 1k
+rt0 t0_drv trim0 1k
 ren cal_en VSS 1k
 rrs cal_rst VSS 1k
 rch chop VSS 1k
@@ -33,7 +38,7 @@ rinn inn_drv inn 10k
 * DEVICE UNDER TEST
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
 + trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample comp lpf
-rcomp comp VSS 1meg
+xcompload comp_next comp VDD VSS sg13g2_inv_1
 
 * NEXT STAGE
 xloadp outp VSS cap_cmim w=11.5u l=11.5u
