@@ -10,6 +10,7 @@ import numpy as np
 from . import measure, raw
 
 CLOCK_PERIOD = 1e-6
+STEP_MIN = 1e-3  # smallest differential input step that a step post accepts
 LOOPS = ("stage_a", "stage_b", "replica")
 
 
@@ -38,18 +39,74 @@ def calibrate(folder):
     finished = _rising(time, plot["v(done)"], half, after=released)
     code_time = finished + 5 * CLOCK_PERIOD
     code = sum((float(np.interp(code_time, time, plot[f"v(trim{bit})"])) > half) << bit for bit in range(5))
+    response = _step_response(plot, code_time)
+    return {"f3db_hz": response.f3db_hz, "dc_gain": response.dc_gain, "code": code,
+            "cycles": (finished - released) / CLOCK_PERIOD} | _trial_errors(plot, released, half)
+
+
+def _step_response(plot, after):
+    """Corner of the first differential input step after 'after', from 10 us before it to the record's end."""
+    time = plot.scale
     stimulus = plot["v(inp)"] - plot["v(inn)"]
     output = plot["v(outp)"] - plot["v(outn)"]
-    resting = float(np.interp(code_time, time, stimulus))
-    moved = np.nonzero((time > code_time) & (np.abs(stimulus - resting) > 1e-3))[0]
+    resting = float(np.interp(after, time, stimulus))
+    moved = np.nonzero((time > after) & (np.abs(stimulus - resting) > 0.1 * STEP_MIN))[0]
     if len(moved) == 0:
-        raise measure.MeasureError("no input step after the search")
+        raise measure.MeasureError(f"no input step after {after:.6g} s")
     window = time >= time[moved[0]] - 10e-6
     response = measure.corner_from_step(time[window], stimulus[window], output[window])
     if response.dc_gain <= 0:
         raise measure.MeasureError(f"the output steps against the input (gain {response.dc_gain:.3g})")
-    return {"f3db_hz": response.f3db_hz, "dc_gain": response.dc_gain, "code": code,
-            "cycles": (finished - released) / CLOCK_PERIOD} | _trial_errors(plot, released, half)
+    return response
+
+
+def corner_match(folder):
+    """Step corner against AC corner at the same fixed code and state."""
+    ac = raw.read_one(folder / "corner_ac.raw", "AC")
+    step = raw.read_one(folder / "corner_step.raw", "Transient")
+    small = measure.corner_from_ac(*_differential_ac(ac, "v(outp)", "v(outn)"))
+    if small.dc_gain <= 0:
+        raise measure.MeasureError(f"the AC output is inverted (gain {small.dc_gain:.3g})")
+    response = _step_response(step, float(step.scale[0]))
+    return {"f3db_step_hz": response.f3db_hz, "f3db_ac_hz": small.f3db_hz,
+            "difference_pct": (response.f3db_hz / small.f3db_hz - 1) * 100}
+
+
+def recalibrate(folder):
+    """Trial 1 after an rst_n pulse from the rest state against trial 1 of a warm repeat.
+
+    Each trial's discharge is the fall of capp - capn from just before cal_rst falls to just
+    after cal_sample rises, when the hold switches have opened. The two trials run at the same
+    code from the same precharge, so the switching steps at both edges are common to them.
+    """
+    plot = raw.read_one(folder / "recalibrate.raw", "Transient")
+    time, half = plot.scale, _supply() / 2
+    held = plot["v(xdut.capp)"] - plot["v(xdut.capn)"]
+    woken = _rising(time, plot["v(cal_en)"], half)
+    discharge, releases = [], []
+    after = 0.0
+    for _ in range(2):
+        released = _rising(time, plot["v(rst_n)"], half, after=after)
+        start = _falling(time, plot["v(cal_rst)"], half, after=released)
+        stop = _rising(time, plot["v(cal_sample)"], half, after=start)
+        if not 60 * CLOCK_PERIOD < stop - start < 70 * CLOCK_PERIOD:
+            raise measure.MeasureError(f"trial 1 window after {released:.6g} s is {(stop - start) * 1e6:.3g} us long")
+        edges = [start - CLOCK_PERIOD / 5, stop + CLOCK_PERIOD / 5]
+        first, last = np.interp(edges, time, held)
+        discharge.append(float(first - last))
+        releases.append(released)
+        after = stop
+    if not discharge[1] > 0.05:
+        raise measure.MeasureError(f"C_cal discharged only {discharge[1] * 1e3:.3g} mV in the warm repeat's trial 1")
+    finished = _rising(time, plot["v(done)"], half, after=releases[0])
+    if finished > releases[1]:
+        raise measure.MeasureError("the search after the rest state had not finished before the repeat")
+    code_time = finished + 5 * CLOCK_PERIOD
+    code = sum((float(np.interp(code_time, time, plot[f"v(trim{bit})"])) > half) << bit for bit in range(5))
+    return {"trial1_charge_error_pct": (discharge[0] / discharge[1] - 1) * 100,
+            "trial1_discharge_mv": discharge[0] * 1e3, "warm_discharge_mv": discharge[1] * 1e3,
+            "pulse_us": (releases[0] - woken) * 1e6, "code": code,
+            "cycles": (finished - releases[0]) / CLOCK_PERIOD}
 
 
 def _falling(time, values, level, after=0.0):
@@ -156,7 +213,8 @@ def startup(folder):
 
 BENCHES = {"calibrate": calibrate, "ac_response": ac_response, "supply_shift": supply_shift, "thd": thd,
            "cmfb_loop": cmfb_loop, "node_cap": node_cap,
-           "startup": startup}
+           "startup": startup, "corner_match": corner_match,
+           "recalibrate": recalibrate}
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-* calibrate: supply ramp, trim search by the logic through d_cosim, then a 10 mV differential step
+* calibrate: supply ramp, trim search by the logic through d_cosim, then a 2 mV differential step
 .include ../netlist/lpf_biquad.sp
 .include ../netlist/lpf.sp
 
@@ -7,6 +7,7 @@
 .param ref_level=0.2364
 .param t_ready=250u
 .param t_step=680u
+.param step_level=0.002
 
 * SUPPLY
 vsup VDD 0 pwl(0 0 10u {vdd})
@@ -27,8 +28,9 @@ rrefp refp_drv refp 1k
 rrefn refn_drv refn 1k
 
 * SIGNAL STEP
-vinp inp_drv 0 pwl(0 {vcm_level} {t_step} {vcm_level} {t_step + 100n} {vcm_level + 0.005})
-vinn inn_drv 0 pwl(0 {vcm_level} {t_step} {vcm_level} {t_step + 100n} {vcm_level - 0.005})
+* 2 mV, because at 10 mV the pairs' compression read the corner 1.0 to 1.5 % below the AC corner.
+vinp inp_drv 0 pwl(0 {vcm_level} {t_step} {vcm_level} {t_step + 100n} {vcm_level + step_level / 2})
+vinn inn_drv 0 pwl(0 {vcm_level} {t_step} {vcm_level} {t_step + 100n} {vcm_level - step_level / 2})
 rinp inp_drv inp 10k
 rinn inn_drv inn 10k
 

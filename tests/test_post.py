@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lpf import measure, post
+from lpf import measure, post, raw
 
 TIME = np.arange(8) * 1e-6
 
@@ -24,3 +24,76 @@ def test_a_line_already_high_at_the_start_is_not_a_rising_edge():
 def test_falling_finds_the_fall_not_the_low_state():
     line = np.array([0, 0, 1.2, 1.2, 1.2, 0, 0, 0])
     assert post._falling(TIME, line, 0.6, after=1e-6) == pytest.approx(4.5e-6)
+
+
+# CORNER MATCH AND RECALIBRATION
+
+def _butterworth_files(folder, ac_corner, step_corner, step=2e-3):
+    frequency = np.geomspace(10, 1e6, 501)
+    s = 1j * frequency / ac_corner
+    ac = 1 / (s * s + np.sqrt(2) * s + 1)
+    names = ["frequency", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+    raw.write(folder / "corner_ac.raw", "AC Analysis", names,
+              np.column_stack([frequency, 0.35 + 0.5 + 0j * frequency, 0.35 - 0.5 + 0j * frequency,
+                               0.35 + ac / 2, 0.35 - ac / 2]))
+    omega = 2 * np.pi * step_corner
+    time = np.unique(np.concatenate([np.linspace(0, 420e-6, 4201), [20e-6, 20.1e-6]]))
+    stimulus = step * np.clip((time - 20e-6) / 100e-9, 0, 1)
+    after = np.clip(time - 20e-6, 0, None)
+    damped = omega / np.sqrt(2)
+    output = stimulus[-1] * (1 - np.exp(-damped * after) * (np.cos(damped * after) + np.sin(damped * after))) * (time >= 20e-6)
+    raw.write(folder / "corner_step.raw", "Transient Analysis", names,
+              np.column_stack([time, 0.35 + stimulus / 2, 0.35 - stimulus / 2, 0.35 + output / 2, 0.35 - output / 2]))
+
+
+def test_corner_match_reads_one_percent(tmp_path):
+    _butterworth_files(tmp_path, 10000.0, 9900.0)
+    figures = post.corner_match(tmp_path)
+    assert figures["f3db_ac_hz"] == pytest.approx(10000.0, rel=2e-4)
+    assert figures["f3db_step_hz"] == pytest.approx(9900.0, rel=2e-3)
+    assert figures["difference_pct"] == pytest.approx(-1.0, abs=0.2)
+
+
+def test_corner_match_without_step_fails(tmp_path):
+    _butterworth_files(tmp_path, 10000.0, 10000.0, step=0.0)
+    with pytest.raises(measure.MeasureError):
+        post.corner_match(tmp_path)
+
+
+def _recalibration_file(folder, cold_mv, warm_mv, pulse=100e-6):
+    """Two searches with the logic's lines drawn as a test pattern: rest, pulse, trial 1, and so on."""
+    time = np.arange(0, 800e-6, 0.1e-6)
+    high = lambda *spans: sum(((time >= a) & (time < b)).astype(float) for a, b in spans) * 1.2
+    wake, release, again = 5e-6, 5e-6 + pulse, 5e-6 + pulse + 402e-6
+    rst_n = 1.2 - high((0, release), (again, again + pulse))
+    cal_en = high((wake, release + 400e-6), (again, 800e-6))
+    done = high((release + 400e-6, again))
+    starts = [release + 6e-6, again + pulse + 6e-6]
+    cal_rst = high((wake, starts[0]), (again, starts[1]))
+    sample = high((starts[0] + 64e-6, starts[0] + 66e-6), (starts[1] + 64e-6, starts[1] + 66e-6))
+    held = np.full_like(time, 0.2364)
+    for start, fall in zip(starts, (cold_mv, warm_mv)):
+        inside = (time >= start) & (time < start + 64e-6)
+        held[inside] = 0.2364 - fall * 1e-3 * (time[inside] - start) / 64e-6
+        held[time >= start + 64e-6] = 0.2364 - fall * 1e-3
+        held[time >= start + 70e-6] = 0.2364
+    trims = [np.zeros_like(time)] * 5
+    names = ["time", "v(rst_n)", "v(done)", "v(cal_en)", "v(cal_rst)", "v(cal_sample)",
+             *(f"v(trim{bit})" for bit in range(5)), "v(xdut.capp)", "v(xdut.capn)"]
+    raw.write(folder / "recalibrate.raw", "Transient Analysis", names,
+              np.column_stack([time, rst_n, done, cal_en, cal_rst, sample, *trims, 0.45 + held / 2, 0.45 - held / 2]))
+
+
+def test_recalibration_error_is_cold_against_warm(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _recalibration_file(tmp_path, cold_mv=210.0, warm_mv=240.0)
+    figures = post.recalibrate(tmp_path)
+    assert figures["trial1_charge_error_pct"] == pytest.approx(-12.5, abs=0.1)
+    assert figures["pulse_us"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_recalibration_without_repeat_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _recalibration_file(tmp_path, cold_mv=240.0, warm_mv=0.0)
+    with pytest.raises(measure.MeasureError):
+        post.recalibrate(tmp_path)
