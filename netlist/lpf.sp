@@ -24,7 +24,7 @@ xfilter VDD VSS inp inn outp outn vcm t_in t_fb t_q t_int ib_a ib_b ib_cma ib_cm
 
 * CALIBRATION PATH
 * the replica is held off C_cal whenever the comparator samples it
-xrep VDD VSS cal_stepp cal_stepn cal_refp cal_refn t_rep rst ch smp capp capn cmr ib_rep lpf_replica
+xrep VDD VSS cal_stepp cal_stepn cal_refp cal_refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
 xcmr VDD VSS capp capn cal_refp cal_refn cmr ib_cmr lpf_cmfb
 xcmp VDD VSS capp capn smp cclk q lpf_comp
 

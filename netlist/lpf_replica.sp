@@ -1,4 +1,4 @@
-.subckt lpf_replica VDD VSS stepp stepn refp refn t_rep cal_rst chop hold capp capn cmc ib_rep
+.subckt lpf_replica VDD VSS stepp stepn refp refn t_rep cal_rst chop hold capp capn cmc ib_rep en
 
 * CONTROL DECODE
 xinvch chb chop VDD VSS sg13g2_inv_1
@@ -78,6 +78,11 @@ XSR1 capp cal_rst refp VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 XSR2 capn cal_rst refn VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XSR1
 XSR3 capp rsb refp VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries the upper half of the reference range
 XSR4 capn rsb refn VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XSR3
+
+* POWER-DOWN
+* With en low the load gate line is parked at VDD. Left to itself it sinks to where the load
+* diode carries the NMOS bias leakage, and at fast the loads then push about 19 nA a side.
+XPDL pb en VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 37 pA at V_GS = 0 at fast, 0.2 % of the load diode's current
 
 * WIRING
 XCW1 fp VSS cparasitic c=10f
