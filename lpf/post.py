@@ -79,6 +79,12 @@ def recalibrate(folder):
     after cal_sample rises, when the hold switches have opened. The two trials run at the same
     code from the same precharge, so the switching steps at both edges are common to them.
     """
+    try:
+        log = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise measure.MeasureError(f"no simulator log to show how the rest state was solved: {error.strerror}") from None
+    if "Transient op started" in log:
+        raise measure.MeasureError("the rest state's operating point came from ngspice's transient fallback")
     plot = raw.read_one(folder / "recalibrate.raw", "Transient")
     time, half = plot.scale, _supply() / 2
     held = plot["v(xdut.capp)"] - plot["v(xdut.capn)"]
@@ -101,7 +107,7 @@ def recalibrate(folder):
     finished = _rising(time, plot["v(done)"], half, after=releases[0])
     if finished > releases[1]:
         raise measure.MeasureError("the search after the rest state had not finished before the repeat")
-    code_time = finished + 5 * CLOCK_PERIOD
+    code_time = finished + 2 * CLOCK_PERIOD
     code = sum((float(np.interp(code_time, time, plot[f"v(trim{bit})"])) > half) << bit for bit in range(5))
     return {"trial1_charge_error_pct": (discharge[0] / discharge[1] - 1) * 100,
             "trial1_discharge_mv": discharge[0] * 1e3, "warm_discharge_mv": discharge[1] * 1e3,

@@ -82,6 +82,7 @@ def _recalibration_file(folder, cold_mv, warm_mv, pulse=100e-6):
              *(f"v(trim{bit})" for bit in range(5)), "v(xdut.capp)", "v(xdut.capn)"]
     raw.write(folder / "recalibrate.raw", "Transient Analysis", names,
               np.column_stack([time, rst_n, done, cal_en, cal_rst, sample, *trims, 0.45 + held / 2, 0.45 - held / 2]))
+    (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 
 
 def test_recalibration_error_is_cold_against_warm(tmp_path, monkeypatch):
@@ -95,5 +96,13 @@ def test_recalibration_error_is_cold_against_warm(tmp_path, monkeypatch):
 def test_recalibration_without_repeat_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     _recalibration_file(tmp_path, cold_mv=240.0, warm_mv=0.0)
+    with pytest.raises(measure.MeasureError):
+        post.recalibrate(tmp_path)
+
+
+def test_recalibration_from_a_transient_fallback_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _recalibration_file(tmp_path, cold_mv=240.0, warm_mv=240.0)
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
     with pytest.raises(measure.MeasureError):
         post.recalibrate(tmp_path)
