@@ -35,6 +35,15 @@ First cut, every figure from the schematic (no block is drawn yet, and the model
 | Output noise 10 Hz to 10 kHz, estimate from .noise (stretch) | at most 80 uVrms | 102.6 | 96.9 | 111.1 | noise |
 | Model corner against the transistors | at most 3 % | not built | | | model |
 
+Later changes were run bench by bench on the schematic, not yet in a whole sign-off run: the corner is now read from a 2 mV step instead of 10 mV, comp is loaded by a kit inverter in the idle benches instead of 1 MOhm, and the replica's load gate is parked at VDD while cal_en is low. Their figures:
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Step corner against AC corner, code 01110 | +-0.3 % | -0.043 % | -0.052 % | -0.021 % | corner_match |
+| Trial 1 charge error, 150 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.002 % | | recalibrate |
+| Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 0.91 uW | | | power |
+| Supply power, calibration path off, calibrated code | (recorded) | 0.94 uW (code 14) | 0.82 uW (code 6) | 1.26 uW (code 25) | power |
+
 The whole circuit calibrates itself at every corner, but the corner lands 3 to 4 % low, so two of the twelve mismatch samples fall just under 9.4 kHz; the row is open. The known causes are in doc/design_notes.md. The noise stretch row is not met either. signoff/pending lists every row and part that is not met or not built yet, with its reason.
 
 ## Running it
@@ -54,7 +63,7 @@ The project needs the `signoff` command, which judges every locked row of signof
 
 - **Bias.** lpf_bias_core is a Vittoz reference with a unit and a 4x isolated NMOS (W/L 4/32 per unit), each body tied to its own source, so I_ref = n UT ln4 / R. NMOS cascodes and a level-shifting follower hold M1 at 8.5 UT or more, a cascoded PMOS mirror forces equal branches, and a start-up leg injects current only while the loop is off. R is 36 + code units of rppd (w 0.5 um, l 87.7 um), about 2.33 MOhm at code 16 with R_lsb = 45 kOhm. lpf_bias_dist copies I_ref into one array of cascoded PMOS tails (17 fingers of 3u x 1.6u per unit tail, t_q at 17:12) driven by a diode at 8 I_ref, and gates the replica's currents with cal_en.
 - **Filter.** Each stage is a fully differential folded cascode with PMOS input pairs of 10u x 4u at 21 nA per device (unit gm 0.63 uS), wells tied to the common source. Stage A sums the input, feedback and damping pairs (damping tail at sqrt 2), stage B has one pair. Input and output common mode is vcm = 0.35 V. Each stage's common mode is held by an lpf_cmfb amplifier, three offset PMOS pairs per side so that its sense stays linear over +-150 mV.
-- **Calibration.** lpf_replica is six unit pairs on a six-fold copy of stage B's fold, with NMOS switches that precharge C_cal, chop the step and the outputs at cycle 32 and hold the result. lpf_comp samples C_cal only in the compare phase. lpf_cal runs 64 integrate and 2 compare cycles per bit from the reset code 10000, after 4, 22, 16, 12 and 12 settle cycles for the five trials. The first trial keeps the reset code, so its settle cycles went to the 8 and 4 LSB steps, whose bias chain needs about 20 us. done is asserted 396 cycles plus two cycles of reset synchronisation after rst_n.
+- **Calibration.** lpf_replica is six unit pairs on a six-fold copy of stage B's fold, with NMOS switches that precharge C_cal, chop the step and the outputs at cycle 32 and hold the result. While cal_en is low, lpf_bias_dist gates the replica's tail and bias currents and the replica parks its load gate at VDD. lpf_comp samples C_cal only in the compare phase. lpf_cal runs 64 integrate and 2 compare cycles per bit from the reset code 10000, after 4, 22, 16, 12 and 12 settle cycles for the five trials. The first trial keeps the reset code, so its settle cycles went to the 8 and 4 LSB steps, whose bias chain needs about 20 us. done is asserted 396 cycles plus two cycles of reset synchronisation after rst_n.
 
 ## Ports of lpf
 
@@ -70,7 +79,7 @@ The project needs the `signoff` command, which judges every locked row of signof
 | cal_en, cal_rst, chop, comp_clk, cal_sample | input | calibration controls from lpf_cal (cal_sample holds the replica and connects the comparator) |
 | comp | output | comparator decision, 1 when the replica's gm is below target |
 
-Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf. rst_n may be released only t_ready = 250 us after the supply is good, and calibration ends 398 cycles of the 1 MHz clock later.
+Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf. rst_n may be released only t_ready = 250 us after the supply is good, and calibration ends 398 cycles of the 1 MHz clock later. A new calibration is started by holding rst_n low for at least 150 us. The replica is off after done, and it wakes from its rest state during that pulse, because lpf_cal asserts cal_en throughout reset.
 
 ## Files
 
