@@ -5,6 +5,7 @@
 .param vdd=1.2
 .param vcm_level=0.35
 .param ref_level=0.2364
+* code held at rest, the largest step up to the reset code
 .param prev_code=0
 .param t_wake=5u
 * the minimum rst_n pulse for a new search, set by the replica's wake-up at slow

@@ -53,7 +53,7 @@ Each entry is a design failure met while building the first cut: what failed, it
 
 ## Corner reading, power-down and recalibration
 
-- The calibrate bench read the corner 1.0 to 1.5 % below the AC corner at the same code (9687 against 9810 Hz at tt, code 14). The cause is the 10 mV input step. It drives the input pairs to x = 10 mV / 2nU_T of about 0.15, where their tanh compression slows the filter's large-signal response. At code 14 with the calibration path off (corner_match, tt) the step read 9687.0 Hz at 10 mV, 9805.4 Hz at 2 mV and 9809.8 Hz at 1 mV, against 9809.6 Hz from AC. The post-done state and the integration tolerance were not the cause: the calibrate bench, 30 us after done, read the same 9687 Hz as the settled bench, and reltol 1e-4 against 1e-3 moved the 2 mV reading by 0.001 %. The calibrate bench now steps 2 mV.
+- The calibrate bench read the corner 1.0 to 1.5 % below the AC corner at the same code (9687 against 9810 Hz at tt, code 14). The cause is the 10 mV input step. It drives the input pairs to x = 10 mV / 2nU_T of about 0.15, where their tanh compression slows the filter's large-signal response. At code 14 with the calibration path off (corner_match, tt) the step read 9687.0 Hz at 10 mV, 9805.4 Hz at 2 mV and 9809.8 Hz at 1 mV, against 9809.6 Hz from AC. The post-done state and the integration tolerance were not the cause: the calibrate bench, 30 us after done, read the same 9687 Hz as the settled bench, and reltol 1e-4 against 1e-3 moved the 2 mV reading by 0.001 %. The calibrate bench now steps 2 mV and reads 9805.5 Hz at tt (code 14), against 9686.8 Hz with the 10 mV step.
 - An AC sweep of 20 points a decade, read by log-log interpolation, puts the -3 dB point of a Butterworth response 0.2 to 0.28 % low (9790.9 against 9809.6 Hz at tt, code 14). corner_match sweeps 100 points a decade, which reads within 0.01 %.
 - corner_match at code 01110 (row review_step_ac_corner, at most 0.3 %): -0.043, -0.052 and -0.021 % at tt, slow and fast. Its operating point converges at slow only with ngspice's default reltol, so the bench runs at that tolerance.
 - The idle supply current was 1.6 uA at slow and 2.3 uA at fast against 0.67 uA at tt. The cause was the power bench's own load: comp powers up high at slow and fast, and the 1 MOhm from comp to VSS drew V/1 MOhm. idle.inc and the start-up bench now load comp with an sg13g2_inv_1 input, as the next stage would. At the calibrated codes the power bench gives 0.82 uW at slow (code 6, 0.757 uA at 1.08 V) and 1.31 uW at fast (code 25, 0.991 uA at 1.32 V).
