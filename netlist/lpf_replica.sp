@@ -82,7 +82,7 @@ XSR4 capn rsb refn VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u 
 * POWER-DOWN
 * With en low the load gate line is parked at VDD. Left to itself it sinks to where the load
 * diode carries the NMOS bias leakage, and at fast the loads then push about 19 nA a side.
-XPDL pb en VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 37 pA at V_GS = 0 at fast, 0.2 % of the load diode's current
+XPDL pb en VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.073 nA/um at V_GS = 0 at fast (pmos_fast_l1 table), 37 pA against the load diode's 21 nA
 
 * WIRING
 XCW1 fp VSS cparasitic c=10f
