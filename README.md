@@ -39,9 +39,9 @@ Later changes were run bench by bench on the schematic, not yet in a whole sign-
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Corner after calibration, read from a 2 mV step | 9.4 to 10.6 kHz | 9805 Hz (code 14) | 9766 Hz (code 6) | CAL_FAST | calibrate |
+| Corner after calibration, read from a 2 mV step | 9.4 to 10.6 kHz | 9805 Hz (code 14) | 9766 Hz (code 6) | 9652 Hz (code 25) | calibrate |
 | Step corner against AC corner, code 01110 | +-0.3 % | -0.043 % | -0.052 % | -0.021 % | corner_match |
-| Trial 1 charge error, 150 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.002 % | | recalibrate |
+| Trial 1 charge error, 150 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.002 % | +0.009 % | recalibrate |
 | Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 0.91 uW | | | power |
 | Supply power, calibration path off, calibrated code | (recorded) | 0.94 uW (code 14) | 0.82 uW (code 6) | 1.26 uW (code 25) | power |
 
