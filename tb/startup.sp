@@ -42,7 +42,7 @@ rinn inn_drv inn 10k
 * DEVICE UNDER TEST
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
 + trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample comp lpf
-rcomp comp VSS 1meg
+xcompload comp_next comp VDD VSS sg13g2_inv_1
 xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
@@ -50,9 +50,10 @@ xloadn outn VSS cap_cmim w=11.5u l=11.5u
 .option method=gear reltol=1e-4
 .tran 0.5u 800u 0 0.1u uic
 .control
-save @n.xdut.xcore.xmpc3.nsg13_lv_pmos[ids] @n.xdut.xdist.xpcin.nsg13_lv_pmos[ids] @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
+* I_ref is read in lpf_bias_dist's input device, because the drawn core's extraction renumbers the core's own.
+save @n.xdut.xdist.xnc0.nsg13_lv_nmos[ids] @n.xdut.xdist.xpcin.nsg13_lv_pmos[ids] @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
 run
-let iref = abs(@n.xdut.xcore.xmpc3.nsg13_lv_pmos[ids])
+let iref = abs(@n.xdut.xdist.xnc0.nsg13_lv_nmos[ids])
 let tail = abs(@n.xdut.xdist.xpcin.nsg13_lv_pmos[ids])
 let replica = abs(@n.xdut.xdist.xpsr.nsg13_lv_pmos[ids])
 write startup.raw iref tail replica
