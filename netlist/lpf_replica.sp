@@ -2,8 +2,7 @@
 
 * CONTROL DECODE
 xinvch chb chop VDD VSS sg13g2_inv_1
-xnordir dir chop hold VDD VSS sg13g2_nor2_1
-xnorswp swp chb hold VDD VSS sg13g2_nor2_1
+xinvhd hb hold VDD VSS sg13g2_inv_1
 
 * INPUT CHOPPER
 * NMOS alone passes the 0.35 V step levels with more than 0.5 V of gate drive.
@@ -31,42 +30,58 @@ XMN5 ns4 nc VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 
 * INPUT PAIRS
 * Six unit pairs exactly as the filter's, so gm_rep/C_cal is six times gm/C.
-XMI1p fn gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; unit pair of lpf_stage_b, 21 nA a side
-XMI1n fp gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI2p fn gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI2n fp gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI3p fn gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI3n fp gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI4p fn gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI4n fp gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI5p fn gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI5n fp gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI6p fn gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI6n fp gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI1p da gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; unit pair of lpf_stage_b, 21 nA a side
+XMI1n db gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2p da gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2n db gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI3p da gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI3n db gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI4p da gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI4n db gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI5p da gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI5n db gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI6p da gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI6n db gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * FOLDING
 * Stage B's fold repeated six times, so the fold loses the same share of gm. Three of the
 * six times four CM fingers became fixed sink units, because 24 fingers put about 3 pF on cmc
 * and left the loop 59 deg of phase margin.
-XMS1 fp ib_rep VSS VSS sg13_lv_nmos w=18u l=8u ng=9 as=3.24p ad=3.24p ps=24.8u pd=24.8u ; nine sink units
-XMS2 fn ib_rep VSS VSS sg13_lv_nmos w=18u l=8u ng=9 as=3.24p ad=3.24p ps=24.8u pd=24.8u ; nine sink units
-XMC1 fp cmc VSS VSS sg13_lv_nmos w=9.6u l=8u ng=12 as=2.18p ad=2.18p ps=18.9u pd=18.9u ; CM control, 12 fingers of 0.8u x 8u
-XMC2 fn cmc VSS VSS sg13_lv_nmos w=9.6u l=8u ng=12 as=2.18p ad=2.18p ps=18.9u pd=18.9u ; CM control
+XMS1 sa ib_rep VSS VSS sg13_lv_nmos w=18u l=8u ng=9 as=3.24p ad=3.24p ps=24.8u pd=24.8u ; nine sink units
+XMS2 sb ib_rep VSS VSS sg13_lv_nmos w=18u l=8u ng=9 as=3.24p ad=3.24p ps=24.8u pd=24.8u ; nine sink units
+XMC1 sa cmc VSS VSS sg13_lv_nmos w=9.6u l=8u ng=12 as=2.18p ad=2.18p ps=18.9u pd=18.9u ; CM control, 12 fingers of 0.8u x 8u
+XMC2 sb cmc VSS VSS sg13_lv_nmos w=9.6u l=8u ng=12 as=2.18p ad=2.18p ps=18.9u pd=18.9u ; CM control
 XMK1 op nc fp VSS sg13_lv_nmos w=48u l=4u ng=6 as=8.16p ad=8.16p ps=50.0u pd=50.0u ; six NMOS cascode units
 XMK2 on nc fn VSS sg13_lv_nmos w=48u l=4u ng=6 as=8.16p ad=8.16p ps=50.0u pd=50.0u ; six NMOS cascode units
 
 * LOADS
-XML1 lp pb VDD VDD sg13_lv_pmos w=12u l=8u ng=6 as=2.16p ad=2.16p ps=16.8u pd=16.8u ; six PMOS load units
-XML2 ln pb VDD VDD sg13_lv_pmos w=12u l=8u ng=6 as=2.16p ad=2.16p ps=16.8u pd=16.8u ; six PMOS load units
+XML1 la pb VDD VDD sg13_lv_pmos w=12u l=8u ng=6 as=2.16p ad=2.16p ps=16.8u pd=16.8u ; six PMOS load units
+XML2 lb pb VDD VDD sg13_lv_pmos w=12u l=8u ng=6 as=2.16p ad=2.16p ps=16.8u pd=16.8u ; six PMOS load units
 XMP1 op pc lp VDD sg13_lv_pmos w=48u l=1u ng=6 as=8.16p ad=8.16p ps=50.0u pd=50.0u ; six PMOS cascode units
 XMP2 on pc ln VDD sg13_lv_pmos w=48u l=1u ng=6 as=8.16p ad=8.16p ps=50.0u pd=50.0u ; six PMOS cascode units
 
-* OUTPUT CHOPPER AND HOLD
-* op rises with gp, so it goes to capn while the step is direct and to capp once chopped.
-XSO1 capn dir op VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; direct
-XSO2 capp dir on VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSO3 capp swp op VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; chopped
-XSO4 capn swp on VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* FOLD CHOPPER
+* The chop swaps the pair drains, the sinks and the loads between the two folding branches,
+* where both sides sit at the same voltage, and leaves each output on its own C_cal half. An
+* output chopper moved the op/on node capacitance between halves 118 mV apart and took
+* 3.1 mV off the C_cal difference at each chop.
+XSD1 fn chb da VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; direct, 126 nA at 0.15 V
+XSD2 fp chb db VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSD3 fp chop da VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; chopped
+XSD4 fn chop db VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSS1 fp chb sa VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; direct, 250 nA at 0.15 V
+XSS2 fn chb sb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSS3 fn chop sa VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; chopped
+XSS4 fp chop sb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSL1 lp chop la VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; direct, 132 nA near VDD - 0.4 V
+XSL2 ln chop lb VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSL3 ln chb la VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; chopped
+XSL4 lp chb lb VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* HOLD
+* op rises with gp in the direct phase and always drives capn.
+XSO1 capn hb op VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens at the window's end
+XSO2 capp hb on VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PRECHARGE
 * The replica keeps driving its step current through these switches, so their on-resistance
@@ -92,5 +107,11 @@ XCW9 pb VSS cparasitic c=5f
 XCW10 pc VSS cparasitic c=5f
 XCW11 nc VSS cparasitic c=5f
 XCW12 ib_rep VSS cparasitic c=5f
+XCW13 da VSS cparasitic c=3f
+XCW14 db VSS cparasitic c=3f
+XCW15 sa VSS cparasitic c=3f
+XCW16 sb VSS cparasitic c=3f
+XCW17 la VSS cparasitic c=2f
+XCW18 lb VSS cparasitic c=2f
 
 .ends lpf_replica
