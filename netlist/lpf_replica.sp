@@ -51,14 +51,35 @@ XMS1 sa ib_rep VSS VSS sg13_lv_nmos w=18u l=8u ng=9 as=3.24p ad=3.24p ps=24.8u p
 XMS2 sb ib_rep VSS VSS sg13_lv_nmos w=18u l=8u ng=9 as=3.24p ad=3.24p ps=24.8u pd=24.8u ; nine sink units
 XMC1 sa cmc VSS VSS sg13_lv_nmos w=9.6u l=8u ng=12 as=2.18p ad=2.18p ps=18.9u pd=18.9u ; CM control, 12 fingers of 0.8u x 8u
 XMC2 sb cmc VSS VSS sg13_lv_nmos w=9.6u l=8u ng=12 as=2.18p ad=2.18p ps=18.9u pd=18.9u ; CM control
-XMK1 op nc fp VSS sg13_lv_nmos w=48u l=4u ng=6 as=8.16p ad=8.16p ps=50.0u pd=50.0u ; six NMOS cascode units
-XMK2 on nc fn VSS sg13_lv_nmos w=48u l=4u ng=6 as=8.16p ad=8.16p ps=50.0u pd=50.0u ; six NMOS cascode units
+XMK1 op gkp fp VSS sg13_lv_nmos w=16u l=4u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u ; two NMOS cascode units at 66 nA each, IC 0.03, small gate for a fast boost loop
+XMK2 on gkn fn VSS sg13_lv_nmos w=16u l=4u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u ; as XMK1
+
+* CASCODE BOOST
+* A PMOS-input amplifier on each side drives the NMOS cascode gate and holds the folding node at
+* nbl, the drain voltage of the bias sink. Its gain of about 40 divides the share of pair gm lost
+* into the folding node and the NMOS side's output conductance. With the cascode gates on nc the
+* C_cal difference decayed 2.2 % (tt) to 3.7 % (fast) in a 64 us window with no step.
+XBT1 bsp pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster tail, one PMOS load unit, 23 nA
+XBA1 gkp fp bsp bsp sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; booster pair, 11.5 nA a device, IC 0.05, long for gm/gds
+XBA2 bdp nbl bsp bsp sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XBA1
+XBM1 bdp bdp bm1 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror diode, upper of two series sink units
+XBM2 bm1 bdp VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror diode, lower finger
+XBM3 gkp bdp bm2 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror output, two series fingers for gm/gds
+XBM4 bm2 bdp VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror output, lower finger
+XBT2 bsn pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster tail of the other side
+XBA3 gkn fn bsn bsn sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XBA1
+XBA4 bdn nbl bsn bsn sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XBA1
+XBM5 bdn bdn bm3 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XBM1
+XBM6 bm3 bdn VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XBM2
+XBM7 gkn bdn bm4 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XBM3
+XBM8 bm4 bdn VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XBM4
+
 
 * LOADS
 XML1 la pb VDD VDD sg13_lv_pmos w=12u l=8u ng=6 as=2.16p ad=2.16p ps=16.8u pd=16.8u ; six PMOS load units
 XML2 lb pb VDD VDD sg13_lv_pmos w=12u l=8u ng=6 as=2.16p ad=2.16p ps=16.8u pd=16.8u ; six PMOS load units
-XMP1 op pc lp VDD sg13_lv_pmos w=48u l=1u ng=6 as=8.16p ad=8.16p ps=50.0u pd=50.0u ; six PMOS cascode units
-XMP2 on pc ln VDD sg13_lv_pmos w=48u l=1u ng=6 as=8.16p ad=8.16p ps=50.0u pd=50.0u ; six PMOS cascode units
+XMP1 op pc lp VDD sg13_lv_pmos w=16u l=1u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u ; two PMOS cascode units at 66 nA each, IC 0.03, less junction and gate leakage on op
+XMP2 on pc ln VDD sg13_lv_pmos w=16u l=1u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u ; as XMP1
 
 * FOLD CHOPPER
 * The chop swaps the pair drains, the sinks and the loads between the two folding branches,
@@ -113,5 +134,9 @@ XCW15 sa VSS cparasitic c=3f
 XCW16 sb VSS cparasitic c=3f
 XCW17 la VSS cparasitic c=2f
 XCW18 lb VSS cparasitic c=2f
+XCW19 gkp VSS cparasitic c=2f
+XCW20 gkn VSS cparasitic c=2f
+XCW21 bsp VSS cparasitic c=1f
+XCW22 bsn VSS cparasitic c=1f
 
 .ends lpf_replica

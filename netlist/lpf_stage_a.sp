@@ -42,8 +42,28 @@ XMS1 fp ib_a VSS VSS sg13_lv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14
 XMS2 fn ib_a VSS VSS sg13_lv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; five sink units
 XMC1 fp cmc VSS VSS sg13_lv_nmos w=5.6u l=8u ng=7 as=1.184p ad=1.184p ps=9.36u pd=9.36u ; CM control, seven 0.8u x 8u fingers like the lpf_cmfb ctl diode
 XMC2 fn cmc VSS VSS sg13_lv_nmos w=5.6u l=8u ng=7 as=1.184p ad=1.184p ps=9.36u pd=9.36u ; CM control
-XMK1 outp nc fp VSS sg13_lv_nmos w=24u l=4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; three NMOS cascode units, 69 nA
-XMK2 outn nc fn VSS sg13_lv_nmos w=24u l=4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; three NMOS cascode units
+XMK1 outp gkp fp VSS sg13_lv_nmos w=24u l=4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; three NMOS cascode units, 69 nA
+XMK2 outn gkn fn VSS sg13_lv_nmos w=24u l=4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; three NMOS cascode units
+
+* CASCODE BOOST
+* A PMOS-input amplifier on each side drives the NMOS cascode gate and holds the folding node at
+* nbl, the drain voltage of the bias sink. Its gain of about 40 divides the share of pair gm lost
+* into the folding node and the NMOS side's output conductance. With the cascode gates on nc the
+* replica's C_cal difference decayed 2.2 % (tt) to 3.7 % (fast) in a 64 us window with no step.
+XBT1 bsp pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster tail, one PMOS load unit, 23 nA
+XBA1 gkp fp bsp bsp sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; booster pair, 11.5 nA a device, IC 0.05, long for gm/gds
+XBA2 bdp nbl bsp bsp sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XBA1
+XBM1 bdp bdp bm1 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror diode, upper of two series sink units
+XBM2 bm1 bdp VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror diode, lower finger
+XBM3 gkp bdp bm2 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror output, two series fingers for gm/gds
+XBM4 bm2 bdp VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror output, lower finger
+XBT2 bsn pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster tail of the other side
+XBA3 gkn fn bsn bsn sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XBA1
+XBA4 bdn nbl bsn bsn sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as XBA1
+XBM5 bdn bdn bm3 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XBM1
+XBM6 bm3 bdn VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XBM2
+XBM7 gkn bdn bm4 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XBM3
+XBM8 bm4 bdn VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XBM4
 
 * LOADS
 XML1 lp pb VDD VDD sg13_lv_pmos w=6u l=8u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three PMOS load units, 69 nA
@@ -62,5 +82,9 @@ XCW7 nsu1 VSS cparasitic c=1f
 XCW8 nbl VSS cparasitic c=1f
 XCW9 pc VSS cparasitic c=5f
 XCW10 nc VSS cparasitic c=5f
+XCW11 gkp VSS cparasitic c=2f
+XCW12 gkn VSS cparasitic c=2f
+XCW13 bsp VSS cparasitic c=1f
+XCW14 bsn VSS cparasitic c=1f
 
 .ends lpf_stage_a

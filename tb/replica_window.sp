@@ -2,10 +2,12 @@
 .param vdd=1.2
 .param vcm_level=0.35
 .param ref_level=0.2364
-.param t_open=20u
+.param t_open=300u
 .param chop_on=0
 
-vsup VDD 0 {vdd}
+* The part powers up from a supply ramp, because an operating point at slow converges to a
+* half-started bias. The window opens after t_ready.
+vsup VDD 0 pwl(0 0 10u {vdd})
 vgnd VSS 0 0
 
 * CODE 10000
@@ -78,7 +80,7 @@ xc2p outp VSS cap_cmim w=81u l=81u
 xc2n outn VSS cap_cmim w=81u l=81u
 
 .option method=gear reltol=1e-4
-.tran 0.1u {t_open + 66u}
+.tran 0.1u {t_open + 66u} uic
 .control
 save v(capp) v(capn) v(rst) v(ch) v(smp)
 run

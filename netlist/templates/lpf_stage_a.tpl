@@ -41,8 +41,28 @@ M XMS1 fp ib_a VSS VSS n 10 8 ng5 ; five sink units
 M XMS2 fn ib_a VSS VSS n 10 8 ng5 ; five sink units
 M XMC1 fp cmc VSS VSS n 5.6 8 ng7 ; CM control, seven 0.8u x 8u fingers like the lpf_cmfb ctl diode
 M XMC2 fn cmc VSS VSS n 5.6 8 ng7 ; CM control
-M XMK1 outp nc fp VSS n 24 4 ng3 ; three NMOS cascode units, 69 nA
-M XMK2 outn nc fn VSS n 24 4 ng3 ; three NMOS cascode units
+M XMK1 outp gkp fp VSS n 24 4 ng3 ; three NMOS cascode units, 69 nA
+M XMK2 outn gkn fn VSS n 24 4 ng3 ; three NMOS cascode units
+
+* CASCODE BOOST
+* A PMOS-input amplifier on each side drives the NMOS cascode gate and holds the folding node at
+* nbl, the drain voltage of the bias sink. Its gain of about 40 divides the share of pair gm lost
+* into the folding node and the NMOS side's output conductance. With the cascode gates on nc the
+* replica's C_cal difference decayed 2.2 % (tt) to 3.7 % (fast) in a 64 us window with no step.
+M XBT1 bsp pb VDD VDD p 2 8 ; booster tail, one PMOS load unit, 23 nA
+M XBA1 gkp fp bsp bsp p 8 8 ; booster pair, 11.5 nA a device, IC 0.05, long for gm/gds
+M XBA2 bdp nbl bsp bsp p 8 8 ; as XBA1
+M XBM1 bdp bdp bm1 VSS n 2 8 ; mirror diode, upper of two series sink units
+M XBM2 bm1 bdp VSS VSS n 2 8 ; mirror diode, lower finger
+M XBM3 gkp bdp bm2 VSS n 2 8 ; mirror output, two series fingers for gm/gds
+M XBM4 bm2 bdp VSS VSS n 2 8 ; mirror output, lower finger
+M XBT2 bsn pb VDD VDD p 2 8 ; booster tail of the other side
+M XBA3 gkn fn bsn bsn p 8 8 ; as XBA1
+M XBA4 bdn nbl bsn bsn p 8 8 ; as XBA1
+M XBM5 bdn bdn bm3 VSS n 2 8 ; as XBM1
+M XBM6 bm3 bdn VSS VSS n 2 8 ; as XBM2
+M XBM7 gkn bdn bm4 VSS n 2 8 ; as XBM3
+M XBM8 bm4 bdn VSS VSS n 2 8 ; as XBM4
 
 * LOADS
 M XML1 lp pb VDD VDD p 6 8 ng3 ; three PMOS load units, 69 nA
@@ -61,5 +81,9 @@ XCW7 nsu1 VSS cparasitic c=1f
 XCW8 nbl VSS cparasitic c=1f
 XCW9 pc VSS cparasitic c=5f
 XCW10 nc VSS cparasitic c=5f
+XCW11 gkp VSS cparasitic c=2f
+XCW12 gkn VSS cparasitic c=2f
+XCW13 bsp VSS cparasitic c=1f
+XCW14 bsn VSS cparasitic c=1f
 
 .ends lpf_stage_a
