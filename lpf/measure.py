@@ -235,3 +235,52 @@ def largest_magnitude(values):
     if not values or not all(map(math.isfinite, values)):
         raise MeasureError("no finite value")
     return max(abs(value) for value in values)
+
+
+def window_droop_pct(time, difference, start, stop):
+    """Share of a held differential voltage lost from start to stop, in percent."""
+    time, difference = _checked(time, difference)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.6g} to {stop:.6g} s lies outside the record")
+    first = float(np.interp(start, time, difference))
+    if abs(first) < 1e-3:
+        raise MeasureError(f"the window opens with {first * 1e3:.3g} mV, so there is nothing to hold")
+    return 100 * (1 - float(np.interp(stop, time, difference)) / first)
+
+
+def chop_step_mv(plain_time, plain, chopped_time, chopped, start, chop, stop):
+    """What the chop leaves on the C_cal difference at the window's end, from a run without and one with it.
+
+    Both runs must agree from the window's opening up to the chop, or the difference is not the chop's.
+    """
+    plain_time, plain = _checked(plain_time, plain)
+    chopped_time, chopped = _checked(chopped_time, chopped)
+    ends = (plain_time[0], chopped_time[0]), (plain_time[-1], chopped_time[-1])
+    if not max(ends[0]) <= start < chop < stop <= min(ends[1]):
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s with the chop at {chop:.6g} s is not inside both records")
+    before = np.linspace(start, chop - 0.1 * (chop - start), 200)
+    apart = np.max(np.abs(np.interp(before, plain_time, plain) - np.interp(before, chopped_time, chopped)))
+    if apart > 1e-5:
+        raise MeasureError(f"the two runs differ by {apart * 1e3:.3g} mV before the chop")
+    return 1e3 * float(np.interp(stop, chopped_time, chopped) - np.interp(stop, plain_time, plain))
+
+
+def discharge_rate(time, values, start, stop):
+    """Slope of a straight least-squares fit from start to stop; a bent record fails."""
+    time, values = _checked(time, values)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"fewer than 10 points from {start:.6g} to {stop:.6g} s")
+    slope, offset = np.polyfit(time[inside], values[inside], 1)
+    bend = np.max(np.abs(values[inside] - (slope * time[inside] + offset)))
+    if bend > 0.01 * abs(slope) * (stop - start):
+        raise MeasureError(f"the record bends by {bend:.3g} from a straight line")
+    return float(slope)
+
+
+def balance_ratio(discharge, rate, scale, window):
+    """Trial discharge over the one a small-signal discharge rate predicts for a step scale times larger."""
+    values = [float(value) for value in (discharge, rate, scale, window)]
+    if not all(map(math.isfinite, values)) or values[1] >= 0 or min(values[2:]) <= 0:
+        raise MeasureError(f"the rate must be a finite fall, the scale and window positive: {values}")
+    return values[0] / (-values[1] * values[2] * values[3])

@@ -154,9 +154,65 @@ def startup(folder):
             "tail_na": float(currents["tail"][-1]) * 1e9, "replica_tail_na": float(currents["replica"][-1]) * 1e9}
 
 
+WINDOW = 64 * CLOCK_PERIOD
+STEP = 0.01
+SMALL_STEP = 0.0005
+COMPRESSION = 0.0074  # tanh loss at the 10 mV step that the bench reference takes off
+
+
+def _window(plot, half, after=0.0):
+    """Opening and closing of a trial in a replica bench, from its control lines."""
+    time = plot.scale
+    start = _falling(time, plot["v(rst)"], half, after)
+    stop = _rising(time, plot["v(smp)"], half, after=start)
+    if abs(stop - start - WINDOW) > 0.1 * CLOCK_PERIOD:
+        raise measure.MeasureError(f"the window lasts {(stop - start) * 1e6:.4g} us, not 64 us")
+    return start, stop
+
+
+def replica_window(folder):
+    half = _supply() / 2
+    plain = raw.read_one(folder / "decay.raw", "Transient")
+    chopped = raw.read_one(folder / "chop.raw", "Transient")
+    start, stop = _window(plain, half)
+    chop = _rising(chopped.scale, chopped["v(ch)"], half, after=start)
+    # The precharge switches kick C_cal as they open, and the hold switches as they close, so the
+    # droop is read from 0.5 us into the window to 0.1 us before its end.
+    plain_difference = plain["v(capp)"] - plain["v(capn)"]
+    chopped_difference = chopped["v(capp)"] - chopped["v(capn)"]
+    first, last = start + 0.5 * CLOCK_PERIOD, stop - 0.1 * CLOCK_PERIOD
+    return {"decay_pct": measure.window_droop_pct(plain.scale, plain_difference, first, last),
+            "chop_step_mv": measure.chop_step_mv(plain.scale, plain_difference, chopped.scale, chopped_difference,
+                                                 first, chop, last)}
+
+
+def balance(folder):
+    """The 10 mV trial's discharge against the small-signal rate of the +-0.5 mV trials, scaled to 10 mV.
+
+    The discharge runs from the precharged level to the held one, so the switches' kicks count as
+    they do at the comparator. Each small trial's rate is fitted over its first half, away from its
+    opening and its chop. Half their difference leaves out what does not follow the step's sign,
+    the replica's droop on the precharged 236 mV above all, which is 1 % of a 0.5 mV trial.
+    """
+    half = _supply() / 2
+    plot = raw.read_one(folder / "balance.raw", "Transient")
+    time = plot.scale
+    difference = plot["v(capp)"] - plot["v(capn)"]
+    start, stop = _window(plot, half)
+    small_start, small_stop = _window(plot, half, after=stop + CLOCK_PERIOD)
+    back_start, _ = _window(plot, half, after=small_stop + CLOCK_PERIOD)
+    precharged = float(np.interp(start - 0.1 * CLOCK_PERIOD, time, difference))
+    held = float(np.interp(stop - 0.1 * CLOCK_PERIOD, time, difference))
+    rates = [measure.discharge_rate(time, difference, first + 2 * CLOCK_PERIOD, first + 30 * CLOCK_PERIOD)
+             for first in (small_start, back_start)]
+    rate = (rates[0] - rates[1]) / 2
+    ratio = measure.balance_ratio(precharged - held, rate, STEP / SMALL_STEP, WINDOW)
+    return {"discharge_mv": (precharged - held) * 1e3, "small_signal_mv": -rate * STEP / SMALL_STEP * WINDOW * 1e3,
+            "ratio": ratio, "balance_error_pct": 100 * (ratio / (1 - COMPRESSION) - 1)}
+
 BENCHES = {"calibrate": calibrate, "ac_response": ac_response, "supply_shift": supply_shift, "thd": thd,
            "cmfb_loop": cmfb_loop, "node_cap": node_cap,
-           "startup": startup}
+           "startup": startup, "replica_window": replica_window, "balance": balance}
 
 
 def main(argv=None):

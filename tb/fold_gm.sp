@@ -101,9 +101,18 @@ let q_pct = 100 * ($gm_q / (sqrt(2) * unit) - 1)
 let int_pct = 100 * ($gm_int / unit - 1)
 let unit_us = 1e6 * unit
 echo "gm_unit_replica_us = $&unit_us"
+* stage A's figure is its pair farthest from the replica
+let stage_a_pct = in_pct
+if abs(fb_pct) > abs(stage_a_pct)
+  let stage_a_pct = fb_pct
+end
+if abs(q_pct) > abs(stage_a_pct)
+  let stage_a_pct = q_pct
+end
 echo "stage_a_in_pct = $&in_pct"
 echo "stage_a_fb_pct = $&fb_pct"
 echo "stage_a_q_pct = $&q_pct"
+echo "stage_a_pct = $&stage_a_pct"
 echo "stage_b_pct = $&int_pct"
 .endc
 .end
