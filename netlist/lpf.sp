@@ -44,8 +44,8 @@ xccn6 capn VSS cap_cmim w=33.2u l=33.2u
 
 * C_CAL MATCH
 * stands for the 0.2 pF next-stage load and the feedback-pair gates that C2's node carries
-xcmatchp capp VSS cap_cmim w=11.5u l=11.5u
-xcmatchn capn VSS cap_cmim w=11.5u l=11.5u
+xcmatchp capp VSS cap_cmim w=12.2u l=12.2u
+xcmatchn capn VSS cap_cmim w=12.2u l=12.2u
 
 * WIRE LOADS
 xwcp capp VSS cparasitic c=15f

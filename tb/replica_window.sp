@@ -62,8 +62,8 @@ xccn3 capn VSS cap_cmim w=33.2u l=33.2u
 xccn4 capn VSS cap_cmim w=33.2u l=33.2u
 xccn5 capn VSS cap_cmim w=33.2u l=33.2u
 xccn6 capn VSS cap_cmim w=33.2u l=33.2u
-xcmatchp capp VSS cap_cmim w=11.5u l=11.5u
-xcmatchn capn VSS cap_cmim w=11.5u l=11.5u
+xcmatchp capp VSS cap_cmim w=12.2u l=12.2u
+xcmatchn capn VSS cap_cmim w=12.2u l=12.2u
 xwcp capp VSS cparasitic c=15f
 xwcn capn VSS cparasitic c=15f
 xwtr t_rep VSS cparasitic c=10f

@@ -92,8 +92,8 @@ xccn3 capn VSS cap_cmim w=33.2u l=33.2u
 xccn4 capn VSS cap_cmim w=33.2u l=33.2u
 xccn5 capn VSS cap_cmim w=33.2u l=33.2u
 xccn6 capn VSS cap_cmim w=33.2u l=33.2u
-xcmatchp capp VSS cap_cmim w=11.5u l=11.5u
-xcmatchn capn VSS cap_cmim w=11.5u l=11.5u
+xcmatchp capp VSS cap_cmim w=12.2u l=12.2u
+xcmatchn capn VSS cap_cmim w=12.2u l=12.2u
 
 * WIRE LOADS AS IN LPF
 xw1p v1p VSS cparasitic c=25f
