@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The tanh correction had the wrong sign. At 10 mV the pairs deliver about 0.8 % less charge than gm Vstep, so raising the reference made the search balance 1.5 % high.
      - serious
      - The reference is lowered by the compression as well as by half a code-0 step: 241.3 mV x (1 - 0.008 - 0.013) = 236.4 mV for a 10 mV step.
-     - Fixed in the calibrate bench. The balance-point check against the small-signal gm is still open and listed: at code 16, tt, the replica discharged 233.7 mV against 236.4 mV (development run), which includes the output-resistance error in the design notes.
+     - Bench balance, row review_balance_point (within 0.6 %): a 10 mV trial at code 16 against two trials at +-0.5 mV, whose discharge rate scaled to 10 mV stands for 6 gm Vstep 64 us / C_node. The trial discharges 0.40, 0.55 and 0.12 % less than that times 1 - 0.74 % at tt, slow and fast (tt and slow from development runs of the bench, fast from signoff sim). The reference stays at 236.4 mV, because the fixes of D1 do not touch the pairs or the trim step.
    * - S2
      - The settling budget counted one 6 us lag, but the replica sees the core's lag and a 10 us tail line in series, so trial 2 could be off by 1.5 %.
      - moderate
@@ -77,3 +77,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - lpf_cal holds cal_en asserted during reset, so the replica is powered through any reset.
      - The minimum rst_n pulse and a second calibration in the bench are not built yet and are listed.
+   * - D1
+     - The calibrated corner sat 3 to 4 % low at every corner. The replica's C_cal difference decayed 3.5 % in a window with no step, stage A lost 4 % of its pair gm into its fold against 1 % elsewhere, and the chop shared the op/on charge onto C_cal.
+     - serious
+     - Every NMOS cascode of both stages and the replica is driven by a PMOS-input booster, stage A has three cascode and load units a side, and the replica is chopped at its folding and load nodes instead of its outputs. The C_cal match caps grew to 12.2 um a side.
+     - At tt, slow and fast: row review_replica_decay (within 0.3 %) 0.054, 0.027 and 0.23 %, row review_chop_step (within 0.12 mV, 0.05 % of the reference) -0.002, -0.002 and -0.003 mV (replica_window), rows review_stage_a_gm and review_stage_b_gm (within 0.5 %) 0.19 and 0.01, 0.19 and 0.005, 0.24 and 0.06 % (fold_gm). Figures come from signoff sim where the bench was run that way and from development runs of the same decks otherwise. The calibrate bench without mismatch finds codes 15, 7 and 26, where the AC corner is 9963, 9888 and 9865 Hz (bias and filter at the found code, development deck). The step-response corners are 9836, 9737 and 9770 Hz. The four mismatch samples a corner were not run again.

@@ -22,6 +22,8 @@ Each entry is a design failure met while building the first cut: what failed, it
 - The cascoded leg that feeds the PMOS bias diodes had a zero-current state. A three-finger bleeder of about 2 nA removes it.
 - The first PMOS bias had its NMOS leg on the wrong node of the diode stack, so the PMOS cascode diode carried nothing. The leg now feeds pc.
 - PMOS loads of 0.7u x 8u had 2 mV of V_SD margin and pushed pc too low at slow. They are now 2u x 8u under stacked diodes.
+- Stage A's three pairs shared one folding node with a single cascode unit, so that node carried three sink units and five CM fingers against the cascode gm of one unit. Stage A's short-circuit gm per unit pair came out 4.3 % below the replica's at tt, with stage B 0.1 % above it (fold_gm). Stage A now has three cascode and three load units a side (69 nA), five sink units and seven CM fingers, which put it within 0.06 % (input and feedback pairs) and 0.19 % (damping pair) of the replica at tt. The extra fold current costs 0.11 uW.
+- With the cascode gates on nc, each fold lost 3.6 % of its pair gm into the folding node, where the sinks run at V_DS = 0.15 V with a gds/I_D of 0.69 /V, and the NMOS cascode had a gm/gds of only 36 at V_DS = 0.18 V. Every NMOS cascode (both stages and the replica) is now driven by a PMOS-input booster that holds its folding node at nbl. Its gain of about 40 brings each fold's loss to about 0.1 %. Boosting only the replica would have left the stages 3.5 % below it. The boosters add 92 nA in the filter, and supply_power is 1.12 uW at tt (power, limit 1.3 uW).
 
 ## Comparator
 
@@ -50,3 +52,9 @@ Each entry is a design failure met while building the first cut: what failed, it
 - After the tail array diode went to 8 I_ref, the sign-off run's calibrate rows with mismatch gave 9390 Hz at slow sample 2 and 9399 Hz at fast sample 2, below 9.4 kHz (12 samples from 9390 to 9892 Hz; 9383 Hz at slow sample 2 once the bench started with uic, next entry). The cause is the corner's systematic 3 to 4 % low offset above, on which a mismatch sample's spread lands. The row is listed open until the replica and stage A get more output resistance.
 - The calibrate bench's operating point at t = 0, with the supply still at zero, converged only through ngspice's transient fallback at slow. The bench now starts from the supply ramp with uic, as the power, THD and start-up benches do. At tt the corner stayed 9686.8 Hz (code 14); at slow it moved from 9630.4 to 9623.3 Hz (code 6).
 - The calibrate post script kept its own copy of lpf_cal's settle cycles to place each trial's window. It now reads the window from the logic's cal_rst, chop and cal_sample lines. Its first edge finder took a line that was already past the level at the start as an edge, so at tt sample 4, where cal_rst rises on the same clock edge as trim2, the window came out empty and the post failed (clean-clone CI run). The finder now counts only a crossing at or after the start, with a pytest case for a line already high there. The settle error, which read one point at the window's edge, landed in the replica's switching kick once the edge moved by the bridge delay (1.16 instead of 1.00 % at fast); it now reads the half period before cal_rst falls.
+- The replica's differential output decayed 2.2, 1.7 and 3.7 % over a 64 us window with no step at tt, slow and fast (replica_window, development deck). Its NMOS side gave 4 nS a side, from the cascode's gds times the fold's 3.6 % loss, which made the replica look 1 to 2 % faster than it is. The boosted cascodes (previous section) fixed it. The decay is now 0.05, 0.03 and 0.23 %. The rest at fast comes from leakage on op and on (hold-switch gate tunnelling and PMOS cascode drain junction and gate-drain current, 0.2 nS together). Shrinking the replica's PMOS cascodes from six units to two took fast from 0.31 to 0.23 %, while one unit each gave 0.31 % again.
+- The output chopper moved the op/on node capacitance (about 70 fF) between C_cal halves that sit 118 mV apart at the chop, so the chop took 3.1 mV off the C_cal difference at tt with no step (replica_window). The chop now swaps the pair drains, the sinks with their CM fingers, and the loads between the two folding branches, whose nodes sit at the same voltage, while each output stays on its own C_cal half behind a hold switch. The chop step fell to -0.07, -0.06 and -0.08 mV at tt, slow and fast before the boosters, and to -0.002 to -0.004 mV with them.
+- The replica_window deck first solved its operating point at slow into a half-started bias (nbl at 0.42 V, iref still rising at 40 us), and the window then showed a 3 % decay that was start-up. The deck now ramps the supply with uic and opens the window at 300 us.
+- The smaller replica cascodes and the single hold switch per side took 25 fF off each C_cal node, so C_cal fell 0.24 % below C2 at tt (node_cap). The C_cal match caps went from 11.5 to 12.2 um a side, which gives +0.004, +0.06 and -0.06 % at tt, slow and fast (node_cap). tb/unfolded.inc carries the same caps.
+- A first balance bench took the replica's small-signal gm from an AC run. That operating point fails at slow, where the comparator's latch has no solution, so the bench compares the 10 mV trial with two trials at +0.5 and -0.5 mV instead. Half the difference of their discharge rates leaves out the replica's droop on the precharged 236 mV, which is 1 % of a 0.5 mV trial. At tt the AC form gave 236.2 mV of small-signal discharge and the two-trial form 236.3 mV.
+- The balance bench shows the 10 mV trial discharging 0.40 % (tt) and 0.55 % (slow) less than the small-signal discharge times 1 - 0.74 %. Part of it is the precharge release, which kicks the C_cal difference by +0.09 mV at tt, and part the chop's changeover. The tanh compression grows as n UT falls, and UT is 9 % lower at 0 C, which fits the larger figure at slow. The bench does not separate the two. The row allows 0.6 %, the budget's compression and chopper residue lines together. The reference stays at 236.4 mV.
