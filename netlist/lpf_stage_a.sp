@@ -33,17 +33,18 @@ XMQ1 fp q_p t_q t_q sg13_lv_pmos w=14.14u l=4u ng=2 as=3.747p ad=3.747p ps=22.27
 XMQ2 fn q_n t_q t_q sg13_lv_pmos w=14.14u l=4u ng=2 as=3.747p ad=3.747p ps=22.27u pd=22.27u ; as XMQ1
 
 * FOLDING
-* Three cascode and load units a side, one for each unit pair's worth of fold current, so the
-* folding node loses the same share of pair gm as in lpf_stage_b and the replica. A single
-* cascode unit here lost 4.3 % of the pair gm against 0.1 % more than the replica in stage B.
-* The sink is five fixed units (105 nA) plus seven fingers on cmc, which copy about 36 nA at
-* balance against the 141 nA of the pairs and loads.
-XMS1 fp ib_a VSS VSS sg13_lv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; five sink units
-XMS2 fn ib_a VSS VSS sg13_lv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; five sink units
-XMC1 fp cmc VSS VSS sg13_lv_nmos w=5.6u l=8u ng=7 as=1.184p ad=1.184p ps=9.36u pd=9.36u ; CM control, seven 0.8u x 8u fingers like the lpf_cmfb ctl diode
-XMC2 fn cmc VSS VSS sg13_lv_nmos w=5.6u l=8u ng=7 as=1.184p ad=1.184p ps=9.36u pd=9.36u ; CM control
-XMK1 outp gkp fp VSS sg13_lv_nmos w=24u l=4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; three NMOS cascode units, 69 nA
-XMK2 outn gkn fn VSS sg13_lv_nmos w=24u l=4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; three NMOS cascode units
+* One cascode and load unit a side, as in lpf_stage_b. The booster below keeps the share of pair
+* gm lost into this node, which carries three pairs, near stage B's. Three load units a side gave
+* the same loss without the booster, but their larger fold currents raised the output offset
+* to 16 mV in one mismatch sample, and the gm_fb pair's compression then lifted the DC gain 0.5 dB.
+* The sink is three fixed units (63 nA) plus five fingers on cmc, which copy about 29 nA at
+* balance against the 32 nA needed.
+XMS1 fp ib_a VSS VSS sg13_lv_nmos w=6u l=8u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three sink units
+XMS2 fn ib_a VSS VSS sg13_lv_nmos w=6u l=8u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three sink units
+XMC1 fp cmc VSS VSS sg13_lv_nmos w=4u l=8u ng=5 as=0.88p ad=0.88p ps=7u pd=7u ; CM control, five 0.8u x 8u fingers like the lpf_cmfb ctl diode
+XMC2 fn cmc VSS VSS sg13_lv_nmos w=4u l=8u ng=5 as=0.88p ad=0.88p ps=7u pd=7u ; CM control
+XMK1 outp gkp fp VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; NMOS cascode unit
+XMK2 outn gkn fn VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; NMOS cascode unit
 
 * CASCODE BOOST
 * A PMOS-input amplifier on each side drives the NMOS cascode gate and holds the folding node at
@@ -66,10 +67,10 @@ XBM7 gkn bdn bm4 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XBM8 bm4 bdn VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XBM4
 
 * LOADS
-XML1 lp pb VDD VDD sg13_lv_pmos w=6u l=8u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three PMOS load units, 69 nA
-XML2 ln pb VDD VDD sg13_lv_pmos w=6u l=8u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three PMOS load units
-XMP1 outp pc lp VDD sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; three PMOS cascode units
-XMP2 outn pc ln VDD sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u ; three PMOS cascode units
+XML1 lp pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS load unit, 23 nA
+XML2 ln pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS load unit
+XMP1 outp pc lp VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit, IC 0.01, gm/gds 1900
+XMP2 outn pc ln VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit
 
 * WIRING
 XCW1 fp VSS cparasitic c=4f

@@ -59,7 +59,7 @@ xa VDD VSS inp inn fbp fbn qp qn t_in t_fb t_q v1p v1n cma ib_a lpf_stage_a
 xb VDD VSS intp intn t_int outp outn cmb ib_b lpf_stage_b
 xcma VDD VSS v1p v1n vcm vcm cma ib_cma lpf_cmfb
 xcmb VDD VSS outp outn vcm vcm cmb ib_cmb lpf_cmfb
-xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep lpf_replica
+xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
 xcmr VDD VSS capp capn refp refn cmr ib_cmr lpf_cmfb
 
 .ac lin 1 1 1

@@ -46,7 +46,7 @@ xcore VDD VSS t0 t1 t2 t3 t4 iref lpf_bias_core
 xdist VDD VSS iref en t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
 
 * CALIBRATION PATH AS IN LPF
-xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep lpf_replica
+xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
 xcmr VDD VSS capp capn refp refn cmr ib_cmr lpf_cmfb
 xcmp VDD VSS capp capn smp cclk q lpf_comp
 xqload qb q VDD VSS sg13g2_inv_1

@@ -42,7 +42,7 @@ xcma VDD VSS v1p v1n vcm vcm y_stage_a ib_cma lpf_cmfb
 xcmb VDD VSS outp outn vcm vcm y_stage_b ib_cmb lpf_cmfb
 
 * CALIBRATION PATH
-xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn x_replica ib_rep lpf_replica
+xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn x_replica ib_rep en lpf_replica
 xcmr VDD VSS capp capn refp refn y_replica ib_cmr lpf_cmfb
 xcmp VDD VSS capp capn smp cclk q lpf_comp
 rq q VSS 1meg

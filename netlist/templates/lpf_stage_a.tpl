@@ -32,17 +32,18 @@ M XMQ1 fp q_p t_q t_q p 14.14 4 ng2 ; 29.7 nA, width scaled by sqrt(2) to keep I
 M XMQ2 fn q_n t_q t_q p 14.14 4 ng2 ; as XMQ1
 
 * FOLDING
-* Three cascode and load units a side, one for each unit pair's worth of fold current, so the
-* folding node loses the same share of pair gm as in lpf_stage_b and the replica. A single
-* cascode unit here lost 4.3 % of the pair gm against 0.1 % more than the replica in stage B.
-* The sink is five fixed units (105 nA) plus seven fingers on cmc, which copy about 36 nA at
-* balance against the 141 nA of the pairs and loads.
-M XMS1 fp ib_a VSS VSS n 10 8 ng5 ; five sink units
-M XMS2 fn ib_a VSS VSS n 10 8 ng5 ; five sink units
-M XMC1 fp cmc VSS VSS n 5.6 8 ng7 ; CM control, seven 0.8u x 8u fingers like the lpf_cmfb ctl diode
-M XMC2 fn cmc VSS VSS n 5.6 8 ng7 ; CM control
-M XMK1 outp gkp fp VSS n 24 4 ng3 ; three NMOS cascode units, 69 nA
-M XMK2 outn gkn fn VSS n 24 4 ng3 ; three NMOS cascode units
+* One cascode and load unit a side, as in lpf_stage_b. The booster below keeps the share of pair
+* gm lost into this node, which carries three pairs, near stage B's. Three load units a side gave
+* the same loss without the booster, but their larger fold currents raised the output offset
+* to 16 mV in one mismatch sample, and the gm_fb pair's compression then lifted the DC gain 0.5 dB.
+* The sink is three fixed units (63 nA) plus five fingers on cmc, which copy about 29 nA at
+* balance against the 32 nA needed.
+M XMS1 fp ib_a VSS VSS n 6 8 ng3 ; three sink units
+M XMS2 fn ib_a VSS VSS n 6 8 ng3 ; three sink units
+M XMC1 fp cmc VSS VSS n 4 8 ng5 ; CM control, five 0.8u x 8u fingers like the lpf_cmfb ctl diode
+M XMC2 fn cmc VSS VSS n 4 8 ng5 ; CM control
+M XMK1 outp gkp fp VSS n 8 4 ; NMOS cascode unit
+M XMK2 outn gkn fn VSS n 8 4 ; NMOS cascode unit
 
 * CASCODE BOOST
 * A PMOS-input amplifier on each side drives the NMOS cascode gate and holds the folding node at
@@ -65,10 +66,10 @@ M XBM7 gkn bdn bm4 VSS n 2 8 ; as XBM3
 M XBM8 bm4 bdn VSS VSS n 2 8 ; as XBM4
 
 * LOADS
-M XML1 lp pb VDD VDD p 6 8 ng3 ; three PMOS load units, 69 nA
-M XML2 ln pb VDD VDD p 6 8 ng3 ; three PMOS load units
-M XMP1 outp pc lp VDD p 24 1 ng3 ; three PMOS cascode units
-M XMP2 outn pc ln VDD p 24 1 ng3 ; three PMOS cascode units
+M XML1 lp pb VDD VDD p 2 8 ; PMOS load unit, 23 nA
+M XML2 ln pb VDD VDD p 2 8 ; PMOS load unit
+M XMP1 outp pc lp VDD p 8 1 ; PMOS cascode unit, IC 0.01, gm/gds 1900
+M XMP2 outn pc ln VDD p 8 1 ; PMOS cascode unit
 
 * WIRING
 XCW1 fp VSS cparasitic c=4f

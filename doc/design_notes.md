@@ -80,3 +80,9 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - A new search from the replica's long-off rest state started with a cold replica. At slow, with the rest state taken 20 ms after a power-up with the replica off and a 5 us rst_n pulse, trial 1 discharged C_cal by 19.8 mV against 191.4 mV in a warm repeat at the same code, -89.7 % (recalibrate, development run). The replica's bias nodes start from the rails, and their wake-up is set by the 21 nA bias currents on the large load and sink gates. We keep the replica off and make the rst_n pulse cover the wake-up, because lpf_cal already asserts cal_en through reset. Keeping the fold and the CMFB biased with only the tail gated would hold the loads' 2 x 126 nA plus about 110 nA in the bias legs and the CMFB, about 0.44 uW at 1.2 V by the unit currents, against 0.39 uW of margin under the 1.3 uW row at tt. Precharging pcg to pc removes only the tail's overshoot and leaves the loads cold.
 - The minimum rst_n pulse is 150 us. From the operating point with the replica off (row review_recalibration_charge_error, at most 0.2 %) trial 1's charge error is +0.002 % at slow with 150 us, +0.003 % with 125 us and -10.1 % with 100 us, and the search ends at code 6 in each. At fast the 150 us pulse gives +0.009 % (code 25). The wake-up therefore ends between 100 and 125 us at slow, and 150 us keeps 25 us in hand. From the 20 ms rest a 100 us pulse left -40.8 %. At the crossing of tt transistors with bcs passives at 0 C, the error is +0.006 % with 150 us, and the search ends at code 26 (scratch configuration) and +0.004 % with 100 us from the 20 ms rest.
 - The recalibrate bench solves the rest state as an operating point. With reltol 1e-4 it failed at slow and ngspice fell back to a 10 us transient, which leaves the replica's nodes where the start put them. With the default reltol it converges by gmin stepping, and the post script fails if the log shows the transient fallback.
+
+## After the merge of the boosted stages and the parked replica
+
+- The benches that build the circuit from its blocks (unfolded.inc, balance, fold_gm, replica_window) still instantiated lpf_replica without its new en port, so ngspice stopped on "too few parameters" in the first whole sign-off run after the merge. They now pass en.
+- In that run passband_gain missed at mismatch sample 7 at every corner: +0.49, +0.55 and +0.43 dB at tt, slow and fast. The operating point of that sample (tt) has 15.8 mV of differential offset at the output and 4.7 mV at v1, against 4.4 and 3.1 mV for sample 7 of the first cut. The gm_fb pair then sits at x = v2 / 2 n UT of about 0.2, where its gm is down 4 %, and the DC gain gm_in / gm_fb rises by the same amount. Adding devices changes which draw each device gets, so sample 7 is not the same part as before. Stage A's three load units a side became redundant once its cascodes were boosted, so they went back to one unit, with the old sink of three units and five CM fingers. That took fold_gm stage A from 0.19 to 0.13 % (tt), the same sample's output offset to 13.6 mV and its gain error to +0.36 dB, still outside 0.3 dB. The other nine samples at tt lie within -0.03 to +0.12 dB. The row is open and listed.
+- The planted cal_en fault made the power bench stop with 'timestep too small' at vcm (tt) while stage A had three load units. With one unit it converges and reads 1.80 uW, so supply_power catches the fault again.
