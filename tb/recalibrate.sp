@@ -9,7 +9,7 @@
 .param prev_code=0
 .param t_wake=5u
 * the minimum rst_n pulse for a new search, set by the replica's wake-up at slow
-.param t_pulse=150u
+.param t_pulse=250u
 * the warm repeat's pulse starts 10 us after done, which comes 2 synchroniser and 398 search cycles after release
 .param t_again={t_wake + t_pulse + 410u}
 .param t_stop={t_again + t_pulse + 80u}

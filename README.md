@@ -80,7 +80,7 @@ The project needs the `signoff` command, which judges every locked row of signof
 | cal_en, cal_rst, chop, comp_clk, cal_sample | input | calibration controls from lpf_cal (cal_sample holds the replica and connects the comparator) |
 | comp | output | comparator decision, 1 when the replica's gm is below target |
 
-Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf. rst_n may be released only t_ready = 250 us after the supply is good, and calibration ends 398 cycles of the 1 MHz clock later. A new calibration is started by holding rst_n low for at least 150 us. The replica is off after done, and it wakes from its rest state during that pulse, because lpf_cal asserts cal_en throughout reset.
+Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf. rst_n may be released only t_ready = 250 us after the supply is good, and calibration ends 398 cycles of the 1 MHz clock later. A new calibration is started by holding rst_n low for at least 250 us. The replica is off after done, and it wakes from its rest state during that pulse, because lpf_cal asserts cal_en throughout reset.
 
 ## Files
 

@@ -86,3 +86,4 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - The benches that build the circuit from its blocks (unfolded.inc, balance, fold_gm, replica_window) still instantiated lpf_replica without its new en port, so ngspice stopped on "too few parameters" in the first whole sign-off run after the merge. They now pass en.
 - In that run passband_gain missed at mismatch sample 7 at every corner: +0.49, +0.55 and +0.43 dB at tt, slow and fast. The operating point of that sample (tt) has 15.8 mV of differential offset at the output and 4.7 mV at v1, against 4.4 and 3.1 mV for sample 7 of the first cut. The gm_fb pair then sits at x = v2 / 2 n UT of about 0.2, where its gm is down 4 %, and the DC gain gm_in / gm_fb rises by the same amount. Adding devices changes which draw each device gets, so sample 7 is not the same part as before. Stage A's three load units a side became redundant once its cascodes were boosted, so they went back to one unit, with the old sink of three units and five CM fingers. That took fold_gm stage A from 0.19 to 0.13 % (tt), the same sample's output offset to 13.6 mV and its gain error to +0.36 dB, still outside 0.3 dB. The other nine samples at tt lie within -0.03 to +0.12 dB. The row is open and listed.
 - The planted cal_en fault made the power bench stop with 'timestep too small' at vcm (tt) while stage A had three load units. With one unit it converges and reads 1.80 uW, so supply_power catches the fault again.
+- The first whole run after the merge gave trial 1 a charge error of -51.7 % at slow with the 150 us pulse (recalibrate). The replica's cascode boosters hang on the load gate line pb, which is parked at VDD while the replica is off, so they wake with the loads and the cascode gates settle later. A sweep of the pulse at slow gave -0.023 % at 250 us, -0.023 % at 400 us and +0.002 % at 600 us, each search ending at code 7 (recalibrate, signoff sim with --at t_pulse). The minimum rst_n pulse is now 250 us, as long as t_ready after power-up. 200 us was not run.
