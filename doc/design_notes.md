@@ -78,7 +78,7 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - The idle supply current was 1.6 uA at slow and 2.3 uA at fast against 0.67 uA at tt. The cause was the power bench's own load: comp powers up high at slow and fast, and the 1 MOhm from comp to VSS drew V/1 MOhm. idle.inc and the start-up bench now load comp with an sg13g2_inv_1 input, as the next stage would. At the calibrated codes the power bench gives 0.82 uW at slow (code 6, 0.757 uA at 1.08 V) and 1.31 uW at fast (code 25, 0.991 uA at 1.32 V).
 - With cal_en low the replica's loads still carried about 19 nA a side at fast, 70 C. The load gate line pb had sunk to where the load diode carried the leakage of the NMOS bias leg below it. A 0.5u/1u PMOS now parks pb at VDD while the replica's new en port is low, which took fast from 1.31 to 1.26 uW (code 25, 0.952 uA). The planted cal_en fault now ties both enables high, because with the parked loads the distribution's enable alone raised the power only to 1.29 uW at tt.
 - A new search from the replica's long-off rest state started with a cold replica. At slow, with the rest state taken 20 ms after a power-up with the replica off and a 5 us rst_n pulse, trial 1 discharged C_cal by 19.8 mV against 191.4 mV in a warm repeat at the same code, -89.7 % (recalibrate, development run). The replica's bias nodes start from the rails, and their wake-up is set by the 21 nA bias currents on the large load and sink gates. We keep the replica off and make the rst_n pulse cover the wake-up, because lpf_cal already asserts cal_en through reset. Keeping the fold and the CMFB biased with only the tail gated would hold the loads' 2 x 126 nA plus about 110 nA in the bias legs and the CMFB, about 0.44 uW at 1.2 V by the unit currents, against 0.39 uW of margin under the 1.3 uW row at tt. Precharging pcg to pc removes only the tail's overshoot and leaves the loads cold.
-- The minimum rst_n pulse is 150 us. From the operating point with the replica off (row review_recalibration_charge_error, at most 0.2 %) trial 1's charge error is +0.002 % at slow with 150 us, +0.003 % with 125 us and -10.1 % with 100 us, and the search ends at code 6 in each. At fast the 150 us pulse gives +0.009 % (code 25). The wake-up therefore ends between 100 and 125 us at slow, and 150 us keeps 25 us in hand. From the 20 ms rest a 100 us pulse left -40.8 %. At the crossing of tt transistors with bcs passives at 0 C, the error is +0.006 % with 150 us, and the search ends at code 26 (scratch configuration) and +0.004 % with 100 us from the 20 ms rest.
+- The minimum rst_n pulse was first set to 150 us, before the replica got its cascode boosters (next section). From the operating point with the replica off (row review_recalibration_charge_error, at most 0.2 %) trial 1's charge error is +0.002 % at slow with 150 us, +0.003 % with 125 us and -10.1 % with 100 us, and the search ends at code 6 in each. At fast the 150 us pulse gives +0.009 % (code 25). The wake-up therefore ends between 100 and 125 us at slow, and 150 us keeps 25 us in hand. From the 20 ms rest a 100 us pulse left -40.8 %. At the crossing of tt transistors with bcs passives at 0 C, the error is +0.006 % with 150 us, and the search ends at code 26 (scratch configuration) and +0.004 % with 100 us from the 20 ms rest.
 - The recalibrate bench solves the rest state as an operating point. With reltol 1e-4 it failed at slow and ngspice fell back to a 10 us transient, which leaves the replica's nodes where the start put them. With the default reltol it converges by gmin stepping, and the post script fails if the log shows the transient fallback.
 
 ## After the merge of the boosted stages and the parked replica
