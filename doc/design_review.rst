@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults with a failing case each. A second review of the plan added three cases (S1 to S3). The table gives each case, its severity, the fix, and the test or run that covers it with its present result. Results name the run that produced them and come from the schematic.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults with a failing case each. A second review of the plan added three cases (S1 to S3). The table gives each case, its severity, the fix, and the test or run that covers it with its present result. Results name the run that produced them. Those of the sign-off run on 4bd1dce simulate the core from its extracted layout and every other block from its schematic; earlier runs are schematic only.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The tanh correction had the wrong sign. At 10 mV the pairs deliver about 0.8 % less charge than gm Vstep, so raising the reference made the search balance 1.5 % high.
      - serious
      - The reference is lowered by the compression as well as by half a code-0 step: 241.3 mV x (1 - 0.008 - 0.013) = 236.4 mV for a 10 mV step.
-     - Bench balance, row review_balance_point (within 0.6 %): a 10 mV trial at code 16 against two trials at +-0.5 mV, whose discharge rate scaled to 10 mV stands for 6 gm Vstep 64 us / C_node. The trial discharges 0.40, 0.55 and 0.12 % less than that times 1 - 0.74 % at tt, slow and fast (tt and slow from development runs of the bench, fast from signoff sim). The reference stays at 236.4 mV, because the fixes of D1 do not touch the pairs or the trim step.
+     - Bench balance, row review_balance_point (within 0.6 %): a 10 mV trial at code 16 against two trials at +-0.5 mV, whose discharge rate scaled to 10 mV stands for 6 gm Vstep 64 us / C_node. The trial discharges 0.40, 0.55 and 0.12 % less than that times 1 - 0.74 % at tt, slow and fast (sign-off run on 4bd1dce). The reference stays at 236.4 mV, because the fixes of D1 do not touch the pairs or the trim step.
    * - S2
      - The settling budget counted one 6 us lag, but the replica sees the core's lag and a 10 us tail line in series, so trial 2 could be off by 1.5 %.
      - moderate
@@ -75,10 +75,30 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - S3
      - A recalibration by a one-cycle rst_n pulse would start with a cold replica, and the first trial could lose 4.7 % of its charge.
      - moderate
-     - lpf_cal holds cal_en asserted during reset, so the replica is powered through any reset.
-     - The minimum rst_n pulse and a second calibration in the bench are not built yet and are listed.
+     - lpf_cal holds cal_en asserted during reset, so the replica is powered through any reset. The first fix did not hold (D3).
+     - See D3.
    * - D1
      - The calibrated corner sat 3 to 4 % low at every corner. The replica's C_cal difference decayed 3.5 % in a window with no step, stage A lost 4 % of its pair gm into its fold against 1 % elsewhere, and the chop shared the op/on charge onto C_cal.
      - serious
-     - Every NMOS cascode of both stages and the replica is driven by a PMOS-input booster, stage A has three cascode and load units a side, and the replica is chopped at its folding and load nodes instead of its outputs. The C_cal match caps grew to 12.2 um a side.
-     - At tt, slow and fast: row review_replica_decay (within 0.3 %) 0.054, 0.027 and 0.23 %, row review_chop_step (within 0.12 mV, 0.05 % of the reference) -0.002, -0.002 and -0.003 mV (replica_window), rows review_stage_a_gm and review_stage_b_gm (within 0.5 %) 0.19 and 0.01, 0.19 and 0.005, 0.24 and 0.06 % (fold_gm). Figures come from signoff sim where the bench was run that way and from development runs of the same decks otherwise. The calibrate bench without mismatch finds codes 15, 7 and 26, where the AC corner is 9963, 9888 and 9865 Hz (bias and filter at the found code, development deck). The step-response corners are 9836, 9737 and 9770 Hz. The four mismatch samples a corner were not run again.
+     - Every NMOS cascode of both stages and the replica is driven by a PMOS-input booster, and the replica is chopped at its folding and load nodes instead of its outputs. The C_cal match caps grew to 12.2 um a side. The reference stays at 236.4 mV.
+     - Sign-off run on 4bd1dce, at tt, slow and fast: review_replica_decay (within 0.3 %) 0.054, 0.027 and 0.226 %; review_chop_step (within 0.12 mV) -0.002, -0.002 and -0.003 mV (replica_window); review_stage_a_gm and review_stage_b_gm (within 0.5 %) 0.13 and 0.01, 0.12 and 0.00, 0.18 and 0.06 % (fold_gm). corner_calibrated is met with 9697 to 10119 Hz over the twelve samples, and without mismatch the corner is 9963, 9886 and 9870 Hz (codes 15, 7 and 26), so slow and fast sit 1.1 and 1.3 % low, outside the 1 % aim (listed).
+   * - D2
+     - At the same code the AC corner was 1.0 to 1.5 % above the corner that the calibrate bench read from its step response (tt code 14: 9810 against 9687 Hz).
+     - serious
+     - The 10 mV step compressed the input pairs, so the large-signal response was slower than the small-signal one. The calibrate bench now steps 2 mV, and AC corners are read from 100 points a decade, because 20 points read a Butterworth corner 0.2 % low.
+     - Bench corner_match, row review_step_ac_corner (within 0.3 %), code 01110 with the calibration path off: -0.035, -0.047 and -0.022 % at tt, slow and fast (sign-off run on 4bd1dce).
+   * - D3
+     - After done the replica is off, and holding cal_en through reset turns it on only at the rst_n pulse. From the long-off rest state trial 1 discharged 11.8 % short at slow, so a part could end up to 13.7 % high.
+     - serious
+     - The replica stays off after done, because keeping its fold and CMFB biased would cost about 0.44 uW against 0.39 uW of margin under the power row at tt (estimate from the unit currents). A new calibration needs rst_n low for at least 250 us, during which the replica wakes. With the cascode boosters 150 us no longer sufficed (design notes).
+     - Bench recalibrate, from the operating point with the replica off and the previous code 0, row review_recalibration_charge_error (within 0.2 %, slow): -0.023 % with 250 us (sign-off run on 4bd1dce). At the crossing of tt transistors with bcs passives at 0 C the same bench gives -0.019 % (code 27, `signoff sim tb/crossings.toml recalibrate --corner tt_bcs_cold`).
+   * - D4
+     - The power and start-up benches loaded comp with 1 MOhm to VSS, which drew V / 1 MOhm wherever comp powered up high, and was the whole of the idle current at slow and fast.
+     - moderate
+     - comp is loaded by an sg13g2_inv_1 input, as by its next stage.
+     - Bench power at each corner's calibrated code: 1.03, 0.89 and 1.38 uW at tt, slow and fast (codes 15, 7 and 26, signoff sim on 4bd1dce); the supply_power row is stated at tt (1.01 uW at code 10000).
+   * - D5
+     - With cal_en low the replica's sinks leaked and its loads carried about 19 nA a side at fast, 70 C.
+     - minor
+     - A PMOS parks the replica's load gate line pb at VDD while its en port is low, which also turns off its cascode boosters. The sinks' leakage at V_GS = 0 is left, because a pull-down on ib_rep would leak about 1 nA itself at fast (tables).
+     - Bench power at fast, code 25, before the boosters: 1.31 uW before the change and 1.26 uW after (development runs, schematic).

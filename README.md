@@ -14,51 +14,53 @@ lpf is a second-order Butterworth low-pass with a 10 kHz corner for the biopoten
 
 ## Results
 
-First cut, every figure from the schematic (no block is drawn yet, and the model is not built). All come from one sign-off run, `signoff run signoff/lpf.toml` on commit 713f3f6, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C). Rows that the specification states with mismatch give the range over the run's fixed-seed samples; the others are without mismatch.
+Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` on commit 4bd1dce, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. lpf_bias_core is simulated from its extracted layout in every bench that contains it, and every other block from its schematic; the model is not built yet. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Corner after calibration | 9.4 to 10.6 kHz | 9687 Hz (code 14) | 9623 Hz (code 6) | 9563 Hz (code 25) | calibrate |
-| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9477 to 9893 Hz | 9383 to 9875 Hz | 9399 to 9728 Hz | calibrate |
+| Corner after calibration | 9.4 to 10.6 kHz | 9963 Hz (code 15) | 9886 Hz (code 7) | 9870 Hz (code 26) | calibrate |
+| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9697 to 10119 Hz | 9838 to 10104 Hz | 9718 to 10092 Hz | calibrate |
+| Step corner against AC corner, code 01110 | +-0.3 % | -0.035 % | -0.047 % | -0.022 % | corner_match |
 | Cycles from rst_n release to done | at most 400 | 397.5 | 397.5 | 397.5 | calibrate |
-| Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.12 % | 0.11 % | 0.15 % | calibrate |
-| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.064 to +0.086 dB | -0.069 to +0.103 dB | -0.061 to +0.064 dB | ac_response |
-| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9123 to 9729 Hz | 7546 to 8135 Hz | 11158 to 11729 Hz | ac_response |
-| THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.2 dBc | -57.8 dBc | -65.4 dBc | thd |
+| Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.15 % | 0.13 % | 0.17 % | calibrate |
+| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | -0.023 % | | recalibrate |
+| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.034 to +0.365 dB | -0.038 to +0.407 dB | -0.031 to +0.320 dB | ac_response |
+| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9264 to 9915 Hz | 7643 to 8238 Hz | 11388 to 12040 Hz | ac_response |
+| THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.5 dBc | -58.1 dBc | -65.7 dBc | thd |
 | Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.16 % | | | supply_shift |
-| Bias within 10 % after a 10 us ramp | at most 200 us | 47.2 us | 44.0 us | 52.0 us | startup |
-| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 88.1 us | 142.6 us | 77.6 us | startup |
-| Supply power, calibration path off | at most 1.3 uW (tt) | 0.91 uW | | | power |
-| CMFB phase margin, stage A / B / replica | at least 60 deg | 86.9 / 87.7 / 80.9 | 87.7 / 88.2 / 84.1 | 86.7 / 87.7 / 79.2 | cmfb_loop |
-| C_cal node against C2 node | +-0.5 % | +0.02 % | +0.05 % | -0.03 % | node_cap |
+| Bias within 10 % after a 10 us ramp | at most 200 us | 44.3 us | 26.6 us | 47.3 us | startup |
+| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 88.4 us | 149.9 us | 74.1 us | startup |
+| Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 1.01 uW | | | power |
+| Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 15) | 0.89 uW (code 7) | 1.38 uW (code 26) | power |
+| CMFB phase margin, stage A / B / replica | at least 60 deg | 86.5 / 87.5 / 79.5 | 87.4 / 88.1 / 83.4 | 86.3 / 87.4 / 77.8 | cmfb_loop |
+| Replica C_cal difference lost over the window, no step | +-0.3 % | 0.054 % | 0.027 % | 0.226 % | replica_window |
+| C_cal step at the chop, no step | +-0.12 mV | -0.002 mV | -0.002 mV | -0.003 mV | replica_window |
+| Stage A / B gm per unit pair against the replica's | +-0.5 % | 0.13 / 0.01 % | 0.12 / 0.00 % | 0.18 / 0.06 % | fold_gm |
+| 10 mV trial against the small-signal discharge, less the compression | +-0.6 % | -0.40 % | -0.55 % | -0.12 % | balance |
+| C_cal node against C2 node | +-0.5 % | +0.01 % | +0.06 % | -0.06 % | node_cap |
 | Vittoz M1 V_DS / UT | at least 5 | 13.1 | 17.7 | 8.5 | core_dc |
-| Output noise 10 Hz to 10 kHz, estimate from .noise (stretch) | at most 80 uVrms | 102.6 | 96.9 | 111.1 | noise |
+| Output noise 10 Hz to 10 kHz, estimate from .noise (stretch) | at most 80 uVrms | 101.6 | 96.2 | 109.7 | noise |
 | Model corner against the transistors | at most 3 % | not built | | | model |
 
-Later changes were run bench by bench on the schematic, not yet in a whole sign-off run: the corner is now read from a 2 mV step instead of 10 mV, comp is loaded by a kit inverter in the idle benches instead of 1 MOhm, and the replica's load gate is parked at VDD while cal_en is low. Their figures:
+(1) `signoff sim signoff/lpf.toml power --corner C --at code=N` on the same commit, one run a corner.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Corner after calibration, read from a 2 mV step | 9.4 to 10.6 kHz | 9805 Hz (code 14) | 9766 Hz (code 6) | 9652 Hz (code 25) | calibrate |
-| Step corner against AC corner, code 01110 | +-0.3 % | -0.043 % | -0.052 % | -0.021 % | corner_match |
-| Trial 1 charge error, 150 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.002 % | +0.009 % | recalibrate |
-| Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 0.91 uW | | | power |
-| Supply power, calibration path off, calibrated code | (recorded) | 0.94 uW (code 14) | 0.82 uW (code 6) | 1.26 uW (code 25) | power |
+The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` on the same commit: KLayout DRC without a violation, netgen LVS of Magic's extraction with 146 devices and 8 ports matched, and core_startup at 24.6, 26.0 and 23.5 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) finds no LU.b and no wide-metal spacing violation.
 
-The whole circuit calibrates itself at every corner, but the corner lands 3 to 4 % low, so two of the twelve mismatch samples fall just under 9.4 kHz; the row is open. The known causes are in doc/design_notes.md. The noise stretch row is not met either. signoff/pending lists every row and part that is not met or not built yet, with its reason.
+The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch, slow and fast still sit 1.1 and 1.3 % below 10 kHz. Passband gain misses at one mismatch sample, whose output offset compresses the feedback pair (doc/design_notes.md), so that row is open. The noise stretch row is not met either. signoff/pending lists every row and part that is not met or not built yet, with its reason.
 
 ## Running it
 
 ```
 make          # builds the logic for d_cosim and runs the calibrate bench at tt, printing the code and the corner
-make test     # pytest, then the whole sign-off run of signoff/lpf.toml, then the open items
+make layout   # writes build/gds/lpf_bias_core.gds from layout/lpf_bias_core.py
+make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/lpf_bias_core.toml, then the open items
 ```
 
-`make tables` regenerates the gm/ID tables (build/tables) from which the devices were sized, and `make review-r1` and `make review-r5` repeat the review runs R1 (replica offset) and R5 (Vittoz pair offset) and write doc/records/r1.md and r5.md.
+`make tables` regenerates the gm/ID tables (build/tables) from which the devices were sized, and `make review-r1` and `make review-r5` repeat the review runs R1 (replica offset) and R5 (Vittoz pair offset) and write doc/records/r1.md and r5.md. `make layout-rules` measures LU.b and the wide-metal spacing on the drawn core. `make monte-carlo` records the calibrated corner over 16 mismatch samples a corner, and `make crossings` each block's shortest bench at the crossings of tb/crossings.toml, in doc/records (neither is part of CI).
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml through signoff/lpf.toml. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the run ends SIGNOFF OPEN. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the run ends SIGNOFF OPEN. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Design
 
@@ -92,8 +94,9 @@ Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf.
 | lpf/ | Python: gm/ID tables, raw-file reader, corner, THD, settling and loop-gain measurements, the post scripts of the benches, review runs |
 | signoff/ | lpf.toml, the copied locked limits, pending |
 | tests/ | pytest; cases/ (own inputs), faults/ (planted faults), review/ (review-run patches) |
-| doc/ | design_review.rst, design_notes.md, records/ |
+| layout/ | lpf_bias_core.py (gdstk), rules.py (own rule check), picture.py (doc/lpf_bias_core.png) |
+| doc/ | design_review.rst, design_notes.md, records/, lpf_bias_core.png |
 
 ## Tools
 
-ngspice 45 with d_cosim (simulation="ivlng"), Icarus Verilog 13, the IHP SG13G2 kit under PDK_ROOT and `signoff` come with the machine image. Python 3 with numpy and pytest is installed by .ci/run from requirements.txt.
+ngspice 45 with d_cosim (simulation="ivlng"), Icarus Verilog 13, the IHP SG13G2 kit under PDK_ROOT and `signoff` come with the machine image. Magic, netgen and KLayout come with the image too, for the drawn core. Python 3 with numpy, pytest and gdstk is installed by .ci/run from requirements.txt.
