@@ -38,10 +38,15 @@ def calibrate(folder):
     released = _rising(time, plot["v(rst_n)"], half)
     finished = _rising(time, plot["v(done)"], half, after=released)
     code_time = finished + 5 * CLOCK_PERIOD
-    code = sum((float(np.interp(code_time, time, plot[f"v(trim{bit})"])) > half) << bit for bit in range(5))
+    code = _code(plot, code_time, half)
     response = _step_response(plot, code_time)
     return {"f3db_hz": response.f3db_hz, "dc_gain": response.dc_gain, "code": code,
             "cycles": (finished - released) / CLOCK_PERIOD} | _trial_errors(plot, released, half)
+
+
+def _code(plot, at, half):
+    """The trim code on the lines trim4 to trim0 at time 'at'."""
+    return sum((float(np.interp(at, plot.scale, plot[f"v(trim{bit})"])) > half) << bit for bit in range(5))
 
 
 def _step_response(plot, after):
@@ -108,7 +113,7 @@ def recalibrate(folder):
     if finished > releases[1]:
         raise measure.MeasureError("the search after the rest state had not finished before the repeat")
     code_time = finished + 2 * CLOCK_PERIOD
-    code = sum((float(np.interp(code_time, time, plot[f"v(trim{bit})"])) > half) << bit for bit in range(5))
+    code = _code(plot, code_time, half)
     return {"trial1_charge_error_pct": (discharge[0] / discharge[1] - 1) * 100,
             "trial1_discharge_mv": discharge[0] * 1e3, "warm_discharge_mv": discharge[1] * 1e3,
             "pulse_us": (releases[0] - woken) * 1e6, "code": code,
@@ -272,6 +277,7 @@ def balance(folder):
     ratio = measure.balance_ratio(precharged - held, rate, STEP / SMALL_STEP, WINDOW)
     return {"discharge_mv": (precharged - held) * 1e3, "small_signal_mv": -rate * STEP / SMALL_STEP * WINDOW * 1e3,
             "ratio": ratio, "balance_error_pct": 100 * (ratio / (1 - COMPRESSION) - 1)}
+
 
 BENCHES = {"calibrate": calibrate, "ac_response": ac_response, "supply_shift": supply_shift, "thd": thd,
            "cmfb_loop": cmfb_loop, "node_cap": node_cap,
