@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import kit
 
-LENGTHS_UM = [0.5, 1.0, 2.0, 4.0, 8.0]
+LENGTHS_UM = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0]
 WIDTH_UM = 4.0
 CORNERS = {"tt": ("tt", 27.0), "slow": ("ss", 0.0), "fast": ("ff", 70.0)}
 BOLTZMANN_OVER_Q = 8.617333e-5

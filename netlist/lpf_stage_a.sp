@@ -2,9 +2,9 @@
 .subckt lpf_stage_a VDD VSS in_p in_n fb_p fb_n q_p q_n t_in t_fb t_q outp outn cmc ib_a
 
 * BIAS
-XMB1 ib_a ib_a VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink unit diode, 21 nA, IC 0.13
+XMB1 ib_a ib_a VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit diode, 21 nA, IC 0.10; 64 um2 so that the sinks, the largest offset source, match to 0.5 mV
 XMB2 pc nc nbl VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode unit, IC 0.01
-XMB3 nbl ib_a VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink unit, same drain voltage as the output sinks
+XMB3 nbl ib_a VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit, same drain voltage as the output sinks
 * The bleeder keeps the PMOS stack conducting while nc is still low, so the bias cannot rest at
 * zero. It adds about 2 nA to every PMOS load, which the sinks below are sized for.
 XMB4 pc ib_a nsu1 VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; start-up bleeder, three series fingers
@@ -39,8 +39,8 @@ XMQ2 fn q_n t_q t_q sg13_lv_pmos w=14.14u l=4u ng=2 as=3.747p ad=3.747p ps=22.27
 * to 16 mV in one mismatch sample, and the gm_fb pair's compression then lifted the DC gain 0.5 dB.
 * The sink is three fixed units (63 nA) plus five fingers on cmc, which copy about 29 nA at
 * balance against the 32 nA needed.
-XMS1 fp ib_a VSS VSS sg13_lv_nmos w=6u l=8u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three sink units
-XMS2 fn ib_a VSS VSS sg13_lv_nmos w=6u l=8u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u ; three sink units
+XMS1 fp ib_a VSS VSS sg13_lv_nmos w=12u l=16u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u ; three sink units, sigma(dI) 0.8 % of 63 nA
+XMS2 fn ib_a VSS VSS sg13_lv_nmos w=12u l=16u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u ; three sink units
 XMC1 fp cmc VSS VSS sg13_lv_nmos w=4u l=8u ng=5 as=0.88p ad=0.88p ps=7u pd=7u ; CM control, five 0.8u x 8u fingers like the lpf_cmfb ctl diode
 XMC2 fn cmc VSS VSS sg13_lv_nmos w=4u l=8u ng=5 as=0.88p ad=0.88p ps=7u pd=7u ; CM control
 XMK1 outp gkp fp VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; NMOS cascode unit

@@ -2,9 +2,9 @@
 .subckt lpf_stage_b VDD VSS in_p in_n t_int outp outn cmc ib_b
 
 * BIAS
-XMB1 ib_b ib_b VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink unit diode, 21 nA, IC 0.13
+XMB1 ib_b ib_b VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit diode, 21 nA, IC 0.10; 64 um2 so that the sinks, the largest offset source, match to 0.5 mV
 XMB2 pc nc nbl VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode unit, IC 0.01
-XMB3 nbl ib_b VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink unit, same drain voltage as the output sinks
+XMB3 nbl ib_b VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit, same drain voltage as the output sinks
 * The bleeder keeps the PMOS stack conducting while nc is still low, so the bias cannot rest at
 * zero. It adds about 2 nA to every PMOS load, which the sinks below are sized for.
 XMB4 pc ib_b nsu1 VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; start-up bleeder, three series fingers
@@ -30,8 +30,8 @@ XMI2 fp in_n t_int t_int sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u 
 * FOLDING
 * The sink is one fixed unit plus four fingers on cmc, which copy about 23 nA at balance,
 * the current that the load leaves.
-XMS1 fp ib_b VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink unit
-XMS2 fn ib_b VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink unit
+XMS1 fp ib_b VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit, sigma(dI) 1.4 % of 21 nA
+XMS2 fn ib_b VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit
 XMC1 fp cmc VSS VSS sg13_lv_nmos w=3.2u l=8u ng=4 as=0.728p ad=0.728p ps=5.82u pd=5.82u ; CM control, four 0.8u x 8u fingers like the lpf_cmfb ctl diode
 XMC2 fn cmc VSS VSS sg13_lv_nmos w=3.2u l=8u ng=4 as=0.728p ad=0.728p ps=5.82u pd=5.82u ; CM control
 XMK1 outp gkp fp VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; NMOS cascode unit, gm/gds 60

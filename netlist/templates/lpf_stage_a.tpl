@@ -1,9 +1,9 @@
 .subckt lpf_stage_a VDD VSS in_p in_n fb_p fb_n q_p q_n t_in t_fb t_q outp outn cmc ib_a
 
 * BIAS
-M XMB1 ib_a ib_a VSS VSS n 2 8 ; sink unit diode, 21 nA, IC 0.13
+M XMB1 ib_a ib_a VSS VSS n 4 16 ; sink unit diode, 21 nA, IC 0.10; 64 um2 so that the sinks, the largest offset source, match to 0.5 mV
 M XMB2 pc nc nbl VSS n 8 4 ; cascode unit, IC 0.01
-M XMB3 nbl ib_a VSS VSS n 2 8 ; sink unit, same drain voltage as the output sinks
+M XMB3 nbl ib_a VSS VSS n 4 16 ; sink unit, same drain voltage as the output sinks
 * The bleeder keeps the PMOS stack conducting while nc is still low, so the bias cannot rest at
 * zero. It adds about 2 nA to every PMOS load, which the sinks below are sized for.
 M XMB4 pc ib_a nsu1 VSS n 0.5 8 ; start-up bleeder, three series fingers
@@ -38,8 +38,8 @@ M XMQ2 fn q_n t_q t_q p 14.14 4 ng2 ; as XMQ1
 * to 16 mV in one mismatch sample, and the gm_fb pair's compression then lifted the DC gain 0.5 dB.
 * The sink is three fixed units (63 nA) plus five fingers on cmc, which copy about 29 nA at
 * balance against the 32 nA needed.
-M XMS1 fp ib_a VSS VSS n 6 8 ng3 ; three sink units
-M XMS2 fn ib_a VSS VSS n 6 8 ng3 ; three sink units
+M XMS1 fp ib_a VSS VSS n 12 16 ng3 ; three sink units, sigma(dI) 0.8 % of 63 nA
+M XMS2 fn ib_a VSS VSS n 12 16 ng3 ; three sink units
 M XMC1 fp cmc VSS VSS n 4 8 ng5 ; CM control, five 0.8u x 8u fingers like the lpf_cmfb ctl diode
 M XMC2 fn cmc VSS VSS n 4 8 ng5 ; CM control
 M XMK1 outp gkp fp VSS n 8 4 ; NMOS cascode unit

@@ -1,9 +1,9 @@
 .subckt lpf_stage_b VDD VSS in_p in_n t_int outp outn cmc ib_b
 
 * BIAS
-M XMB1 ib_b ib_b VSS VSS n 2 8 ; sink unit diode, 21 nA, IC 0.13
+M XMB1 ib_b ib_b VSS VSS n 4 16 ; sink unit diode, 21 nA, IC 0.10; 64 um2 so that the sinks, the largest offset source, match to 0.5 mV
 M XMB2 pc nc nbl VSS n 8 4 ; cascode unit, IC 0.01
-M XMB3 nbl ib_b VSS VSS n 2 8 ; sink unit, same drain voltage as the output sinks
+M XMB3 nbl ib_b VSS VSS n 4 16 ; sink unit, same drain voltage as the output sinks
 * The bleeder keeps the PMOS stack conducting while nc is still low, so the bias cannot rest at
 * zero. It adds about 2 nA to every PMOS load, which the sinks below are sized for.
 M XMB4 pc ib_b nsu1 VSS n 0.5 8 ; start-up bleeder, three series fingers
@@ -29,8 +29,8 @@ M XMI2 fp in_n t_int t_int p 10 4 ; as XMI1
 * FOLDING
 * The sink is one fixed unit plus four fingers on cmc, which copy about 23 nA at balance,
 * the current that the load leaves.
-M XMS1 fp ib_b VSS VSS n 2 8 ; sink unit
-M XMS2 fn ib_b VSS VSS n 2 8 ; sink unit
+M XMS1 fp ib_b VSS VSS n 4 16 ; sink unit, sigma(dI) 1.4 % of 21 nA
+M XMS2 fn ib_b VSS VSS n 4 16 ; sink unit
 M XMC1 fp cmc VSS VSS n 3.2 8 ng4 ; CM control, four 0.8u x 8u fingers like the lpf_cmfb ctl diode
 M XMC2 fn cmc VSS VSS n 3.2 8 ng4 ; CM control
 M XMK1 outp gkp fp VSS n 8 4 ; NMOS cascode unit, gm/gds 60

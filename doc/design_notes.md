@@ -87,3 +87,9 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - In that run passband_gain missed at mismatch sample 7 at every corner: +0.49, +0.55 and +0.43 dB at tt, slow and fast. The operating point of that sample (tt) has 15.8 mV of differential offset at the output and 4.7 mV at v1, against 4.4 and 3.1 mV for sample 7 of the first cut. The gm_fb pair then sits at x = v2 / 2 n UT of about 0.2, where its gm is down 4 %, and the DC gain gm_in / gm_fb rises by the same amount. Adding devices changes which draw each device gets, so sample 7 is not the same part as before. Stage A's three load units a side became redundant once its cascodes were boosted, so they went back to one unit, with the old sink of three units and five CM fingers. That took fold_gm stage A from 0.19 to 0.13 % (tt), the same sample's output offset to 13.6 mV and its gain error to +0.36 dB, still outside 0.3 dB. The other nine samples at tt lie within -0.03 to +0.12 dB. The row is open and listed.
 - The planted cal_en fault made the power bench stop with 'timestep too small' at vcm (tt) while stage A had three load units. With one unit it converges and reads 1.80 uW, so supply_power catches the fault again.
 - The first whole run after the merge gave trial 1 a charge error of -51.7 % at slow with the 150 us pulse (recalibrate). The replica's cascode boosters hang on the load gate line pb, which is parked at VDD while the replica is off, so they wake with the loads and the cascode gates settle later. A sweep of the pulse at slow gave -0.023 % at 250 us, -0.023 % at 400 us and +0.002 % at 600 us, each search ending at code 7 (recalibrate, signoff sim with --at t_pulse). The minimum rst_n pulse is now 250 us, as long as t_ready after power-up. 200 us was not run.
+
+## Offset of the stages and the passband gain
+
+- passband_gain missed at mismatch sample 7 (+0.36 / +0.41 / +0.32 dB at tt, slow and fast). An operating point of that sample at tt, with the drain current of every fold device printed, showed where the 13.6 mV output offset comes from. Stage A's two sink groups differed by 3.6 nA (59.8 against 56.2 nA), its loads by 0.3 nA and its CM fingers by 0.06 nA; stage B's sinks differed by 1.5 nA, its loads by 0.9 nA and its CM fingers by 0.3 nA. Stage B's imbalance puts 4.7 mV on v1, which the gm_q pair (sqrt 2 times gm_fb) adds to stage A's own. So the gm_fb pair carried 8.3 nA of imbalance, mostly from the sinks, which run in weak inversion (gm/ID about 29 /V), where a V_T step of sigma 0.56 mV (stage A, 48 um2) or 0.98 mV (stage B, 16 um2) moves the current by 1.6 to 2.8 %.
+- The sinks and their bias diodes (XMB1, XMB3, XMS1, XMS2 in both stages) went from 2u x 8u units to 4u x 16u, the same W/L and inversion coefficient (0.10 at 21 nA, gm/ID tables at L = 16 um, which the table generator now sweeps too) at four times the area, so their V_T mismatch halves. The number and order of devices did not change, so each sample keeps its draws. passband_gain at sample 7 went to +0.164, +0.186 and +0.148 dB at tt, slow and fast, and the ten samples a corner lie within -0.034 to +0.186 dB (ac_response, signoff sim, schematic core). fold_gm, cmfb_loop, node_cap and startup at tt and slow were unchanged within 0.01 % and 0.1 deg; the noise bench went from 101.6 to 98.0 uVrms at tt, the sinks' flicker noise being lower.
+- The CM fingers were left at 0.8u x 8u, because they copy the lpf_cmfb control diode, which the replica shares, and an L of 16 um would shift V_T by 12 mV against that diode.
