@@ -12,6 +12,8 @@ LAYERS = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m
               vmim=(129, 0), psd=(14, 0), nwell=(31, 0), nbl=(32, 0), sub=(40, 0), sal=(28, 0), polyres=(128, 0),
               extb=(111, 0), resmark=(52, 0))
 TEXT = dict(m1=8, m2=10, m3=30, m4=50)
+# Length of one rppd unit (R_lsb), the same as lu in netlist/make_bias_core.py.
+RES_L = 88.7
 
 top = gdstk.Cell("lpf_bias_core")
 
@@ -137,11 +139,11 @@ def isolate(x0, x1, ys):
 
 
 def rppd(x, y):
-    """One rppd unit, w 0.5 um, l 87.7 um, body from (x, y) upwards, as the kit's PCell draws it.
+    """One rppd unit, w 0.5 um, l RES_L, body from (x, y) upwards, as the kit's PCell draws it.
 
     Its pSD, EXTBlock and SalBlock are drawn once over the whole array by the caller.
     """
-    h = 87.7
+    h = RES_L
     rect("poly", x, y - 0.43, x + 0.5, y + h + 0.43)
     for c0 in (y - 0.36, y + h + 0.2):
         rect("cont", x + 0.07, c0, x + 0.43, c0 + 0.16)
@@ -244,18 +246,18 @@ UNITS, PITCH = 67, 1.0
 for column in range(UNITS + 2):
     rppd(column * PITCH, 0)
 right = (UNITS + 1) * PITCH + 0.5
-rect("psd", -0.18, -0.61, right + 0.18, 88.31)
-rect("extb", -0.18, -0.61, right + 0.18, 88.31)
-rect("extb", -0.2, 0, right + 0.2, 87.7)
-rect("sal", -0.2, 0, right + 0.2, 87.7)
+rect("psd", -0.18, -0.61, right + 0.18, RES_L + 0.61)
+rect("extb", -0.18, -0.61, right + 0.18, RES_L + 0.61)
+rect("extb", -0.2, 0, right + 0.2, RES_L)
+rect("sal", -0.2, 0, right + 0.2, RES_L)
 for k in range(1, UNITS):
-    y0, y1 = (87.83, 88.13) if k % 2 else (-0.43, -0.13)
+    y0, y1 = (RES_L + 0.13, RES_L + 0.43) if k % 2 else (-0.43, -0.13)
     rect("m1", k * PITCH + 0.02, y0, (k + 1) * PITCH + 0.48, y1)
-rect("m1", UNITS * PITCH + 0.02, 87.83, (UNITS + 1) * PITCH + 0.48, 88.13)
+rect("m1", UNITS * PITCH + 0.02, RES_L + 0.13, (UNITS + 1) * PITCH + 0.48, RES_L + 0.43)
 for x0, x1 in ((-0.7, 0.48), ((UNITS + 1) * PITCH + 0.02, (UNITS + 1) * PITCH + 1.2)):
     rect("m1", x0, -0.43, x1, -0.13)
-    rect("m1", x0, 87.83, x1, 88.13)
-    rect("m1", x0 if x0 < 0 else x1 - 0.5, -0.43, x0 + 0.5 if x0 < 0 else x1, 88.13)
+    rect("m1", x0, RES_L + 0.13, x1, RES_L + 0.43)
+    rect("m1", x0 if x0 < 0 else x1 - 0.5, -0.43, x0 + 0.5 if x0 < 0 else x1, RES_L + 0.43)
 
 trims = wires.channel(-11.25, ["s2", "t", "t4", "t3", "t2", "t1", "VSS", "VDD",
                                "tb4", "tb3", "tb2", "tb1", "tb0", "trim4", "trim3", "trim2", "trim1", "trim0"])

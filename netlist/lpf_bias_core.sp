@@ -85,81 +85,81 @@ XMST2 x1 w y1 VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=
 * TRIM RESISTOR
 * The segments sit at the bottom, largest first, so the gate leakage of a closed switch
 * (0.1 nA at fast) flows through few units. At the top it bent the steps by 0.4 LSB.
-XR1 s2 r0u_1 VSS rppd w=0.5u l=87.7u b=0 ; unit of R_lsb, R0 is 36 units
-XR2 r0u_1 r0u_2 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR3 r0u_2 r0u_3 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR4 r0u_3 r0u_4 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR5 r0u_4 r0u_5 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR6 r0u_5 r0u_6 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR7 r0u_6 r0u_7 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR8 r0u_7 r0u_8 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR9 r0u_8 r0u_9 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR10 r0u_9 r0u_10 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR11 r0u_10 r0u_11 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR12 r0u_11 r0u_12 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR13 r0u_12 r0u_13 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR14 r0u_13 r0u_14 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR15 r0u_14 r0u_15 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR16 r0u_15 r0u_16 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR17 r0u_16 r0u_17 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR18 r0u_17 r0u_18 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR19 r0u_18 r0u_19 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR20 r0u_19 r0u_20 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR21 r0u_20 r0u_21 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR22 r0u_21 r0u_22 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR23 r0u_22 r0u_23 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR24 r0u_23 r0u_24 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR25 r0u_24 r0u_25 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR26 r0u_25 r0u_26 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR27 r0u_26 r0u_27 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR28 r0u_27 r0u_28 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR29 r0u_28 r0u_29 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR30 r0u_29 r0u_30 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR31 r0u_30 r0u_31 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR32 r0u_31 r0u_32 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR33 r0u_32 r0u_33 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR34 r0u_33 r0u_34 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR35 r0u_34 r0u_35 VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR36 r0u_35 t VSS rppd w=0.5u l=87.7u b=0 ; R0 unit
-XR37 t r4_1 VSS rppd w=0.5u l=87.7u b=0 ; segment of 16
-XR38 r4_1 r4_2 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR39 r4_2 r4_3 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR40 r4_3 r4_4 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR41 r4_4 r4_5 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR42 r4_5 r4_6 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR43 r4_6 r4_7 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR44 r4_7 r4_8 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR45 r4_8 r4_9 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR46 r4_9 r4_10 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR47 r4_10 r4_11 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR48 r4_11 r4_12 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR49 r4_12 r4_13 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR50 r4_13 r4_14 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR51 r4_14 r4_15 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR52 r4_15 t4 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
+XR1 s2 r0u_1 VSS rppd w=0.5u l=88.7u b=0 ; unit of R_lsb, R0 is 36 units
+XR2 r0u_1 r0u_2 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR3 r0u_2 r0u_3 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR4 r0u_3 r0u_4 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR5 r0u_4 r0u_5 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR6 r0u_5 r0u_6 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR7 r0u_6 r0u_7 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR8 r0u_7 r0u_8 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR9 r0u_8 r0u_9 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR10 r0u_9 r0u_10 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR11 r0u_10 r0u_11 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR12 r0u_11 r0u_12 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR13 r0u_12 r0u_13 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR14 r0u_13 r0u_14 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR15 r0u_14 r0u_15 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR16 r0u_15 r0u_16 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR17 r0u_16 r0u_17 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR18 r0u_17 r0u_18 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR19 r0u_18 r0u_19 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR20 r0u_19 r0u_20 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR21 r0u_20 r0u_21 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR22 r0u_21 r0u_22 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR23 r0u_22 r0u_23 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR24 r0u_23 r0u_24 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR25 r0u_24 r0u_25 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR26 r0u_25 r0u_26 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR27 r0u_26 r0u_27 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR28 r0u_27 r0u_28 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR29 r0u_28 r0u_29 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR30 r0u_29 r0u_30 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR31 r0u_30 r0u_31 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR32 r0u_31 r0u_32 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR33 r0u_32 r0u_33 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR34 r0u_33 r0u_34 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR35 r0u_34 r0u_35 VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR36 r0u_35 t VSS rppd w=0.5u l=88.7u b=0 ; R0 unit
+XR37 t r4_1 VSS rppd w=0.5u l=88.7u b=0 ; segment of 16
+XR38 r4_1 r4_2 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR39 r4_2 r4_3 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR40 r4_3 r4_4 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR41 r4_4 r4_5 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR42 r4_5 r4_6 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR43 r4_6 r4_7 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR44 r4_7 r4_8 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR45 r4_8 r4_9 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR46 r4_9 r4_10 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR47 r4_10 r4_11 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR48 r4_11 r4_12 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR49 r4_12 r4_13 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR50 r4_13 r4_14 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR51 r4_14 r4_15 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR52 r4_15 t4 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XMT4 t tb4 t4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
 XI4 tb4 trim4 VDD VSS sg13g2_inv_1
-XR53 t4 r3_1 VSS rppd w=0.5u l=87.7u b=0 ; segment of 8
-XR54 r3_1 r3_2 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR55 r3_2 r3_3 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR56 r3_3 r3_4 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR57 r3_4 r3_5 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR58 r3_5 r3_6 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR59 r3_6 r3_7 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR60 r3_7 t3 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
+XR53 t4 r3_1 VSS rppd w=0.5u l=88.7u b=0 ; segment of 8
+XR54 r3_1 r3_2 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR55 r3_2 r3_3 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR56 r3_3 r3_4 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR57 r3_4 r3_5 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR58 r3_5 r3_6 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR59 r3_6 r3_7 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR60 r3_7 t3 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XMT3 t4 tb3 t3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
 XI3 tb3 trim3 VDD VSS sg13g2_inv_1
-XR61 t3 r2_1 VSS rppd w=0.5u l=87.7u b=0 ; segment of 4
-XR62 r2_1 r2_2 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR63 r2_2 r2_3 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
-XR64 r2_3 t2 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
+XR61 t3 r2_1 VSS rppd w=0.5u l=88.7u b=0 ; segment of 4
+XR62 r2_1 r2_2 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR63 r2_2 r2_3 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
+XR64 r2_3 t2 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XMT2 t3 tb2 t2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
 XI2 tb2 trim2 VDD VSS sg13g2_inv_1
-XR65 t2 r1_1 VSS rppd w=0.5u l=87.7u b=0 ; segment of 2
-XR66 r1_1 t1 VSS rppd w=0.5u l=87.7u b=0 ; segment unit
+XR65 t2 r1_1 VSS rppd w=0.5u l=88.7u b=0 ; segment of 2
+XR66 r1_1 t1 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XMT1 t2 tb1 t1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
 XI1 tb1 trim1 VDD VSS sg13g2_inv_1
-XR67 t1 VSS VSS rppd w=0.5u l=87.7u b=0 ; segment of 1
+XR67 t1 VSS VSS rppd w=0.5u l=88.7u b=0 ; segment of 1
 XMT0 t1 tb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
 XI0 tb0 trim0 VDD VSS sg13g2_inv_1
 

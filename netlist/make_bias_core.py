@@ -4,7 +4,7 @@ from pathlib import Path
 
 from mosline import mos, stack
 
-P = dict(lu=87.7, n0=36, mw_w=2.0, nf=4, q_n=4, mst_w=0.3, mst_l=4, sw_w=0.5, cs=12)
+P = dict(lu=88.7, n0=36, mw_w=2.0, nf=4, q_n=4, mst_w=0.3, mst_l=4, sw_w=0.5, cs=12)
 
 L = []
 a = L.append
