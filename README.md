@@ -64,7 +64,7 @@ The project needs the `signoff` command, which judges every locked row of signof
 
 ## Design
 
-- **Bias.** lpf_bias_core is a Vittoz reference with a unit and a 4x isolated NMOS (W/L 4/32 per unit), each body tied to its own source, so I_ref = n UT ln4 / R. NMOS cascodes and a level-shifting follower hold M1 at 8.5 UT or more, a cascoded PMOS mirror forces equal branches, and a start-up leg injects current only while the loop is off. R is 36 + code units of rppd (w 0.5 um, l 87.7 um), about 2.33 MOhm at code 16 with R_lsb = 45 kOhm. lpf_bias_dist copies I_ref into one array of cascoded PMOS tails (17 fingers of 3u x 1.6u per unit tail, t_q at 17:12) driven by a diode at 8 I_ref, and gates the replica's currents with cal_en.
+- **Bias.** lpf_bias_core is a Vittoz reference with a unit and a 4x isolated NMOS (W/L 4/32 per unit), each body tied to its own source, so I_ref = n UT ln4 / R. NMOS cascodes and a level-shifting follower hold M1 at 8.5 UT or more, a cascoded PMOS mirror forces equal branches, and a start-up leg injects current only while the loop is off. R is 36 + code units of rppd (w 0.5 um, l 88.7 um), about 2.35 MOhm at code 16 with R_lsb = 45.2 kOhm. lpf_bias_dist copies I_ref into one array of cascoded PMOS tails (17 fingers of 3u x 1.6u per unit tail, t_q at 17:12) driven by a diode at 8 I_ref, and gates the replica's currents with cal_en.
 - **Filter.** Each stage is a fully differential folded cascode with PMOS input pairs of 10u x 4u at 21 nA per device (unit gm 0.63 uS), wells tied to the common source. Stage A sums the input, feedback and damping pairs (damping tail at sqrt 2), stage B has one pair. Input and output common mode is vcm = 0.35 V. Each stage's common mode is held by an lpf_cmfb amplifier, three offset PMOS pairs per side so that its sense stays linear over +-150 mV.
 - **Calibration.** lpf_replica is six unit pairs on a six-fold copy of stage B's fold, with NMOS switches that precharge C_cal, chop the step and the outputs at cycle 32 and hold the result. While cal_en is low, lpf_bias_dist gates the replica's tail and bias currents and the replica parks its load gate at VDD. lpf_comp samples C_cal only in the compare phase. lpf_cal runs 64 integrate and 2 compare cycles per bit from the reset code 10000, after 4, 22, 16, 12 and 12 settle cycles for the five trials. The first trial keeps the reset code, so its settle cycles went to the 8 and 4 LSB steps, whose bias chain needs about 20 us. done is asserted 396 cycles plus two cycles of reset synchronisation after rst_n.
 
