@@ -57,16 +57,47 @@ def _netlists(values_csv):
         return {row["where"]: row["netlist"] for row in csv.DictReader(handle) if row["row"] == "corner_calibrated"}
 
 
-def monte_carlo(root, jobs, commit):
+def _sample_folders(bench_folder, corner):
+    """The sample folders of one corner, in sample order. signoff numbers them from the seed on
+    (seed 2 gives 20001, 20002, ...), so they are found, not assumed."""
+    found = [(int(path.name.rsplit("_", 1)[1]), path) for path in bench_folder.glob(f"{corner}_sample_*")
+             if path.name.rsplit("_", 1)[1].isdigit()]
+    return [path for _, path in sorted(found)]
+
+
+def _stamp(out, commit, command):
+    """Writes which commit and command made a run folder, so that a record written again from it names them."""
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "made_by.txt").write_text(f"{commit}\n{command}\n")
+
+
+def _made_by(out):
+    stamp = out / "made_by.txt"
+    if not stamp.exists():
+        raise RuntimeError(f"{stamp} is missing, so the run that made {out} is not known")
+    commit, command = stamp.read_text().splitlines()[:2]
+    return commit, command
+
+
+def monte_carlo(root, jobs, commit, simulate=True):
     out = root / "build" / "records" / "monte_carlo"
-    done, command = _signoff_sim(root, "signoff/lpf.toml", ["calibrate"], CORNERS, out, jobs,
-                                 ["--samples", str(MONTE_CARLO_SAMPLES), "--seed", str(MONTE_CARLO_SEED)])
+    if simulate:
+        _, command = _signoff_sim(root, "signoff/lpf.toml", ["calibrate"], CORNERS, out, jobs,
+                                  ["--samples", str(MONTE_CARLO_SAMPLES), "--seed", str(MONTE_CARLO_SEED)])
+        # The commit was read before the run, so edits made while it ran do not stamp it.
+        _stamp(out, commit, command)
+    commit, command = _made_by(out)
     netlists = _netlists(out / "spec" / "values.csv")
     rows, summary, failures = [], [], 0
     for corner in CORNERS:
+        folders = _sample_folders(out / "spec" / "calibrate", corner)
+        if len(folders) != MONTE_CARLO_SAMPLES:
+            failures += MONTE_CARLO_SAMPLES - len(folders)
+            rows.append(f"| {corner} | | | | | failed: {len(folders)} sample folders instead of {MONTE_CARLO_SAMPLES} |")
         found = []
-        for sample in range(1, MONTE_CARLO_SAMPLES + 1):
-            figures, reason = _post_figures(out / "spec" / "calibrate" / f"{corner}_sample_{sample}")
+        for folder in folders:
+            sample = folder.name.rsplit("_", 1)[1]
+            figures, reason = _post_figures(folder)
             if figures is None:
                 failures += 1
                 rows.append(f"| {corner} | {sample} | | | | failed: {reason} |")
@@ -88,8 +119,12 @@ def monte_carlo(root, jobs, commit):
     text = ("# Calibrated corner over mismatch samples\n\n"
             f"The calibrate bench at tt, slow and fast with {MONTE_CARLO_SAMPLES} mismatch samples a corner, drawn "
             f"with seed {MONTE_CARLO_SEED} (the sign-off run uses signoff's default seed), by `make monte-carlo` on "
-            f"{commit}: `{command}`. Each corner is the calibrate bench's figure f3db_hz at the code that the "
-            "logic found. The last column names the netlist that signoff simulated for the core.\n\n"
+            f"{commit}: `{command}`. signoff numbers the samples from the seed on. Each corner is the calibrate "
+            "bench's figure f3db_hz at the code that the logic found. The last column names the netlist that signoff "
+            "simulated for the core."
+            + ("" if simulate else f" This record was written from those runs by `python3 -m lpf.records monte_carlo "
+               f"--read-only` with lpf/records.py of {_commit(Path(__file__).resolve().parents[1])}.")
+            + "\n\n"
             "| Corner | Samples run | Least (Hz) | Greatest (Hz) | Mean (Hz) | Sigma (Hz) | Outside 9.4 to 10.6 kHz |\n"
             "|---|---|---|---|---|---|---|\n" + "\n".join(summary) + "\n\n"
             f"{failures} of {len(CORNERS) * MONTE_CARLO_SAMPLES} sample runs failed.\n\n"
@@ -98,8 +133,10 @@ def monte_carlo(root, jobs, commit):
     return text, failures == 0
 
 
-def crossings(root, jobs, commit):
+def crossings(root, jobs, commit, simulate=True):
     out = root / "build" / "records" / "crossings"
+    if not simulate:
+        raise RuntimeError("the crossings record is read from signoff's printout, so it is written only by a run")
     done, command = _signoff_sim(root, "tb/crossings.toml", CROSSING_BENCHES, CROSSINGS, out, jobs,
                                  ["--samples", "0"])
     lines = done.stdout.splitlines()
@@ -139,10 +176,12 @@ def main(argv=None):
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--folder", default="doc/records")
+    parser.add_argument("--read-only", action="store_true",
+                        help="write the record from the runs already in build/records, named by their made_by.txt")
     args = parser.parse_args(argv)
     root = Path.cwd()
     # The commit is read before the run, so that edits made while it runs do not stamp the record.
-    text, complete = RECORDS[args.record](root, args.jobs, _commit(root))
+    text, complete = RECORDS[args.record](root, args.jobs, _commit(root), simulate=not args.read_only)
     Path(args.folder).mkdir(parents=True, exist_ok=True)
     (Path(args.folder) / f"{args.record}.md").write_text(text)
     print(text)

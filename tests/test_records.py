@@ -25,3 +25,16 @@ def test_a_garbled_value_is_not_read_as_a_figure(tmp_path):
     (tmp_path / "post.log").write_text("f3db_hz = nan-ish\ncode = 14\n")
     figures, reason = records._post_figures(tmp_path)
     assert figures is None and "f3db_hz" in reason
+
+
+def test_sample_folders_are_found_in_sample_order_whatever_their_numbers(tmp_path):
+    for name in ("tt_sample_20010", "tt_sample_20002", "tt_sample_20001", "tt", "slow_sample_20001"):
+        (tmp_path / name).mkdir()
+    assert [path.name for path in records._sample_folders(tmp_path, "tt")] == [
+        "tt_sample_20001", "tt_sample_20002", "tt_sample_20010"]
+
+
+def test_a_run_folder_without_its_stamp_fails(tmp_path):
+    import pytest
+    with pytest.raises(RuntimeError, match="made_by.txt"):
+        records._made_by(tmp_path)
