@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults with a failing case each. A second review of the plan added three cases (S1 to S3). The table gives each case, its severity, the fix, and the test or run that covers it with its present result. Results name the run that produced them. Those of the sign-off run on 4bd1dce simulate the core from its extracted layout and every other block from its schematic; earlier runs are schematic only.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults with a failing case each. A second review of the plan added three cases (S1 to S3). The table gives each case, its severity, the fix, and the test or run that covers it with its present result. Results name the run that produced them. Those of the sign-off run on 3bea6f0 simulate the core from its extracted layout and every other block from its schematic; earlier runs are schematic only.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - C_cal's node did not match C2's node: comparator inputs add 60 to 170 fF, so tt calibrated about 4 % high.
      - serious
      - C_cal is the same six-cell cap_cmim structure as C2, the comparator is switched on only in the compare phase, and a 0.2 pF cap_cmim on each C_cal node stands for C2's next-stage load.
-     - Bench node_cap, row review_c2_ccal_match (+-0.5 %): +0.02, +0.05 and -0.03 % at tt, slow and fast (10.26, 11.27 and 9.25 pF of C2, sign-off run).
+     - Bench node_cap, row review_c2_ccal_match (+-0.5 %): +0.01, +0.06 and -0.06 % at tt, slow and fast (sign-off run on 3bea6f0).
    * - R4
      - Calibration could start before the bias settled: at fast with rst_n released at the end of the ramp, bit 4 was cleared and the corner landed near 11.8 kHz.
      - serious
      - rst_n is released at t_ready = 250 us, taken from the slow corner's settling to 0.1 %. The calibrate bench releases rst_n at t_ready at every corner.
-     - Bench startup, row review_t_ready (at most 250 us): 88.1, 142.6 and 77.6 us to 0.1 % at tt, slow and fast (sign-off run), for the reference, the unit tail and the replica tail.
+     - Bench startup, row review_t_ready (at most 250 us): 89.0, 151.4 and 74.8 us to 0.1 % at tt, slow and fast (sign-off run on 3bea6f0), for the reference, the unit tail and the replica tail.
    * - R5
      - M1 left saturation at fast, 70 C, and DIBL reached V_R, so I_ref rose 20 to 34 % and fast needed codes beyond 31.
      - serious
      - NMOS cascodes on M1 and M2. M1 is closed through its cascode and a level-shifting follower, because a plain diode through the cascode cannot reach 5 UT at fast.
-     - Bench core_dc, row review_m1_vds (at least 5 UT): 13.1, 17.7 and 8.5 UT at tt, slow and fast (sign-off run). Review run R5 (make review-r5, doc/records/r5.md), the Vittoz pair at -3, 0 and +3 sigma (1.16 mV at 3 sigma from the kit's A_VT): M1 at 8.3 to 8.6 UT at fast, and the calibration finds codes 5 to 7 at slow and 24 to 26 at fast, inside 0 to 31.
+     - Bench core_dc, row review_m1_vds (at least 5 UT): 13.1, 17.7 and 8.5 UT at tt, slow and fast (sign-off run on 3bea6f0). Review run R5 (make review-r5, doc/records/r5.md), the Vittoz pair at -3, 0 and +3 sigma (1.16 mV at 3 sigma from the kit's A_VT): M1 at 8.3 to 8.6 UT at fast, and the calibration finds codes 5 to 7 at slow and 24 to 26 at fast, inside 0 to 31.
    * - R6
      - The replica's CMFB loop had a sixth of a stage's load, giving it 16 to 30 deg.
      - moderate
@@ -51,27 +51,27 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - An 8 pF bias line could not start within 200 us at slow from the reset code.
      - moderate
      - Each line's slew C V_SG / I_diode is kept at 100 us or less at slow (51 us for the 7.3 pF array line).
-     - Row bias_startup (at most 200 us): 47.2, 44.0 and 52.0 us at tt, slow and fast (startup, sign-off run).
+     - Row bias_startup (at most 200 us): 44.6, 26.7 and 47.8 us at tt, slow and fast (startup, sign-off run on 3bea6f0).
    * - R9
      - With M2's body at VSS, n stayed in gm and added +-7 % to the trim range and drift.
      - moderate
      - M1 and M2 are isolated NMOS, each body tied to its own source, so I = n UT ln4 / R.
-     - Row review_vr_over_ut_ln4 prints V_R / (UT ln4): 1.326, 1.311 and 1.352 at tt, slow and fast (core_dc, sign-off run). LVS of the isolated wells waits for the drawn core (listed).
+     - Row review_vr_over_ut_ln4 prints V_R / (UT ln4): 1.325, 1.310 and 1.351 at tt, slow and fast (core_dc, sign-off run on 3bea6f0). The drawn core keeps the isolated wells, and netgen LVS of Magic's extraction matches them (signoff/lpf_bias_core.toml).
    * - R10
      - With damping on v2, gm_int saw 1.41 vin and its HD3 did not cancel, about -50 dBc.
      - moderate
      - Damping moved to v1, the classic Tow-Thomas.
-     - Row thd: -61.2, -57.8 and -65.4 dBc at tt, slow and fast (sign-off run).
+     - Row thd: -61.4, -58.0 and -65.6 dBc at tt, slow and fast (sign-off run on 3bea6f0).
    * - S1
      - The tanh correction had the wrong sign. At 10 mV the pairs deliver about 0.8 % less charge than gm Vstep, so raising the reference made the search balance 1.5 % high.
      - serious
      - The reference is lowered by the compression as well as by half a code-0 step: 241.3 mV x (1 - 0.008 - 0.013) = 236.4 mV for a 10 mV step.
-     - Bench balance, row review_balance_point (within 0.6 %): a 10 mV trial at code 16 against two trials at +-0.5 mV, whose discharge rate scaled to 10 mV stands for 6 gm Vstep 64 us / C_node. The trial discharges 0.40, 0.55 and 0.12 % less than that times 1 - 0.74 % at tt, slow and fast (sign-off run on 4bd1dce). The reference stays at 236.4 mV, because the fixes of D1 do not touch the pairs or the trim step.
+     - Bench balance, row review_balance_point (within 0.6 %): a 10 mV trial at code 16 against two trials at +-0.5 mV, whose discharge rate scaled to 10 mV stands for 6 gm Vstep 64 us / C_node. The trial discharges 0.40, 0.55 and 0.12 % less than that times 1 - 0.74 % at tt, slow and fast (sign-off run on 3bea6f0). The reference stays at 236.4 mV, because the fixes of D1 do not touch the pairs or the trim step.
    * - S2
      - The settling budget counted one 6 us lag, but the replica sees the core's lag and a 10 us tail line in series, so trial 2 could be off by 1.5 %.
      - moderate
      - The array diode runs at 8 I_ref instead of 4, and lpf_cal gives the five trials 4, 22, 16, 12 and 12 settle cycles, because the reset code needs none and the 8 and 4 LSB steps need about 20 us. Calibration takes 398 of the 400 cycles.
-     - Row review_trial_charge_error (at most 0.2 %, tt), the charge error of trials 2 and 3 from the tail's settling: 0.12 % at tt (met, sign-off run). The calibrate bench prints 0.11 and 0.15 % at slow and fast.
+     - Row review_trial_charge_error (at most 0.2 %, tt), the charge error of trials 2 and 3 from the tail's settling: 0.15 % at tt (met, sign-off run on 3bea6f0). The calibrate bench prints 0.13 and 0.18 % at slow and fast in the same run.
    * - S3
      - A recalibration by a one-cycle rst_n pulse would start with a cold replica, and the first trial could lose 4.7 % of its charge.
      - moderate
@@ -81,22 +81,22 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The calibrated corner sat 3 to 4 % low at every corner. The replica's C_cal difference decayed 3.5 % in a window with no step, stage A lost 4 % of its pair gm into its fold against 1 % elsewhere, and the chop shared the op/on charge onto C_cal.
      - serious
      - Every NMOS cascode of both stages and the replica is driven by a PMOS-input booster, and the replica is chopped at its folding and load nodes instead of its outputs. The C_cal match caps grew to 12.2 um a side. The reference stays at 236.4 mV.
-     - Sign-off run on 4bd1dce, at tt, slow and fast: review_replica_decay (within 0.3 %) 0.054, 0.027 and 0.226 %; review_chop_step (within 0.12 mV) -0.002, -0.002 and -0.003 mV (replica_window); review_stage_a_gm and review_stage_b_gm (within 0.5 %) 0.13 and 0.01, 0.12 and 0.00, 0.18 and 0.06 % (fold_gm). corner_calibrated is met with 9697 to 10119 Hz over the twelve samples, and without mismatch the corner is 9963, 9886 and 9870 Hz (codes 15, 7 and 26), so slow and fast sit 1.1 and 1.3 % low, outside the 1 % aim (listed).
+     - Sign-off run on 3bea6f0 (extracted core), at tt, slow and fast: review_replica_decay (within 0.3 %) 0.054, 0.027 and 0.225 %; review_chop_step (within 0.12 mV) -0.002, -0.002 and -0.003 mV (replica_window); review_stage_a_gm and review_stage_b_gm (within 0.5 %) 0.14 and 0.01, 0.14 and 0.01, 0.20 and 0.07 % (fold_gm). Without mismatch the calibrated corner is 10045.9, 10003.8 and 9921.7 Hz (codes 14, 6 and 25), within 10 kHz +-1 %, after the rppd unit was lengthened to 88.7 um to place each corner in its code step (design notes); corner_calibrated is met with 9727 to 10168 Hz over the twelve samples.
    * - D2
      - At the same code the AC corner was 1.0 to 1.5 % above the corner that the calibrate bench read from its step response (tt code 14: 9810 against 9687 Hz).
      - serious
      - The 10 mV step compressed the input pairs, so the large-signal response was slower than the small-signal one. The calibrate bench now steps 2 mV, and AC corners are read from 100 points a decade, because 20 points read a Butterworth corner 0.2 % low.
-     - Bench corner_match, row review_step_ac_corner (within 0.3 %), code 01110 with the calibration path off: -0.035, -0.047 and -0.022 % at tt, slow and fast (sign-off run on 4bd1dce).
+     - Bench corner_match, row review_step_ac_corner (within 0.3 %), code 01110 with the calibration path off: -0.036, -0.052 and -0.023 % at tt, slow and fast (sign-off run on 3bea6f0).
    * - D3
      - After done the replica is off, and holding cal_en through reset turns it on only at the rst_n pulse. From the long-off rest state trial 1 discharged 11.8 % short at slow, so a part could end up to 13.7 % high.
      - serious
      - The replica stays off after done, because keeping its fold and CMFB biased would cost about 0.44 uW against 0.39 uW of margin under the power row at tt (estimate from the unit currents). A new calibration needs rst_n low for at least 250 us, during which the replica wakes. With the cascode boosters 150 us no longer sufficed (design notes).
-     - Bench recalibrate, from the operating point with the replica off and the previous code 0, row review_recalibration_charge_error (within 0.2 %, slow): -0.023 % with 250 us (sign-off run on 4bd1dce). At the crossing of tt transistors with bcs passives at 0 C the same bench gives -0.019 % (code 27, `signoff sim tb/crossings.toml recalibrate --corner tt_bcs_cold`).
+     - Bench recalibrate, from the operating point with the replica off and the previous code 0, row review_recalibration_charge_error (within 0.2 %, slow): -0.023 % with 250 us (sign-off run on 3bea6f0). At the crossing of tt transistors with bcs passives at 0 C the same bench gives -0.019 % (code 27, `signoff sim tb/crossings.toml recalibrate --corner tt_bcs_cold`).
    * - D4
      - The power and start-up benches loaded comp with 1 MOhm to VSS, which drew V / 1 MOhm wherever comp powered up high, and was the whole of the idle current at slow and fast.
      - moderate
      - comp is loaded by an sg13g2_inv_1 input, as by its next stage.
-     - Bench power at each corner's calibrated code: 1.03, 0.89 and 1.38 uW at tt, slow and fast (codes 15, 7 and 26, signoff sim on 4bd1dce); the supply_power row is stated at tt (1.01 uW at code 10000).
+     - Bench power at each corner's calibrated code: 1.03, 0.89 and 1.39 uW at tt, slow and fast (codes 14, 6 and 25, signoff sim on 3bea6f0); the supply_power row is stated at tt (0.99 uW at code 10000, sign-off run on 3bea6f0).
    * - D5
      - With cal_en low the replica's sinks leaked and its loads carried about 19 nA a side at fast, 70 C.
      - minor

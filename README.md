@@ -14,39 +14,39 @@ lpf is a second-order Butterworth low-pass with a 10 kHz corner for the biopoten
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` on commit 4bd1dce, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. lpf_bias_core is simulated from its extracted layout in every bench that contains it, and every other block from its schematic; the model is not built yet. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
+Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` on commit 3bea6f0, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. lpf_bias_core is simulated from its extracted layout in every bench that contains it, and every other block from its schematic; the model is not built yet. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Corner after calibration | 9.4 to 10.6 kHz | 9963 Hz (code 15) | 9886 Hz (code 7) | 9870 Hz (code 26) | calibrate |
-| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9697 to 10119 Hz | 9838 to 10104 Hz | 9718 to 10092 Hz | calibrate |
-| Step corner against AC corner, code 01110 | +-0.3 % | -0.035 % | -0.047 % | -0.022 % | corner_match |
+| Corner after calibration | 9.4 to 10.6 kHz | 10046 Hz (code 14) | 10004 Hz (code 6) | 9922 Hz (code 25) | calibrate |
+| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9805 to 10062 Hz | 9727 to 10168 Hz | 9748 to 9993 Hz | calibrate |
+| Step corner against AC corner, code 01110 | +-0.3 % | -0.036 % | -0.052 % | -0.023 % | corner_match |
 | Cycles from rst_n release to done | at most 400 | 397.5 | 397.5 | 397.5 | calibrate |
-| Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.15 % | 0.13 % | 0.17 % | calibrate |
+| Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.15 % | 0.13 % | 0.18 % | calibrate |
 | Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | -0.023 % | | recalibrate |
-| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.034 to +0.365 dB | -0.038 to +0.407 dB | -0.031 to +0.320 dB | ac_response |
-| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9264 to 9915 Hz | 7643 to 8238 Hz | 11388 to 12040 Hz | ac_response |
-| THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.5 dBc | -58.1 dBc | -65.7 dBc | thd |
-| Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.16 % | | | supply_shift |
-| Bias within 10 % after a 10 us ramp | at most 200 us | 44.3 us | 26.6 us | 47.3 us | startup |
-| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 88.4 us | 149.9 us | 74.1 us | startup |
-| Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 1.01 uW | | | power |
-| Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 15) | 0.89 uW (code 7) | 1.38 uW (code 26) | power |
-| CMFB phase margin, stage A / B / replica | at least 60 deg | 86.5 / 87.5 / 79.5 | 87.4 / 88.1 / 83.4 | 86.3 / 87.4 / 77.8 | cmfb_loop |
-| Replica C_cal difference lost over the window, no step | +-0.3 % | 0.054 % | 0.027 % | 0.226 % | replica_window |
+| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.031 to +0.165 dB | -0.034 to +0.187 dB | -0.027 to +0.149 dB | ac_response |
+| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9369 to 9807 Hz | 7757 to 8152 Hz | 11472 to 11912 Hz | ac_response |
+| THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.4 dBc | -58.0 dBc | -65.6 dBc | thd |
+| Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.15 % | | | supply_shift |
+| Bias within 10 % after a 10 us ramp | at most 200 us | 44.6 us | 26.7 us | 47.8 us | startup |
+| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 89.0 us | 151.4 us | 74.8 us | startup |
+| Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 0.99 uW | | | power |
+| Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 14) | 0.89 uW (code 6) | 1.39 uW (code 25) | power |
+| CMFB phase margin, stage A / B / replica | at least 60 deg | 86.5 / 87.5 / 79.5 | 87.4 / 88.1 / 83.3 | 86.3 / 87.5 / 77.9 | cmfb_loop |
+| Replica C_cal difference lost over the window, no step | +-0.3 % | 0.054 % | 0.027 % | 0.225 % | replica_window |
 | C_cal step at the chop, no step | +-0.12 mV | -0.002 mV | -0.002 mV | -0.003 mV | replica_window |
-| Stage A / B gm per unit pair against the replica's | +-0.5 % | 0.13 / 0.01 % | 0.12 / 0.00 % | 0.18 / 0.06 % | fold_gm |
+| Stage A / B gm per unit pair against the replica's | +-0.5 % | 0.14 / 0.01 % | 0.14 / 0.01 % | 0.20 / 0.07 % | fold_gm |
 | 10 mV trial against the small-signal discharge, less the compression | +-0.6 % | -0.40 % | -0.55 % | -0.12 % | balance |
 | C_cal node against C2 node | +-0.5 % | +0.01 % | +0.06 % | -0.06 % | node_cap |
 | Vittoz M1 V_DS / UT | at least 5 | 13.1 | 17.7 | 8.5 | core_dc |
-| Output noise 10 Hz to 10 kHz, estimate from .noise (stretch) | at most 80 uVrms | 101.6 | 96.2 | 109.7 | noise |
+| Output noise 10 Hz to 10 kHz, estimate from .noise (stretch) | at most 80 uVrms | 98.3 | 93.4 | 106.5 | noise |
 | Model corner against the transistors | at most 3 % | not built | | | model |
 
 (1) `signoff sim signoff/lpf.toml power --corner C --at code=N` on the same commit, one run a corner.
 
-The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` on the same commit: KLayout DRC without a violation, netgen LVS of Magic's extraction with 146 devices and 8 ports matched, and core_startup at 24.6, 26.0 and 23.5 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) finds no LU.b and no wide-metal spacing violation.
+The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` on the same commit: KLayout DRC without a violation, netgen LVS of Magic's extraction with 146 devices and 8 ports matched, and core_startup at 24.7, 26.2 and 23.6 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) finds no LU.b and no wide-metal spacing violation.
 
-The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch, slow and fast still sit 1.1 and 1.3 % below 10 kHz. Passband gain misses at one mismatch sample, whose output offset compresses the feedback pair (doc/design_notes.md), so that row is open. The noise stretch row is not met either. signoff/pending lists every row and part that is not met or not built yet, with its reason.
+The whole circuit calibrates itself at every corner. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt, slow and fast, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Every transistor row is met at every corner with its samples. The noise stretch row is not met. The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 3bea6f0, 16 samples a corner with seed 2, schematic core) puts all 48 calibrated samples within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast. In the crossings record (doc/records/crossings.md, `make crossings` on 3bea6f0, schematic core) every bench runs at all six crossings and the calibrated corner lies from 9875 to 10022 Hz; supply_power misses at ff, 1.08 V, 70 C (49 uW), because the comparator's output latch came out of the supply ramp at its balance point, which is listed. signoff/pending lists every row and part that is not met or not built yet, with its reason.
 
 ## Running it
 
