@@ -50,7 +50,7 @@ def _post_figures(folder):
 
 
 def _netlists(values_csv):
-    """The netlist kind (schematic or extracted) that signoff names for each judged place."""
+    """signoff's netlist label for each judged place ('schematic' while any block of the deck is one)."""
     if not values_csv.exists():
         return {}
     with open(values_csv, newline="") as handle:
@@ -120,8 +120,10 @@ def monte_carlo(root, jobs, commit, simulate=True):
             f"The calibrate bench at tt, slow and fast with {MONTE_CARLO_SAMPLES} mismatch samples a corner, drawn "
             f"with seed {MONTE_CARLO_SEED} (the sign-off run uses signoff's default seed), by `make monte-carlo` on "
             f"{commit}: `{command}`. signoff numbers the samples from the seed on. Each corner is the calibrate "
-            "bench's figure f3db_hz at the code that the logic found. The last column names the netlist that signoff "
-            "simulated for the core."
+            "bench's figure f3db_hz at the code that the logic found. The last column ends with signoff's netlist "
+            "label of the run, which reads 'schematic' while any block of the deck is simulated from its schematic; "
+            "`make monte-carlo` builds build/gds first, so lpf_bias_core is simulated from its extracted layout, as in "
+            "the sign-off run."
             + ("" if simulate else f" This record was written from those runs by `python3 -m lpf.records monte_carlo "
                f"--read-only` with lpf/records.py of {_commit(Path(__file__).resolve().parents[1])}.")
             + "\n\n"

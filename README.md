@@ -46,7 +46,7 @@ Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` o
 
 The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` on the same commit: KLayout DRC without a violation, netgen LVS of Magic's extraction with 146 devices and 8 ports matched, and core_startup at 24.7, 26.2 and 23.6 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) finds no LU.b and no wide-metal spacing violation.
 
-The whole circuit calibrates itself at every corner. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt, slow and fast, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Every transistor row is met at every corner with its samples. The noise stretch row is not met. The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 3bea6f0, 16 samples a corner with seed 2, schematic core) puts all 48 calibrated samples within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast. In the crossings record (doc/records/crossings.md, `make crossings` on 3bea6f0, schematic core) every bench runs at all six crossings and the calibrated corner lies from 9875 to 10022 Hz; supply_power misses at ff, 1.08 V, 70 C (49 uW), because the comparator's output latch came out of the supply ramp at its balance point, which is listed. signoff/pending lists every row and part that is not met or not built yet, with its reason.
+The whole circuit calibrates itself at every corner. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt, slow and fast, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Every transistor row is met at every corner with its samples. The noise stretch row is not met. The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 3bea6f0, 16 samples a corner with seed 2, extracted core) puts all 48 calibrated samples within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast. In the crossings record (doc/records/crossings.md, `make crossings` on 3bea6f0, extracted core) every bench runs at all six crossings and the calibrated corner lies from 9875 to 10022 Hz; supply_power misses at ff, 1.08 V, 70 C (49 uW), because the comparator's output latch came out of the supply ramp at its balance point, which is listed. signoff/pending lists every row and part that is not met or not built yet, with its reason.
 
 ## Running it
 

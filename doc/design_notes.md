@@ -91,13 +91,13 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 ## Offset of the stages and the passband gain
 
 - passband_gain missed at mismatch sample 7 (+0.36 / +0.41 / +0.32 dB at tt, slow and fast). An operating point of that sample at tt, with the drain current of every fold device printed, showed where the 13.6 mV output offset comes from. Stage A's two sink groups differed by 3.6 nA (59.8 against 56.2 nA), its loads by 0.3 nA and its CM fingers by 0.06 nA; stage B's sinks differed by 1.5 nA, its loads by 0.9 nA and its CM fingers by 0.3 nA. Stage B's imbalance puts 4.7 mV on v1, which the gm_q pair (sqrt 2 times gm_fb) adds to stage A's own. So the gm_fb pair carried 8.3 nA of imbalance, mostly from the sinks, which run in weak inversion (gm/ID about 29 /V), where a V_T step of sigma 0.56 mV (stage A, 48 um2) or 0.98 mV (stage B, 16 um2) moves the current by 1.6 to 2.8 %.
-- The sinks and their bias diodes (XMB1, XMB3, XMS1, XMS2 in both stages) went from 2u x 8u units to 4u x 16u, the same W/L and inversion coefficient (0.10 at 21 nA, gm/ID tables at L = 16 um, which the table generator now sweeps too) at four times the area, so their V_T mismatch halves. The number and order of devices did not change, so each sample keeps its draws. passband_gain at sample 7 went to +0.164, +0.186 and +0.148 dB at tt, slow and fast, and the ten samples a corner lie within -0.034 to +0.186 dB (ac_response, signoff sim, schematic core). fold_gm, cmfb_loop, node_cap and startup at tt and slow were unchanged within 0.01 % and 0.1 deg; the noise bench went from 101.6 to 98.0 uVrms at tt, the sinks' flicker noise being lower.
+- The sinks and their bias diodes (XMB1, XMB3, XMS1, XMS2 in both stages) went from 2u x 8u units to 4u x 16u, the same W/L and inversion coefficient (0.10 at 21 nA, gm/ID tables at L = 16 um, which the table generator now sweeps too) at four times the area, so their V_T mismatch halves. The number and order of devices did not change, so each sample keeps its draws. passband_gain at sample 7 went to +0.164, +0.186 and +0.148 dB at tt, slow and fast, and the ten samples a corner lie within -0.034 to +0.186 dB (ac_response, signoff sim, with the core extracted from the layout then built). fold_gm, cmfb_loop, node_cap and startup at tt and slow were unchanged within 0.01 % and 0.1 deg; the noise bench went from 101.6 to 98.0 uVrms at tt, the sinks' flicker noise being lower.
 - The CM fingers were left at 0.8u x 8u, because they copy the lpf_cmfb control diode, which the replica shares, and an L of 16 um would shift V_T by 12 mV against that diode.
 
 ## Where the calibrated corner lands in its code step
 
 - Without mismatch the calibrated corner was 9963, 9886 and 9870 Hz at tt, slow and fast (codes 15, 7 and 26), so slow and fast sat 1.1 and 1.3 % under 10 kHz. A scratch copy of the calibrate run with the held C_cal difference saved at each compare gave each trial's residue. The last kept code cleared the reference by 1.11 % of the 236.4 mV discharge at tt, 0.12 % at slow and 0.37 % at fast, against code steps of 2.3, 2.5 and 1.4 % in discharge and 2.08, 2.45 and 1.74 % in corner (corner_match at codes 14 and 15 tt, 6 and 7 slow, 25 and 26 fast). So slow and fast had landed near the bottom of their quantization windows. With the corner read against each window, the windows ran from -1.43 to +0.65 % (tt), -1.26 to +1.19 % (slow) and -1.69 to +0.05 % (fast). Fast's window lies about 0.4 % below the others. The replica's residual decay at fast (0.23 % over the window, replica_window), which makes it look faster than it is, accounts for about half of that; the rest is not separated.
-- Where a corner lands in its window depends on the unit resistance against the target, not on a systematic error that a circuit fix would remove. The rppd unit was lengthened from 87.7 to 88.7 um (R_lsb and R0 1.14 % higher, kit model: 44.68 against 45.18 kOhm a unit), which moves each corner's target by (36 + code) x 1.14 % of a code: 0.58 code at tt, 0.49 at slow and 0.71 at fast. tt and slow then keep the next lower code, and fast moves from the bottom into the upper half of its window. The calibrate run gives 10045.9 Hz at tt (code 14), 10003.8 Hz at slow (code 6) and 9921.7 Hz at fast (code 25), within 10 kHz +-1 % (signoff sim, schematic core). This places the three model corners; a part between them lands anywhere in its window, which the budget's quantization line (+-1.3 %) covers. The layout draws the same length (RES_L), and a pytest case ties the two. DRC, LVS, the own rule check and core_startup passed again on the drawn core.
+- Where a corner lands in its window depends on the unit resistance against the target, not on a systematic error that a circuit fix would remove. The rppd unit was lengthened from 87.7 to 88.7 um (R_lsb and R0 1.14 % higher, kit model: 44.68 against 45.18 kOhm a unit), which moves each corner's target by (36 + code) x 1.14 % of a code: 0.58 code at tt, 0.49 at slow and 0.71 at fast. tt and slow then keep the next lower code, and fast moves from the bottom into the upper half of its window. The calibrate run gives 10045.9 Hz at tt (code 14), 10003.8 Hz at slow (code 6) and 9921.7 Hz at fast (code 25), within 10 kHz +-1 % (signoff sim, with the core extracted from the redrawn layout). This places the three model corners; a part between them lands anywhere in its window, which the budget's quantization line (+-1.3 %) covers. The layout draws the same length (RES_L), and a pytest case ties the two. DRC, LVS, the own rule check and core_startup passed again on the drawn core.
 - The first sign-off run after the larger sinks lost supply_power: the power bench stopped with 'timestep too small' at vcm 33 us into its run at tt, where the development runs had not gone. The bench now holds the step at 0.1 us, as the start-up bench does, and reads 0.99 uW at tt (code 10000); the planted cal_en fault still lifts it to 1.77 uW (development run on a patched copy).
 
 ## Crossings
