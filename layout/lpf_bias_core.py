@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,8 +13,17 @@ LAYERS = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m
               vmim=(129, 0), psd=(14, 0), nwell=(31, 0), nbl=(32, 0), sub=(40, 0), sal=(28, 0), polyres=(128, 0),
               extb=(111, 0), resmark=(52, 0))
 TEXT = dict(m1=8, m2=10, m3=30, m4=50)
-# Length of one rppd unit (R_lsb), the same as lu in netlist/make_bias_core.py.
-RES_L = 88.7
+
+
+def _unit_length():
+    """Length of one rppd unit (R_lsb) in um, read from the netlist that this layout must match."""
+    lengths = set(re.findall(r"\brppd w=0\.5u l=([\d.]+)u", (ROOT / "netlist" / "lpf_bias_core.sp").read_text()))
+    if len(lengths) != 1:
+        raise SystemExit(f"netlist/lpf_bias_core.sp gives rppd unit lengths {sorted(lengths)}, not one")
+    return float(lengths.pop())
+
+
+RES_L = _unit_length()
 
 top = gdstk.Cell("lpf_bias_core")
 

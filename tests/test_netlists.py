@@ -36,9 +36,3 @@ def test_every_mos_has_junctions():
                 keys = {word.split("=")[0] for word in words if "=" in word}
                 assert {"as", "ad", "ps", "pd"} <= keys, f"{path.name}: {line}"
 
-
-def test_layout_draws_the_netlist_resistor_length():
-    import re
-    netlist = re.search(r"lu=([\d.]+)", (ROOT / "netlist" / "make_bias_core.py").read_text()).group(1)
-    layout = re.search(r"^RES_L = ([\d.]+)$", (ROOT / "layout" / "lpf_bias_core.py").read_text(), re.M).group(1)
-    assert float(netlist) == float(layout)

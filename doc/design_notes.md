@@ -97,7 +97,7 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 ## Where the calibrated corner lands in its code step
 
 - Without mismatch the calibrated corner was 9963, 9886 and 9870 Hz at tt, slow and fast (codes 15, 7 and 26), so slow and fast sat 1.1 and 1.3 % under 10 kHz. A scratch copy of the calibrate run with the held C_cal difference saved at each compare gave each trial's residue. The last kept code cleared the reference by 1.11 % of the 236.4 mV discharge at tt, 0.12 % at slow and 0.37 % at fast, against code steps of 2.3, 2.5 and 1.4 % in discharge and 2.08, 2.45 and 1.74 % in corner (corner_match at codes 14 and 15 tt, 6 and 7 slow, 25 and 26 fast). So slow and fast had landed near the bottom of their quantization windows. With the corner read against each window, the windows ran from -1.43 to +0.65 % (tt), -1.26 to +1.19 % (slow) and -1.69 to +0.05 % (fast). Fast's window lies about 0.4 % below the others. The replica's residual decay at fast (0.23 % over the window, replica_window), which makes it look faster than it is, accounts for about half of that; the rest is not separated.
-- Where a corner lands in its window depends on the unit resistance against the target, not on a systematic error that a circuit fix would remove. The rppd unit was lengthened from 87.7 to 88.7 um (R_lsb and R0 1.14 % higher, kit model: 44.68 against 45.18 kOhm a unit), which moves each corner's target by (36 + code) x 1.14 % of a code: 0.58 code at tt, 0.49 at slow and 0.71 at fast. tt and slow then keep the next lower code, and fast moves from the bottom into the upper half of its window. The calibrate run gives 10045.9 Hz at tt (code 14), 10003.8 Hz at slow (code 6) and 9921.7 Hz at fast (code 25), within 10 kHz +-1 % (signoff sim, with the core extracted from the redrawn layout). This places the three model corners; a part between them lands anywhere in its window, which the budget's quantization line (+-1.3 %) covers. The layout draws the same length (RES_L), and a pytest case ties the two. DRC, LVS, the own rule check and core_startup passed again on the drawn core.
+- Where a corner lands in its window depends on the unit resistance against the target, not on a systematic error that a circuit fix would remove. The rppd unit was lengthened from 87.7 to 88.7 um (R_lsb and R0 1.14 % higher, kit model: 44.68 against 45.18 kOhm a unit), which moves each corner's target by (36 + code) x 1.14 % of a code: 0.58 code at tt, 0.49 at slow and 0.71 at fast. tt and slow then keep the next lower code, and fast moves from the bottom into the upper half of its window. The calibrate run gives 10045.9 Hz at tt (code 14), 10003.8 Hz at slow (code 6) and 9921.7 Hz at fast (code 25), within 10 kHz +-1 % (signoff sim, with the core extracted from the redrawn layout). This places the three model corners; a part between them lands anywhere in its window, which the budget's quantization line (+-1.3 %) covers. The layout script reads the unit length from netlist/lpf_bias_core.sp, so the two cannot part; LVS compares them as well. DRC, LVS, the own rule check and core_startup passed again on the drawn core.
 - The first sign-off run after the larger sinks lost supply_power: the power bench stopped with 'timestep too small' at vcm 33 us into its run at tt, where the development runs had not gone. The bench now holds the step at 0.1 us, as the start-up bench does, and reads 0.99 uW at tt (code 10000); the planted cal_en fault still lifts it to 1.77 uW (development run on a patched copy).
 
 ## Crossings
