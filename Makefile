@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/lpf.toml
 COSIM := build/lpf_cal_cosim.vvp
+MODEL := build/lpf_biquad.osdi
 JOBS ?= 8
 
-.PHONY: all rtl tables layout layout-rules test pytest signoff pending clean review-r1 review-r5 monte-carlo crossings
+.PHONY: all rtl model tables layout layout-rules test pytest signoff pending clean review-r1 review-r5 monte-carlo crossings
 
 all: rtl layout
 	$(PYTHON) -m lpf.calibrate_tt $(CONFIG)
@@ -13,6 +14,12 @@ rtl: $(COSIM)
 $(COSIM): rtl/lpf_cal.sv tb/lpf_cal_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/lpf_cal.sv tb/lpf_cal_cosim.sv
+
+model: $(MODEL)
+
+$(MODEL): model/lpf_biquad.va
+	mkdir -p build
+	openvaf $< -o $@
 
 tables:
 	$(PYTHON) -m lpf.gmid --out build/tables
@@ -30,7 +37,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl model layout
 	signoff run $(CONFIG)
 	signoff run signoff/lpf_bias_core.toml
 

@@ -45,7 +45,7 @@ xcmb VDD VSS outp outn vcm vcm y_stage_b ib_cmb lpf_cmfb
 xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn x_replica ib_rep en lpf_replica
 xcmr VDD VSS capp capn refp refn y_replica ib_cmr lpf_cmfb
 xcmp VDD VSS capp capn smp cclk q lpf_comp
-rq q VSS 1meg
+xqload q_next q VDD VSS sg13g2_inv_1
 
 * LOOP PROBES
 vprobe_stage_a x_stage_a y_stage_a dc 0 ac {inject_stage_a_v}

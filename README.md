@@ -53,6 +53,7 @@ The whole circuit calibrates itself at every corner. Without mismatch the calibr
 ```
 make          # builds the logic for d_cosim and runs the calibrate bench at tt, printing the code and the corner
 make layout   # writes build/gds/lpf_bias_core.gds from layout/lpf_bias_core.py
+make model    # compiles model/lpf_biquad.va with OpenVAF into build/lpf_biquad.osdi
 make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/lpf_bias_core.toml, then the open items
 ```
 
@@ -90,13 +91,15 @@ Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf.
 |---|---|
 | netlist/ | one subcircuit a file. lpf_bias_core and lpf_bias_dist are typed out by make_bias_core.py and make_bias_dist.py beside them, the stages and lpf_cmfb are expanded from netlist/templates by make_stages.py, and the rest is written by hand |
 | rtl/ | lpf_cal.sv |
-| tb/ | ngspice testbenches, the d_cosim wrapper lpf_cal_cosim.sv |
-| lpf/ | Python: gm/ID tables, raw-file reader, corner, THD, settling and loop-gain measurements, the post scripts of the benches, review runs |
+| tb/ | ngspice testbenches, the d_cosim wrapper lpf_cal_cosim.sv, the cocotb bench of lpf_cal (tb/logic/) and its Icarus reset test |
+| lpf/ | Python: gm/ID tables, raw-file reader, corner, THD, settling and loop-gain measurements, the post scripts of the benches, the model bench (model.py), the runners of the logic benches, review runs and records |
+| model/ | lpf_biquad.va, the Verilog-A filter model |
+| flow/ | OpenROAD-flow-scripts configuration, SDC and run script for lpf_cal on ihp-sg13g2 |
 | signoff/ | lpf.toml, the copied locked limits, pending |
 | tests/ | pytest; cases/ (own inputs), faults/ (planted faults), review/ (review-run patches) |
 | layout/ | lpf_bias_core.py (gdstk), rules.py (own rule check), picture.py (doc/lpf_bias_core.png) |
-| doc/ | design_review.rst, design_notes.md, records/, lpf_bias_core.png |
+| doc/ | datasheet.md, design_review.rst, design_notes.md, records/, plots.py and plots/ (the datasheet's curves), lpf_bias_core.png |
 
 ## Tools
 
-ngspice 45 with d_cosim (simulation="ivlng"), Icarus Verilog 13, the IHP SG13G2 kit under PDK_ROOT and `signoff` come with the machine image. Magic, netgen and KLayout come with the image too, for the drawn core. Python 3 with numpy, pytest and gdstk is installed by .ci/run from requirements.txt.
+ngspice 45 with d_cosim (simulation="ivlng"), Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME, /opt/orfs/flow by default), the IHP SG13G2 kit under PDK_ROOT and `signoff` come with the machine image. Magic, netgen and KLayout come with the image too, for the drawn core. Python 3 with numpy, pytest, gdstk, cocotb and matplotlib is installed by .ci/run from requirements.txt. matplotlib serves only doc/plots.py, which CI does not run.

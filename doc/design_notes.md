@@ -104,3 +104,11 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 
 - In the crossings record (`make crossings` on 3bea6f0) every bench ran at every crossing, and every row met except supply_power at ff transistors, bcs passives, 1.08 V and 70 C: 48.98 uW. A development copy of that run with a zero-volt source in each block's supply showed 30.3 uA in lpf_comp and 13.9 uA in the buffer that drives comp from the comparator's q, against 0.45 uA for the filter and 0.57 uA for the distribution. The comparator's output latch (two cross-coupled sg13g2_nor2_1, both inputs low while the comparator is idle) came out of the supply ramp at its balance point and stayed there through the run, so both its gates and the buffer conduct. The latch has no defined power-up state; in a part, noise would tip it in nanoseconds, but the design should not rely on that. The fix, a defined state of the latch while the comparator is idle, changes the comparator and its timing against lpf_cal, and is listed, not built.
 - The first `make monte-carlo` ran all 48 calibrate samples and then wrote a record in which every sample had failed, because lpf/records.py looked for folders numbered 1 to 16, while signoff numbers the samples from the seed on (20001 to 20016 with seed 2). The script now finds the sample folders by name, with a pytest case, and `--read-only` writes the record again from the finished runs, which the record says.
+
+## Model, logic and the comparator's idle state
+
+- The first model bench stepped the code with alterparam and reset, one operating point at a time, and every operating point needed gmin stepping. One temperature of block runs took 10 min 46 s, so three corners at three temperatures would have cost about an hour and a half of CPU in CI. The code is now a swept voltage that drives the trim buffers through B sources, and each block figure comes from one nested DC sweep (drive inside, code outside), so every point starts from its neighbour's solution. One temperature takes about 45 s, and the gm per code agrees with the first form.
+- The output conductances come from a differential drive on the held outputs. At +-10 mV the currents were a few pA, near ngspice's absolute tolerance, and the figures scattered by some percent from code to code. The drive is now +-50 mV. The conductances are about 0.02 nS against 0.65 uS of unit gm, so they set the DC gain and barely move the corner.
+- The model takes one unit gm per code, from stage B's pair with the calibration path off, and keeps the Tow-Thomas ratios (gm_in = gm_fb = gm_int, gm_q = sqrt 2 gm). The damping tail in the circuit is 17:12 (+0.17 %), so a slip in any tail ratio shows as a disagreement between model and transistors. The planted fault that leaves one finger out of the t_q string moves the transistor corner about 9 % against the model.
+- The model's search uses the replica's current at the 10 mV step itself, not a tanh extrapolation, against 236.4 mV on the measured C_cal node. It finds codes 14, 6 and 25 at tt, slow and fast, the codes the whole circuit finds with its logic.
+- The crossings record had the comparator's NOR output latch at its balance point after the supply ramp, drawing 30 uA in lpf_comp and 14 uA in the buffer on q (48.98 uW at ff transistors, bcs passives, 1.08 V, 70 C). The latch's set gate is now an sg13g2_nor3_1 whose third input is the comparator's own sampleb, so the latch is held at q = 1 whenever the compare phase is off. The release of the hold and the decision both fall inside the compare phase, and lpf_cal reads comp at the clock edge that ends it, before sample's fall reaches the latch through the buffers and gates. The power bench at that crossing now gives 1.275 uW, and the calibrate bench finds the same codes and corners as before at tt, slow and fast (10046, 10004 and 9921.6 Hz, codes 14, 6 and 25; `signoff sim` with the extracted core).

@@ -1,0 +1,133 @@
+# lpf datasheet
+
+lpf is a self-tuning second-order Butterworth gm-C low-pass with a 10 kHz corner, made for the anti-alias filter of a biopotential and body-sound channel. It is built on IHP SG13G2 from sg13_lv devices. The filter is a Tow-Thomas biquad of weak-inversion PMOS transconductors on cap_cmim integrating capacitors (10 pF a side). One Vittoz reference sets every unit gm through a single rppd resistor, which a 5-bit code trims. At start-up the calibration logic lpf_cal runs a successive-approximation search, in which a replica transconductor integrates a bench step onto C_cal for 64 clock periods and a comparator checks the result against a bench reference. The code is then frozen and the calibration path is powered down.
+
+```
+ inp/inn --[lpf_stage_a]--v1--[lpf_stage_b]--+-- outp/outn
+            gm_in vin - gm_fb v2            |    gm_int v1, C2 = 10 pF a side
+            - gm_q v1, C1 = 10 pF a side    |
+                 ^ t_in t_fb t_q  ^ t_int   +-- both loops closed by lpf_cmfb
+ [lpf_bias_core]--iref-->[lpf_bias_dist]--t_rep-->[lpf_replica]--C_cal 10 pF a side-->[lpf_comp]--comp
+   ^ trim[4:0] (R = R0 + code R_lsb)                     ^ cal_rst chop hold               ^ sample clk
+ [lpf_cal] SystemVerilog: trim[4:0] cal_en cal_rst chop comp_clk sample done   <- clk, rst_n from the bench
+```
+
+A higher code gives a larger R and a lower corner. The reset code is 16 (10000). The bias core is drawn (below), and every other analog block is a schematic.
+
+![Drawn bias core lpf_bias_core](lpf_bias_core.png)
+
+## Ports
+
+lpf, the analog macro:
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| inp, inn | input | differential input around vcm |
+| outp, outn | output | differential output, for a load of 0.2 pF a side |
+| vcm | input | common-mode reference, 0.35 V |
+| cal_stepp, cal_stepn | input | calibration step, vcm + 5 mV and vcm - 5 mV |
+| cal_refp, cal_refn | input | calibration reference, 0.45 V + 118.2 mV and 0.45 V - 118.2 mV |
+| trim0 to trim4 | input | trim code from lpf_cal |
+| cal_en, cal_rst, chop, comp_clk, cal_sample | input | calibration controls from lpf_cal |
+| comp | output | comparator decision, 1 when the replica's gm is below target |
+
+Every digital input and comp pass through an sg13g2_buf_1 inside lpf.
+
+lpf_cal, the calibration logic (rtl/lpf_cal.sv):
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 1 MHz clock |
+| rst_n | input | asynchronous reset, active low, released in step with clk by a two-stage synchroniser |
+| comp | input | from lpf comp |
+| trim[4:0] | output | trim code, 10000 during reset |
+| cal_en | output | calibration path on, high from reset until done |
+| cal_rst | output | precharge of C_cal to the reference (settle phase) |
+| chop | output | chop of the replica, second half of the 64-cycle window |
+| sample | output | compare phase, to lpf cal_sample |
+| comp_clk | output | comparator clock, last cycle of each trial |
+| done | output | search finished, code frozen |
+
+The parameters INTEGRATE_CYCLES (64) and COMPARE_CYCLES (2) must stay at their defaults, because the bench reference is scaled to a 64-period window.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Clock clk | | 1 | | MHz |
+| vcm | | 0.35 | | V |
+| Load on outp and outn | | 0.2 | | pF a side |
+
+Every figure below is given at three corners:
+
+| Corner | Transistors | Passives | VDD | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.2 V | 27 C |
+| slow | ss | wcs | 1.08 V | 0 C |
+| fast | ff | bcs | 1.32 V | 70 C |
+
+## Use
+
+1. Apply the supply, vcm and the bench references cal_stepp, cal_stepn, cal_refp and cal_refn, and run clk at 1 MHz. Hold rst_n low.
+2. Release rst_n no earlier than t_ready = 250 us after the supply is good. This is the bias settling to 0.1 % at slow (151.4 us) with margin.
+3. lpf_cal starts from code 10000 and decides the five bits from the MSB down. Each trial has a settle phase of 4, 22, 16, 12 and 12 cycles for bits 4 to 0, with cal_rst high, then a 64-cycle integration with chop high for its second half, then 2 compare cycles with sample high and one comp_clk pulse. A bit is cleared when comp is 1.
+4. done rises 398 clock cycles after rst_n is released (396 cycles of search and 2 of reset synchronisation). cal_en then falls, the replica and comparator are off and the code is held.
+
+Note that the trial codes move the filter's corner, so the output is not valid until done. A new calibration is started by holding rst_n low for at least 250 us. lpf_cal keeps cal_en asserted through reset, and the replica needs that time to wake from its rest state before trial 1.
+
+## Electrical characteristics
+
+"Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic. "Sign-off run" is `signoff run signoff/lpf.toml` on commit 3bea6f0, and the bench that gives the figure is named in parentheses. "Monte Carlo record" is doc/records/monte_carlo.md (`make monte-carlo` on 3bea6f0, 16 mismatch samples a corner with seed 2). Rows without a sample count are without mismatch. Where a row gives a minimum and a maximum over corners, the typical value is the tt figure.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Corner after trim | tt (typ at code 14) | 9540.3 | 10046 | 10256.9 | Hz | 9400 to 10600 | extracted core, typ from the sign-off run (calibrate), min and max from the Monte Carlo record |
+| Corner after trim | slow (typ at code 6) | 9725.0 | 10004 | 10230.0 | Hz | 9400 to 10600 | as above |
+| Corner after trim | fast (typ at code 25) | 9562.8 | 9922 | 10237.1 | Hz | 9400 to 10600 | as above |
+| Corner before trim | tt, code 16, 10 samples | 9369 | | 9807 | Hz | | extracted core, sign-off run (ac_response) |
+| Corner before trim | slow, code 16, 10 samples | 7757 | | 8152 | Hz | | as above |
+| Corner before trim | fast, code 16, 10 samples | 11472 | | 11912 | Hz | | as above |
+| Model corner after trim | tt | | MODEL | | Hz | | model, MODEL |
+| Model corner after trim | slow | | MODEL | | Hz | | model, MODEL |
+| Model corner after trim | fast | | MODEL | | Hz | | model, MODEL |
+| Model corner before trim | tt, code 16 | | MODEL | | Hz | | model, MODEL |
+| Model corner before trim | slow, code 16 | | MODEL | | Hz | | model, MODEL |
+| Model corner before trim | fast, code 16 | | MODEL | | Hz | | model, MODEL |
+| Model corner against the transistors | each corner | | | MODEL | % | at most 3 | model, MODEL |
+| Corner drift, 0 to 70 C | code found at 27 C | | | MODEL | % | at most 6 (stretch) | model, MODEL |
+| Passband gain at 100 Hz | code 16, 10 samples a corner | -0.034 | | +0.187 | dB | 0 +- 0.3 | extracted core, sign-off run (ac_response) |
+| Corner shift over 1.08 to 1.32 V | tt, code 16 frozen | | 0.15 | | % | at most 3 | extracted core, sign-off run (supply_shift) |
+| Supply power, calibration path off | tt, code 16 | | 0.99 | | uW | at most 1.3 | extracted core, sign-off run (power) |
+| Supply power, calibration path off | calibrated code | 0.89 (slow) | 1.03 (tt) | 1.39 (fast) | uW | | extracted core, `signoff sim signoff/lpf.toml power --corner C --at code=N` on 3bea6f0 |
+| THD | 20 mVpp differential, 1 kHz, code 16 | -65.6 | -61.4 | -58.0 | dBc | at most -45 | extracted core, sign-off run (thd) |
+| Output noise, 10 Hz to 10 kHz, estimate from .noise | code 16 | 93.4 | 98.3 | 106.5 | uVrms | at most 80 (stretch) | extracted core, sign-off run (noise) |
+| Start-up, bias within 10 % | 10 us supply ramp | 26.7 | 44.6 | 47.8 | us | at most 200 | extracted core, sign-off run (startup) |
+| Start-up, bias within 0.1 % | 10 us supply ramp | 74.8 | 89.0 | 151.4 | us | at most 250 | extracted core, sign-off run (startup) |
+| t_ready, supply good to rst_n release | | 250 | | | us | | set from the slow start-up above |
+| Calibration, rst_n release to done | each corner | | 397.5 | | cycles | at most 400 | extracted core, sign-off run (calibrate) |
+| Minimum rst_n pulse for a new calibration | from the rest state | 250 | | | us | | extracted core, sign-off run (recalibrate) |
+| CMFB phase margin | three loops, each corner | 77.9 | | 88.1 | deg | at least 60 | extracted core, sign-off run (cmfb_loop) |
+
+The calibrate bench releases rst_n half a clock period before a rising edge, so it counts 397.5 periods to done. With a 250 us rst_n pulse from the rest state, trial 1 of the new search differs from a warm repeat by -0.023 % in charge at slow (recalibrate, limit +-0.2 %). The drawn core alone starts in 24.7, 26.2 and 23.6 us at tt, slow and fast (core_startup of `signoff run signoff/lpf_bias_core.toml` on 3bea6f0, extracted core). The sign-off run's own mismatch samples (4 a corner) calibrate to 9727 to 10168 Hz, inside the Monte Carlo range above.
+
+We note the following limitations:
+- Supply power at fast with the calibrated code (1.39 uW) is above 1.3 uW. The specification states that row at tt only.
+- The output noise estimate misses the stretch limit of 80 uVrms at every corner.
+- At the crossing of ff transistors, bcs passives, 1.08 V and 70 C the supply power was 48.98 uW (doc/records/crossings.md, `make crossings` on 3bea6f0). The comparator's output latch came out of the supply ramp at its balance point and stayed there, because it has no defined state while the comparator is idle. This is open.
+
+## Curves
+
+The calibrated response at each corner's code is shown below. The AC corners read from these curves are 10050, 10010 and 9924 Hz at tt, slow and fast. They come from the corner_match bench with the extracted core, run at the codes of the sign-off run (`signoff sim signoff/lpf.toml corner_match --corner tt --at code=14 -j 1 --out build/helper_doc/response_tt`, and likewise slow at code 6 and fast at code 25, on 99e3a60). The plot was made by `python3 doc/plots.py response --tt build/helper_doc/response_tt --slow build/helper_doc/response_slow --fast build/helper_doc/response_fast`.
+
+![Calibrated frequency response](plots/response.png)
+
+The corner against the trim code at each corner comes from the model (`python3 doc/plots.py corner_code` with each corner's model_table.csv).
+
+![Corner against trim code](plots/corner_code.png)
+
+The calibrated corner over the 48 samples of the Monte Carlo record lies within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast. The plot was made by `python3 doc/plots.py monte_carlo doc/records/monte_carlo.md`.
+
+![Calibrated corner over mismatch samples](plots/monte_carlo.png)
