@@ -46,12 +46,12 @@ XM6 on op tail2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 * OUTPUT LATCH
 * The inverters give both latch outputs the same load whatever the SR latch holds,
 * which removes a memory offset of about 0.3 mV seen with the SR latch on them directly.
-* Outside the compare phase sampleb holds the latch at q = 1. Left free, it came out of the
+* Outside the compare phase sampleb holds the latch at q = 0. Left free, it came out of the
 * supply ramp at its balance point at one crossing and drew 44 uA with its output buffer.
 XIP opb op VDD VSS sg13g2_inv_1
 XIN onb on VDD VSS sg13g2_inv_1
-XLS qb onb q sampleb VDD VSS sg13g2_nor3_1
-XLR q opb qb VDD VSS sg13g2_nor2_1
+XLS qb onb q VDD VSS sg13g2_nor2_1
+XLR q opb qb sampleb VDD VSS sg13g2_nor3_1
 
 * WIRING
 XCW1 gp VSS cparasitic c=3f

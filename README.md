@@ -68,6 +68,8 @@ The project needs the `signoff` command, which judges every locked row of signof
 - **Bias.** lpf_bias_core is a Vittoz reference with a unit and a 4x isolated NMOS (W/L 4/32 per unit), each body tied to its own source, so I_ref = n UT ln4 / R. NMOS cascodes and a level-shifting follower hold M1 at 8.5 UT or more, a cascoded PMOS mirror forces equal branches, and a start-up leg injects current only while the loop is off. R is 36 + code units of rppd (w 0.5 um, l 88.7 um), about 2.35 MOhm at code 16 with R_lsb = 45.2 kOhm. lpf_bias_dist copies I_ref into one array of cascoded PMOS tails (17 fingers of 3u x 1.6u per unit tail, t_q at 17:12) driven by a diode at 8 I_ref, and gates the replica's currents with cal_en.
 - **Filter.** Each stage is a fully differential folded cascode with PMOS input pairs of 10u x 4u at 21 nA per device (unit gm 0.63 uS), wells tied to the common source. Stage A sums the input, feedback and damping pairs (damping tail at sqrt 2), stage B has one pair. Input and output common mode is vcm = 0.35 V. Each stage's common mode is held by an lpf_cmfb amplifier, three offset PMOS pairs per side so that its sense stays linear over +-150 mV.
 - **Calibration.** lpf_replica is six unit pairs on a six-fold copy of stage B's fold, with NMOS switches that precharge C_cal, chop the step and the outputs at cycle 32 and hold the result. While cal_en is low, lpf_bias_dist gates the replica's tail and bias currents and the replica parks its load gate at VDD. lpf_comp samples C_cal only in the compare phase. lpf_cal runs 64 integrate and 2 compare cycles per bit from the reset code 10000, after 4, 22, 16, 12 and 12 settle cycles for the five trials. The first trial keeps the reset code, so its settle cycles went to the 8 and 4 LSB steps, whose bias chain needs about 20 us. done is asserted 396 cycles plus two cycles of reset synchronisation after rst_n.
+- **Model.** model/lpf_biquad.va is the Tow-Thomas of the signal path as four tanh transconductors (gm vl tanh(v / vl)) on the two integrating nodes, with each node's capacitance and output conductance. The model bench (lpf/model.py, a command bench of signoff) simulates lpf_bias_core, lpf_bias_dist, both stages with their CMFB and the replica through signoff's header and netlist at the corner being judged, at 0, 27 and 70 C. Nested DC sweeps give, for every code 0 to 31, stage B's unit gm and tanh range, both stages' output conductance and the replica's current at the 10 mV step; AC admittance at 1 to 3 MHz gives the v1, output and C_cal node capacitances. It searches the code as the logic would (the largest code whose replica discharges C_cal by 236.4 mV in 64 us), runs the compiled model at every code and temperature, and runs the whole transistor circuit in AC at the found code and at code 16. It prints the model's corner against the transistors', the drift from 0 to 70 C at the code found at 27 C, the corner at code 16, and the range of the final error over the trim range (quantization.csv in its run folder).
+- **Logic verification.** tb/logic/test_lpf_cal.py is a self-checking cocotb bench of lpf_cal on Icarus, with a comparator that answers from the ideal trim law R = (36 + code) R_lsb. Its 25 tests cover target codes 0 and 31, targets 0.05 % either side of every bit boundary at both ends of the range, a recalibration by a 250 us rst_n pulse, rst_n inside trial 3, the cycles to done, the held code after done and every trial's phase timing. tb/lpf_cal_reset.sv resets lpf_cal with its inputs at X and then known, and counts unknown output bits. flow/ takes lpf_cal through the stock OpenROAD-flow-scripts flow on ihp-sg13g2 at 1 MHz with a 5 % derate, at the slow and fast Liberty corners.
 
 ## Ports of lpf
 

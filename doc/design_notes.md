@@ -111,4 +111,5 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - The output conductances come from a differential drive on the held outputs. At +-10 mV the currents were a few pA, near ngspice's absolute tolerance, and the figures scattered by some percent from code to code. The drive is now +-50 mV. The conductances are about 0.02 nS against 0.65 uS of unit gm, so they set the DC gain and barely move the corner.
 - The model takes one unit gm per code, from stage B's pair with the calibration path off, and keeps the Tow-Thomas ratios (gm_in = gm_fb = gm_int, gm_q = sqrt 2 gm). The damping tail in the circuit is 17:12 (+0.17 %), so a slip in any tail ratio shows as a disagreement between model and transistors. The planted fault that leaves one finger out of the t_q string moves the transistor corner about 9 % against the model.
 - The model's search uses the replica's current at the 10 mV step itself, not a tanh extrapolation, against 236.4 mV on the measured C_cal node. It finds codes 14, 6 and 25 at tt, slow and fast, the codes the whole circuit finds with its logic.
-- The crossings record had the comparator's NOR output latch at its balance point after the supply ramp, drawing 30 uA in lpf_comp and 14 uA in the buffer on q (48.98 uW at ff transistors, bcs passives, 1.08 V, 70 C). The latch's set gate is now an sg13g2_nor3_1 whose third input is the comparator's own sampleb, so the latch is held at q = 1 whenever the compare phase is off. The release of the hold and the decision both fall inside the compare phase, and lpf_cal reads comp at the clock edge that ends it, before sample's fall reaches the latch through the buffers and gates. The power bench at that crossing now gives 1.275 uW, and the calibrate bench finds the same codes and corners as before at tt, slow and fast (10046, 10004 and 9921.6 Hz, codes 14, 6 and 25; `signoff sim` with the extracted core).
+- The crossings record had the comparator's NOR output latch at its balance point after the supply ramp, drawing 30 uA in lpf_comp and 14 uA in the buffer on q (48.98 uW at ff transistors, bcs passives, 1.08 V, 70 C). The latch now takes the comparator's own sampleb on a third input, so it is held whenever the compare phase is off. The release of the hold and the decision both fall inside the compare phase, and lpf_cal reads comp at the clock edge that ends it, before sample's fall reaches the latch through the buffers and gates.
+- The first form held the latch at q = 1 (sampleb on the set gate). The calibrate bench found the same codes and corners as before at tt, slow and fast (10046, 10004 and 9921.6 Hz, codes 14, 6 and 25), and the power bench at the crossing gave 1.275 uW. In the sign-off run on fec56af, though, the operating point of ac_response at slow, sample 6, failed (gmin stepping, source stepping and the transient operating point all failed). The same deck converged with the old latch, and with the nor3 gate in place but its third input tied to VSS, so the device count and the mismatch draws were not the cause; with the hold at q = 0 (sampleb on the reset gate) it converges too. The hold is now at q = 0. We did not find why the q = 1 state stops this operating point, and other samples and crossings are only known to converge from the runs recorded here.
