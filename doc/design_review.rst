@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The search truncates, so the error runs from 0 to +1 LSB (+2.9 % at code 0) and the worst-case sum reached 6.4 %.
      - serious
      - The reference is lowered by half a code-0 step, so the truncation is centred. The trim range is 0.69 to 1.29 R_nom from the tables (code 16 = 2.33 MOhm at tt).
-     - The bench reference is 236.4 mV for a 10 mV step (calibrate). The logic-bench cases at both ends of the range and the model's error table are not built yet and are listed in signoff/pending.
+     - The bench reference is 236.4 mV for a 10 mV step (calibrate). The cocotb bench (logic_tb, row logic_bench) has a test on each side of every bit boundary at both ends of the range, with the target 0.05 % from the boundary code's gm, and all 25 tests pass (sign-off run on 9c03d0e). The model bench writes the final error against the target over the whole trim range (quantization.csv in its run folder): -1.33 to +1.51 % at tt, -1.11 to +1.73 % at slow and -1.62 to +1.26 % at fast (model, sign-off run on 9c03d0e), against the budget's quantization line of +-1.3 %. The error includes each corner's own systematic offset, which moves the windows by a few tenths of a percent.
    * - R3
      - C_cal's node did not match C2's node: comparator inputs add 60 to 170 fF, so tt calibrated about 4 % high.
      - serious

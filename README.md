@@ -14,39 +14,49 @@ lpf is a second-order Butterworth low-pass with a 10 kHz corner for the biopoten
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` on commit 3bea6f0, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. lpf_bias_core is simulated from its extracted layout in every bench that contains it, and every other block from its schematic; the model is not built yet. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
+Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` on commit 9c03d0e, which ended SIGNOFF PASS, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. The Source column says what was simulated. "Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic (signoff labels such a run 'schematic', because some block is a schematic). "Model" means the Verilog-A model with parameters from block runs with the extracted core, made in the same bench. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Corner after calibration | 9.4 to 10.6 kHz | 10046 Hz (code 14) | 10004 Hz (code 6) | 9922 Hz (code 25) | calibrate |
-| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9805 to 10062 Hz | 9727 to 10168 Hz | 9748 to 9993 Hz | calibrate |
-| Step corner against AC corner, code 01110 | +-0.3 % | -0.036 % | -0.052 % | -0.023 % | corner_match |
-| Cycles from rst_n release to done | at most 400 | 397.5 | 397.5 | 397.5 | calibrate |
-| Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.15 % | 0.13 % | 0.18 % | calibrate |
-| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | -0.023 % | | recalibrate |
-| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.031 to +0.165 dB | -0.034 to +0.187 dB | -0.027 to +0.149 dB | ac_response |
-| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9369 to 9807 Hz | 7757 to 8152 Hz | 11472 to 11912 Hz | ac_response |
-| THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.4 dBc | -58.0 dBc | -65.6 dBc | thd |
-| Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.15 % | | | supply_shift |
-| Bias within 10 % after a 10 us ramp | at most 200 us | 44.6 us | 26.7 us | 47.8 us | startup |
-| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 89.0 us | 151.4 us | 74.8 us | startup |
-| Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 0.99 uW | | | power |
-| Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 14) | 0.89 uW (code 6) | 1.39 uW (code 25) | power |
-| CMFB phase margin, stage A / B / replica | at least 60 deg | 86.5 / 87.5 / 79.5 | 87.4 / 88.1 / 83.3 | 86.3 / 87.5 / 77.9 | cmfb_loop |
-| Replica C_cal difference lost over the window, no step | +-0.3 % | 0.054 % | 0.027 % | 0.225 % | replica_window |
-| C_cal step at the chop, no step | +-0.12 mV | -0.002 mV | -0.002 mV | -0.003 mV | replica_window |
-| Stage A / B gm per unit pair against the replica's | +-0.5 % | 0.14 / 0.01 % | 0.14 / 0.01 % | 0.20 / 0.07 % | fold_gm |
-| 10 mV trial against the small-signal discharge, less the compression | +-0.6 % | -0.40 % | -0.55 % | -0.12 % | balance |
-| C_cal node against C2 node | +-0.5 % | +0.01 % | +0.06 % | -0.06 % | node_cap |
-| Vittoz M1 V_DS / UT | at least 5 | 13.1 | 17.7 | 8.5 | core_dc |
-| Output noise 10 Hz to 10 kHz, estimate from .noise (stretch) | at most 80 uVrms | 98.3 | 93.4 | 106.5 | noise |
-| Model corner against the transistors | at most 3 % | not built | | | model |
+| Row | Limit | tt | slow | fast | Bench | Source |
+|---|---|---|---|---|---|---|
+| Corner after calibration | 9.4 to 10.6 kHz | 10046 Hz (code 14) | 10004 Hz (code 6) | 9922 Hz (code 25) | calibrate | extracted core |
+| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9805 to 10062 Hz | 9727 to 10168 Hz | 9748 to 9993 Hz | calibrate | extracted core |
+| Model corner at the model's calibrated code | | 10066 Hz (code 14) | 10019 Hz (code 6) | 9948 Hz (code 25) | model | model |
+| AC corner of the whole circuit at that code | | 10050 Hz | 10010 Hz | 9924 Hz | model | extracted core |
+| Model corner against the transistors | at most 3 % | +0.16 % | +0.09 % | +0.24 % | model | model, extracted core |
+| Corner drift from 0 to 70 C, code found at 27 C (stretch) | at most 6 % | 0.52 % | 0.42 % | 0.69 % | model | model |
+| Corner before calibration, code 10000 | (recorded) | 9661 Hz model, 9634 Hz transistors | 8014 Hz model, 8006 Hz transistors | 11768 Hz model, 11742 Hz transistors | model | model, extracted core |
+| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9368 to 9806 Hz | 7757 to 8152 Hz | 11471 to 11911 Hz | ac_response | extracted core |
+| Final corner error over the trim range (quantization.csv) | (recorded) | -1.33 to +1.51 % | -1.11 to +1.73 % | -1.62 to +1.26 % | model | model |
+| Step corner against AC corner, code 01110 | +-0.3 % | -0.038 % | -0.053 % | -0.022 % | corner_match | extracted core |
+| Cycles from rst_n release to done | at most 400 | 397.5 | 397.5 | 397.5 | calibrate | extracted core |
+| Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.15 % | 0.13 % | 0.18 % | calibrate | extracted core |
+| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | -0.023 % | | recalibrate | extracted core |
+| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.031 to +0.165 dB | -0.034 to +0.187 dB | -0.027 to +0.149 dB | ac_response | extracted core |
+| THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.4 dBc | -58.0 dBc | -65.6 dBc | thd | extracted core |
+| Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.16 % | | | supply_shift | extracted core |
+| Bias within 10 % after a 10 us ramp | at most 200 us | 44.8 us | 26.6 us | 47.9 us | startup | extracted core |
+| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 89.2 us | 151.5 us | 74.9 us | startup | extracted core |
+| Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 0.99 uW | | | power | extracted core |
+| Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 14) | 0.89 uW (code 6) | 1.38 uW (code 25) | power | extracted core |
+| CMFB phase margin, stage A / B / replica | at least 60 deg | 86.5 / 87.5 / 79.6 | 87.4 / 88.1 / 83.4 | 86.3 / 87.5 / 77.9 | cmfb_loop | extracted core |
+| Replica C_cal difference lost over the window, no step | +-0.3 % | 0.054 % | 0.027 % | 0.225 % | replica_window | extracted core |
+| C_cal step at the chop, no step | +-0.12 mV | -0.002 mV | -0.002 mV | -0.003 mV | replica_window | extracted core |
+| Stage A / B gm per unit pair against the replica's | +-0.5 % | 0.14 / 0.01 % | 0.14 / 0.01 % | 0.20 / 0.07 % | fold_gm | extracted core |
+| 10 mV trial against the small-signal discharge, less the compression | +-0.6 % | -0.40 % | -0.55 % | -0.12 % | balance | extracted core |
+| C_cal node against C2 node | +-0.5 % | +0.01 % | +0.06 % | -0.06 % | node_cap | extracted core |
+| Vittoz M1 V_DS / UT | at least 5 | 13.1 | 17.7 | 8.5 | core_dc | extracted core |
+| Output noise 10 Hz to 10 kHz, estimate from .noise (stretch) | at most 80 uVrms | 98.3 | 93.4 | 106.5 | noise | extracted core |
+| Logic bench, failed tests of 25 | 0 | 0 | | | logic_tb | RTL |
+| Reset test, unknown output bits | 0 | 0 | | | logic_reset | RTL |
+| Routed lpf_cal: DRC violations / worst setup / worst hold slack at slow and fast, 5 % derate | 0 / at least 0 / at least 0 | 0 / 798.4 ns / 0.097 ns | | | logic_flow | OpenROAD flow |
 
 (1) `signoff sim signoff/lpf.toml power --corner C --at code=N` on the same commit, one run a corner.
 
+The planted faults are each caught in the same run: cal_en tied high (supply_power), one finger missing from the damping tail string (model_agreement, 9.4 to 9.6 % against 3 %), the comparator's sense inverted in lpf_cal (logic_bench, 25 of 25 tests fail), and, in the core's own configuration, the isolated cascodes' wells strapped to their drains (LVS).
+
 The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` on the same commit: KLayout DRC without a violation, netgen LVS of Magic's extraction with 146 devices and 8 ports matched, and core_startup at 24.7, 26.2 and 23.6 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) finds no LU.b and no wide-metal spacing violation.
 
-The whole circuit calibrates itself at every corner. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt, slow and fast, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Every transistor row is met at every corner with its samples. The noise stretch row is not met. The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 3bea6f0, 16 samples a corner with seed 2, extracted core) puts all 48 calibrated samples within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast. In the crossings record (doc/records/crossings.md, `make crossings` on 3bea6f0, extracted core) every bench runs at all six crossings and the calibrated corner lies from 9875 to 10022 Hz; supply_power misses at ff, 1.08 V, 70 C (49 uW), because the comparator's output latch came out of the supply ramp at its balance point, which is listed. signoff/pending lists every row and part that is not met or not built yet, with its reason.
+The whole circuit calibrates itself at every corner. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt, slow and fast, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.25 %, and the logic passes its bench, reset test and flow. The noise stretch row is not met. The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 3bea6f0, 16 samples a corner with seed 2, extracted core) puts all 48 calibrated samples within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast; it was made before the comparator's output latch got its idle hold, which does not take part in a decision, and was not run again. In the crossings record (doc/records/crossings.md, `make crossings` on 9c03d0e, extracted core) every bench runs at all six crossings, every row is met, the calibrated corner lies from 9875 to 10022 Hz and the supply power is at most 1.30 uW (tt transistors, bcs passives, 70 C). signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
 
 ## Running it
 
@@ -83,7 +93,7 @@ The project needs the `signoff` command, which judges every locked row of signof
 | cal_refp, cal_refn | input | calibration reference, 0.45 V +- 118.2 mV (236.4 mV for a 10 mV step) |
 | trim0 to trim4 | input | trim code from lpf_cal |
 | cal_en, cal_rst, chop, comp_clk, cal_sample | input | calibration controls from lpf_cal (cal_sample holds the replica and connects the comparator) |
-| comp | output | comparator decision, 1 when the replica's gm is below target |
+| comp | output | comparator decision, 1 when the replica's gm is below target; held at 0 outside the compare phase |
 
 Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf. rst_n may be released only t_ready = 250 us after the supply is good, and calibration ends 398 cycles of the 1 MHz clock later. A new calibration is started by holding rst_n low for at least 250 us. The replica is off after done, and it wakes from its rest state during that pulse, because lpf_cal asserts cal_en throughout reset.
 

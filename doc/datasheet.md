@@ -30,7 +30,7 @@ lpf, the analog macro:
 | cal_refp, cal_refn | input | calibration reference, 0.45 V + 118.2 mV and 0.45 V - 118.2 mV |
 | trim0 to trim4 | input | trim code from lpf_cal |
 | cal_en, cal_rst, chop, comp_clk, cal_sample | input | calibration controls from lpf_cal |
-| comp | output | comparator decision, 1 when the replica's gm is below target |
+| comp | output | comparator decision, 1 when the replica's gm is below target; held at 0 outside the compare phase |
 
 Every digital input and comp pass through an sg13g2_buf_1 inside lpf.
 
@@ -80,43 +80,54 @@ Note that the trial codes move the filter's corner, so the output is not valid u
 
 ## Electrical characteristics
 
-"Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic. "Sign-off run" is `signoff run signoff/lpf.toml` on commit 3bea6f0, and the bench that gives the figure is named in parentheses. "Monte Carlo record" is doc/records/monte_carlo.md (`make monte-carlo` on 3bea6f0, 16 mismatch samples a corner with seed 2). Rows without a sample count are without mismatch. Where a row gives a minimum and a maximum over corners, the typical value is the tt figure.
+"Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic. "Model" means the Verilog-A model (model/lpf_biquad.va), whose parameters the model bench fits from block runs with the extracted core at the same corner. "Sign-off run" is `signoff run signoff/lpf.toml` on commit 9c03d0e, which ended SIGNOFF PASS, and the bench that gives the figure is named in parentheses. "Monte Carlo record" is doc/records/monte_carlo.md (`make monte-carlo` on 3bea6f0, 16 mismatch samples a corner with seed 2). Rows without a sample count are without mismatch. Where a row gives a minimum and a maximum over corners, the typical value is the tt figure. Corner errors are against 10 kHz.
+
+### Corner before and after trim
+
+| Corner | Code | Transistors | Error | Model | Error | Model against transistors |
+|---|---|---|---|---|---|---|
+| tt, after trim | 14 | 10046 Hz | +0.46 % | 10066 Hz | +0.66 % | +0.16 % |
+| slow, after trim | 6 | 10004 Hz | +0.04 % | 10019 Hz | +0.19 % | +0.09 % |
+| fast, after trim | 25 | 9922 Hz | -0.78 % | 9948 Hz | -0.52 % | +0.24 % |
+| tt, before trim | 16 | 9634 Hz | -3.66 % | 9661 Hz | -3.39 % | +0.28 % |
+| slow, before trim | 16 | 8006 Hz | -19.94 % | 8014 Hz | -19.86 % | +0.10 % |
+| fast, before trim | 16 | 11742 Hz | +17.42 % | 11768 Hz | +17.68 % | +0.22 % |
+
+The transistor corners after trim come from the calibrate bench, where the whole circuit finds its own code with lpf_cal and the corner is read from a 2 mV step (sign-off run, extracted core). Every other figure of this table comes from the model bench of the same run: the model's search finds the same codes, and the bench compares the model's -3 dB corner with the whole circuit's AC corner at that code and at code 16 (extracted core). The AC corner at the calibrated code is 10050, 10010 and 9924 Hz, within 0.06 % of the step reading. model_agreement allows 3 %.
+
+### Electrical table
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Corner after trim | tt (typ at code 14) | 9540.3 | 10046 | 10256.9 | Hz | 9400 to 10600 | extracted core, typ from the sign-off run (calibrate), min and max from the Monte Carlo record |
-| Corner after trim | slow (typ at code 6) | 9725.0 | 10004 | 10230.0 | Hz | 9400 to 10600 | as above |
-| Corner after trim | fast (typ at code 25) | 9562.8 | 9922 | 10237.1 | Hz | 9400 to 10600 | as above |
-| Corner before trim | tt, code 16, 10 samples | 9369 | | 9807 | Hz | | extracted core, sign-off run (ac_response) |
-| Corner before trim | slow, code 16, 10 samples | 7757 | | 8152 | Hz | | as above |
-| Corner before trim | fast, code 16, 10 samples | 11472 | | 11912 | Hz | | as above |
-| Model corner after trim | tt | | MODEL | | Hz | | model, MODEL |
-| Model corner after trim | slow | | MODEL | | Hz | | model, MODEL |
-| Model corner after trim | fast | | MODEL | | Hz | | model, MODEL |
-| Model corner before trim | tt, code 16 | | MODEL | | Hz | | model, MODEL |
-| Model corner before trim | slow, code 16 | | MODEL | | Hz | | model, MODEL |
-| Model corner before trim | fast, code 16 | | MODEL | | Hz | | model, MODEL |
-| Model corner against the transistors | each corner | | | MODEL | % | at most 3 | model, MODEL |
-| Corner drift, 0 to 70 C | code found at 27 C | | | MODEL | % | at most 6 (stretch) | model, MODEL |
+| Corner after trim | tt, 16 samples | 9540 | 10046 | 10257 | Hz | 9400 to 10600 | extracted core, typ from the sign-off run (calibrate), min and max from the Monte Carlo record |
+| Corner after trim | slow, 16 samples | 9725 | 10004 | 10230 | Hz | 9400 to 10600 | as above |
+| Corner after trim | fast, 16 samples | 9563 | 9922 | 10237 | Hz | 9400 to 10600 | as above |
+| Corner after trim | 4 samples a corner | 9727 | | 10168 | Hz | 9400 to 10600 | extracted core, sign-off run (calibrate) |
+| Corner before trim | tt, code 16, 10 samples | 9368 | 9634 | 9806 | Hz | | extracted core, sign-off run (ac_response; typ without mismatch from the model bench's whole-circuit AC) |
+| Corner before trim | slow, code 16, 10 samples | 7757 | 8006 | 8152 | Hz | | as above |
+| Corner before trim | fast, code 16, 10 samples | 11471 | 11742 | 11911 | Hz | | as above |
+| Final corner error over the trim range | a part whose gm is scaled, each corner | -1.62 | | +1.73 | % | | model, sign-off run (model, quantization.csv) |
+| Corner drift, 0 to 70 C | code found at 27 C, each corner | 0.42 | 0.52 | 0.69 | % | at most 6 (stretch) | model, sign-off run (model) |
 | Passband gain at 100 Hz | code 16, 10 samples a corner | -0.034 | | +0.187 | dB | 0 +- 0.3 | extracted core, sign-off run (ac_response) |
-| Corner shift over 1.08 to 1.32 V | tt, code 16 frozen | | 0.15 | | % | at most 3 | extracted core, sign-off run (supply_shift) |
+| Corner shift over 1.08 to 1.32 V | tt, code 16 frozen | | 0.16 | | % | at most 3 | extracted core, sign-off run (supply_shift) |
 | Supply power, calibration path off | tt, code 16 | | 0.99 | | uW | at most 1.3 | extracted core, sign-off run (power) |
-| Supply power, calibration path off | calibrated code | 0.89 (slow) | 1.03 (tt) | 1.39 (fast) | uW | | extracted core, `signoff sim signoff/lpf.toml power --corner C --at code=N` on 3bea6f0 |
+| Supply power, calibration path off | calibrated code | 0.89 (slow) | 1.03 (tt) | 1.38 (fast) | uW | | extracted core, `signoff sim signoff/lpf.toml power --corner C --at code=N` on 9c03d0e |
 | THD | 20 mVpp differential, 1 kHz, code 16 | -65.6 | -61.4 | -58.0 | dBc | at most -45 | extracted core, sign-off run (thd) |
 | Output noise, 10 Hz to 10 kHz, estimate from .noise | code 16 | 93.4 | 98.3 | 106.5 | uVrms | at most 80 (stretch) | extracted core, sign-off run (noise) |
-| Start-up, bias within 10 % | 10 us supply ramp | 26.7 | 44.6 | 47.8 | us | at most 200 | extracted core, sign-off run (startup) |
-| Start-up, bias within 0.1 % | 10 us supply ramp | 74.8 | 89.0 | 151.4 | us | at most 250 | extracted core, sign-off run (startup) |
+| Start-up, bias within 10 % | 10 us supply ramp | 26.6 | 44.8 | 47.9 | us | at most 200 | extracted core, sign-off run (startup) |
+| Start-up, bias within 0.1 % | 10 us supply ramp | 74.9 | 89.2 | 151.5 | us | at most 250 | extracted core, sign-off run (startup) |
 | t_ready, supply good to rst_n release | | 250 | | | us | | set from the slow start-up above |
 | Calibration, rst_n release to done | each corner | | 397.5 | | cycles | at most 400 | extracted core, sign-off run (calibrate) |
 | Minimum rst_n pulse for a new calibration | from the rest state | 250 | | | us | | extracted core, sign-off run (recalibrate) |
 | CMFB phase margin | three loops, each corner | 77.9 | | 88.1 | deg | at least 60 | extracted core, sign-off run (cmfb_loop) |
 
-The calibrate bench releases rst_n half a clock period before a rising edge, so it counts 397.5 periods to done. With a 250 us rst_n pulse from the rest state, trial 1 of the new search differs from a warm repeat by -0.023 % in charge at slow (recalibrate, limit +-0.2 %). The drawn core alone starts in 24.7, 26.2 and 23.6 us at tt, slow and fast (core_startup of `signoff run signoff/lpf_bias_core.toml` on 3bea6f0, extracted core). The sign-off run's own mismatch samples (4 a corner) calibrate to 9727 to 10168 Hz, inside the Monte Carlo range above.
+The calibrate bench releases rst_n half a clock period before a rising edge, so it counts 397.5 periods to done. With a 250 us rst_n pulse from the rest state, trial 1 of the new search differs from a warm repeat by -0.023 % in charge at slow (recalibrate, limit +-0.2 %). The drawn core alone starts in 24.7, 26.2 and 23.6 us at tt, slow and fast (core_startup of `signoff run signoff/lpf_bias_core.toml` on 9c03d0e, extracted core). The final corner error over the trim range is the model's corner at each code times the gm scale of a part that keeps that code, for every scale that keeps a code from 0 to 31, so it contains the quantization and each corner's own offset. The logic passes its cocotb bench (25 tests), its Icarus reset test (no unknown output bit) and the OpenROAD flow at 1 MHz with a 5 % derate (no DRC violation, worst setup slack 798.4 ns and worst hold slack 0.097 ns over the slow and fast Liberty corners), all in the sign-off run.
 
 We note the following limitations:
-- Supply power at fast with the calibrated code (1.39 uW) is above 1.3 uW. The specification states that row at tt only.
+- Supply power at fast with the calibrated code (1.38 uW) is above 1.3 uW. The specification states that row at tt only.
 - The output noise estimate misses the stretch limit of 80 uVrms at every corner.
-- At the crossing of ff transistors, bcs passives, 1.08 V and 70 C the supply power was 48.98 uW (doc/records/crossings.md, `make crossings` on 3bea6f0). The comparator's output latch came out of the supply ramp at its balance point and stayed there, because it has no defined state while the comparator is idle. This is open.
+- The Monte Carlo record was made on 3bea6f0, before the comparator's output latch was given its idle hold. The hold does not take part in a decision, and the calibrated corners of the sign-off run without mismatch and with its 4 samples a corner are the same as on 3bea6f0, but the record was not run again.
+- In the crossings record (doc/records/crossings.md, `make crossings` on 9c03d0e) every row is met at the six crossings. The supply power reaches 1.30 uW at tt transistors, bcs passives, 1.2 V, 70 C, at code 16.
 
 ## Curves
 
@@ -124,7 +135,7 @@ The calibrated response at each corner's code is shown below. The AC corners rea
 
 ![Calibrated frequency response](plots/response.png)
 
-The corner against the trim code at each corner comes from the model (`python3 doc/plots.py corner_code` with each corner's model_table.csv).
+The corner against the trim code at each corner comes from the model, from the model bench of the sign-off run on 9c03d0e (`python3 doc/plots.py corner_code --tt RUN/tt --slow RUN/slow --fast RUN/fast`, where RUN is the bench's run folder build/signoff/lpf/spec/model). The transistors agree with it at the codes in the table above.
 
 ![Corner against trim code](plots/corner_code.png)
 
