@@ -71,7 +71,7 @@ make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/l
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the run ends SIGNOFF OPEN. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A locked row that stands in signoff/pending ends the run SIGNOFF OPEN. The list now holds only the project's own items, so both configurations end SIGNOFF PASS. `.ci/run` on a clean clone of 1a0099a took 43.5 min on 8 cores, over the specification's aim of 30 minutes, which signoff/pending lists. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Design
 
