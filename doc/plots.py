@@ -14,7 +14,7 @@ import numpy as np
 # The script lives in doc/, so the project root goes on the path for the lpf package.
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from lpf import measure, raw  # noqa: E402
+from lpf import measure, post, raw  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
@@ -62,9 +62,7 @@ def read_response(run_folder, corner):
     if not codes:
         raise PlotInputError(f"{deck}: no line sets the code")
 
-    plot = raw.read_one(raw_path, "AC")
-    frequency = np.real(plot.scale)
-    gain = (plot["v(outp)"] - plot["v(outn)"]) / (plot["v(inp)"] - plot["v(inn)"])
+    frequency, gain = post.differential_ac(raw.read_one(raw_path, "AC"), "v(outp)", "v(outn)")
     return frequency, gain, int(float(codes[-1]))
 
 

@@ -54,6 +54,17 @@ def corner_from_ac(frequency, response):
     return Response(sign * float(magnitude[0]), _crossing(frequency, magnitude, magnitude[0] / math.sqrt(2)))
 
 
+def node_capacitance(frequency, impedance):
+    """Capacitance from a node's impedance to an injected current, the median over the sweep."""
+    frequency, impedance = _checked(np.real(frequency), impedance, least=3)
+    if np.any(impedance == 0):
+        raise MeasureError("the node does not move under the injected current")
+    values = np.imag(1 / impedance) / (2 * math.pi * frequency)
+    if np.any(values <= 0):
+        raise MeasureError("the node's admittance is not capacitive at every point")
+    return float(np.median(values))
+
+
 def gain_at(frequency, response, at_hz):
     """Gain in dB and phase in degrees at one frequency, interpolated in log frequency."""
     frequency, response = _checked(np.real(frequency), response, least=2)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lpf import kit, measure, raw
+from lpf import kit, measure, post, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = tuple(range(32))
@@ -343,19 +343,13 @@ def read_blocks(folder, temp):
 
 def read_nodes(folder, blocks):
     """Total capacitance per side of the v1, output and C_cal nodes, from their admittance."""
-    folder = Path(folder)
     found = {}
-    for node in ("c1", "c2", "ccal"):
+    for node, probe in (("c1", "v1p"), ("c2", "outp"), ("ccal", "capp")):
         try:
-            plot = raw.read_one(folder / f"{node}.raw", "AC")
-            frequency = np.real(plot.scale)
-            probe = plot[{"c1": "v1p", "c2": "outp", "ccal": "capp"}[node]]
-        except (raw.RawError, KeyError) as error:
+            plot = raw.read_one(Path(folder) / f"{node}.raw", "AC")
+            found[node] = measure.node_capacitance(plot.scale, plot[probe])
+        except (raw.RawError, KeyError, measure.MeasureError) as error:
             raise ModelError(f"node capacitances at {blocks.temp} C: {error}") from None
-        values = np.imag(1 / probe) / (2 * math.pi * frequency)
-        if len(values) < 3 or not np.all(np.isfinite(values)) or np.any(values <= 0):
-            raise ModelError(f"node capacitances at {blocks.temp} C: {node} is not a capacitance")
-        found[node] = float(np.median(values))
     blocks.c1, blocks.c2, blocks.c_cal = found["c1"], found["c2"], found["ccal"]
     return blocks
 
@@ -363,18 +357,22 @@ def read_nodes(folder, blocks):
 def whole_corner(folder, code):
     try:
         plot = raw.read_one(Path(folder) / f"whole_{code}.raw", "AC")
-        response = (plot["outp"] - plot["outn"]) / (plot["inp"] - plot["inn"])
-        return measure.corner_from_ac(np.real(plot.scale), response).f3db_hz
+        return measure.corner_from_ac(*post.differential_ac(plot, "outp", "outn", "inp", "inn")).f3db_hz
     except (raw.RawError, KeyError, measure.MeasureError) as error:
         raise ModelError(f"whole circuit at code {code}: {error}") from None
 
 
 # VERILOG-A MODEL
 
+def case_name(temp, code):
+    return f"t{temp:g}c{code}"
+
+
 def model_deck(osdi, cases):
-    """One instance of the model for each (name, Blocks, code), all driven by one differential source."""
+    """One instance of the model for each (Blocks, code), all driven by one differential source."""
     lines = ["* lpf_biquad model", "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac -0.5"]
-    for name, blocks, code in cases:
+    for blocks, code in cases:
+        name = case_name(blocks.temp, code)
         lines.append(f"n{name} inp inn o{name}p o{name}n m{name}")
         lines.append(f".model m{name} lpf_biquad gm={blocks.gm[code]:.9e} vl={blocks.vl[code]:.9e} "
                      f"c1={blocks.c1:.9e} c2={blocks.c2:.9e} g1={blocks.g1[code]:.9e} g2={blocks.g2[code]:.9e}")
@@ -383,17 +381,21 @@ def model_deck(osdi, cases):
 
 
 def model_corners(folder, cases):
+    """{(temp, code): corner} from the model run."""
     try:
         plot = raw.read_one(Path(folder) / "model.raw", "AC")
-        frequency = np.real(plot.scale)
-        drive = plot["inp"] - plot["inn"]
-        return {name: measure.corner_from_ac(frequency, (plot[f"o{name}p"] - plot[f"o{name}n"]) / drive).f3db_hz
-                for name, _, _ in cases}
+        corners = {}
+        for blocks, code in cases:
+            name = case_name(blocks.temp, code)
+            response = post.differential_ac(plot, f"o{name}p", f"o{name}n", "inp", "inn")
+            corners[blocks.temp, code] = measure.corner_from_ac(*response).f3db_hz
+        return corners
     except (raw.RawError, KeyError, measure.MeasureError) as error:
         raise ModelError(f"model run: {error}") from None
 
 
 def compile_model(folder):
+    """The model compiled into the run folder, so that a run never loads a build older than its source."""
     osdi = Path(folder) / "lpf_biquad.osdi"
     done = subprocess.run(["openvaf", str(ROOT / "model/lpf_biquad.va"), "-o", str(osdi)],
                           capture_output=True, text=True)
@@ -436,14 +438,12 @@ def run(header, netlist, folder, corner_temp):
     _run(whole_deck(header, netlist, codes), folder / "whole", "whole")
     transistors = {found: whole_corner(folder / "whole", found) for found in codes}
 
-    osdi = compile_model(folder)
-    cases = [(f"t{temp:g}c{each}".replace("-", "m").replace(".", "p"), blocks[temp], each)
-             for temp in temps for each in CODES]
-    _run(model_deck(osdi, cases), folder / "model", "model")
+    cases = [(blocks[temp], each) for temp in temps for each in CODES]
+    _run(model_deck(compile_model(folder), cases), folder / "model", "model")
     corners = model_corners(folder / "model", cases)
 
     def model_at(temp, each):
-        return corners[f"t{temp:g}c{each}".replace("-", "m").replace(".", "p")]
+        return corners[temp, each]
 
     drift = drift_pct({temp: model_at(temp, code_27) for temp in TEMPERATURES})
     with open(folder / "model_table.csv", "w") as table:

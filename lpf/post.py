@@ -1,6 +1,5 @@
 """Figures of the testbenches, printed as 'name = value' from the raw files a deck wrote."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -28,7 +27,7 @@ def _rising(time, values, level, after=0.0):
     raise measure.MeasureError(f"the signal never rises through {level:.3g} V after {after:.6g} s")
 
 
-def _differential_ac(plot, plus, minus, in_plus="v(inp)", in_minus="v(inn)"):
+def differential_ac(plot, plus, minus, in_plus="v(inp)", in_minus="v(inn)"):
     return np.real(plot.scale), (plot[plus] - plot[minus]) / (plot[in_plus] - plot[in_minus])
 
 
@@ -69,7 +68,7 @@ def corner_match(folder):
     """Step corner against AC corner at the same fixed code and state."""
     ac = raw.read_one(folder / "corner_ac.raw", "AC")
     step = raw.read_one(folder / "corner_step.raw", "Transient")
-    small = measure.corner_from_ac(*_differential_ac(ac, "v(outp)", "v(outn)"))
+    small = measure.corner_from_ac(*differential_ac(ac, "v(outp)", "v(outn)"))
     if small.dc_gain <= 0:
         raise measure.MeasureError(f"the AC output is inverted (gain {small.dc_gain:.3g})")
     response = _step_response(step, float(step.scale[0]))
@@ -160,7 +159,7 @@ def _trial_errors(plot, released, half):
 
 def ac_response(folder):
     plot = raw.read_one(folder / "ac.raw", "AC")
-    frequency, transfer = _differential_ac(plot, "v(outp)", "v(outn)")
+    frequency, transfer = differential_ac(plot, "v(outp)", "v(outn)")
     gain, phase = measure.gain_at(frequency, transfer, 100.0)
     if abs(phase) > 90:
         raise measure.MeasureError(f"the output is inverted at 100 Hz (phase {phase:.1f} deg)")
@@ -172,7 +171,7 @@ def supply_shift(folder):
     corners = {}
     for label in ("low", "mid", "high"):
         plot = raw.read_one(folder / f"ac_{label}.raw", "AC")
-        corners[label] = measure.corner_from_ac(*_differential_ac(plot, "v(outp)", "v(outn)")).f3db_hz
+        corners[label] = measure.corner_from_ac(*differential_ac(plot, "v(outp)", "v(outn)")).f3db_hz
     shift = measure.largest_shift_pct(corners["mid"], [corners["low"], corners["high"]])
     return {"f3db_low_hz": corners["low"], "f3db_mid_hz": corners["mid"], "f3db_high_hz": corners["high"],
             "shift_pct": shift}
@@ -204,10 +203,7 @@ def node_cap(folder):
     capacitance = {}
     for node in ("c2", "ccal"):
         plot = raw.read_one(folder / f"{node}.raw", "AC")
-        frequency = np.real(plot.scale)
-        admittance = 1 / plot["probe"]
-        values = np.imag(admittance) / (2 * math.pi * frequency)
-        capacitance[node] = float(np.median(values))
+        capacitance[node] = measure.node_capacitance(plot.scale, plot["probe"])
     return {"c2_pf": capacitance["c2"] * 1e12, "ccal_pf": capacitance["ccal"] * 1e12,
             "ratio_pct": (capacitance["ccal"] / capacitance["c2"] - 1) * 100}
 

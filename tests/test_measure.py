@@ -263,3 +263,15 @@ def test_largest_magnitude_in_both_orders():
     assert measure.largest_magnitude([0.25, -0.05]) == pytest.approx(0.25)
     with pytest.raises(measure.MeasureError):
         measure.largest_magnitude([float("nan")])
+
+
+def test_node_capacitance_of_a_known_node():
+    frequency = np.linspace(1e6, 3e6, 5)
+    impedance = 1 / (2e-9 + 1j * 2 * np.pi * frequency * 10.2e-12)
+    assert measure.node_capacitance(frequency, impedance) == pytest.approx(10.2e-12, rel=1e-9)
+
+
+def test_node_capacitance_refuses_an_inductive_node():
+    frequency = np.linspace(1e6, 3e6, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.node_capacitance(frequency, 1j * 2 * np.pi * frequency * 1e-3)
