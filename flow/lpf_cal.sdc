@@ -15,7 +15,7 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # DRIVE AND LOAD
-set data_inputs [get_ports {rst_n comp}]
+set data_inputs [get_ports {rst_n comp pd_req}]
 set data_outputs [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $data_inputs

@@ -39,12 +39,13 @@ vclk clk 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 vrstn rst_n 0 pwl(0 0 {t_ready} 0 {t_ready + 5n} {vdd})
 
 * CALIBRATION LOGIC
-aclkin [rst_n clk comp] [d_rst_n d_clk d_comp] logic_in
+vpdreq pd_req 0 0
+aclkin [rst_n clk comp pd_req] [d_rst_n d_clk d_comp d_pd_req] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
-alogic [d_rst_n d_clk d_comp] [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done] lpf_cal_model
+alogic [d_rst_n d_clk d_comp d_pd_req] [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done d_pd d_ready] lpf_cal_model
 .model lpf_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/lpf_cal_cosim.vvp"]
-alogicout [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done]
-+ [l_t4 l_t3 l_t2 l_t1 l_t0 l_en l_rs l_ch l_cc l_sm done] logic_out
+alogicout [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done d_pd d_ready]
++ [l_t4 l_t3 l_t2 l_t1 l_t0 l_en l_rs l_ch l_cc l_sm done l_pd ready] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 rt0 l_t0 trim0 1k
 rt1 l_t1 trim1 1k

@@ -18,16 +18,18 @@ COMPARE_CYCLES = 2
 MAX_CYCLES_TO_DONE = 400
 SEARCH_LIMIT_CYCLES = 1000
 HOLD_CYCLES = 500
+READY_CYCLES = 250            # bias wake count of lpf_cal after pd falls
+PD_CYCLES = 120
 TARGET_OFFSET = 0.005         # a third of the smallest gm step between codes
 BOUNDARY_MARGIN = 0.0005
 SEED = 7
 
 log = logging.getLogger("cocotb.lpf_cal")
 
-OUTPUTS = ("trim", "cal_en", "cal_rst", "chop", "sample", "comp_clk", "done")
+OUTPUTS = ("trim", "cal_en", "cal_rst", "chop", "sample", "comp_clk", "done", "pd", "ready")
 PHASE_SIGNALS = ("cal_rst", "chop", "sample", "comp_clk")
 RESET_OUTPUTS = {"trim": f"{RESET_CODE:05b}", "cal_en": "1", "cal_rst": "1", "chop": "0",
-                 "sample": "0", "comp_clk": "0", "done": "0"}
+                 "sample": "0", "comp_clk": "0", "done": "0", "pd": "0", "ready": "0"}
 
 # Labels of the phase outputs (cal_rst, chop, sample, comp_clk) in one clock cycle
 PHASE_LABELS = {
@@ -123,6 +125,7 @@ class Comparator:
 async def power_up(dut, target):
     dut.rst_n.value = 0
     dut.comp.value = 0
+    dut.pd_req.value = 0
     Clock(dut.clk, PERIOD_NS, unit="ns").start(start_high=False)
     comparator = Comparator(dut, target)
     await release_reset(dut, get_sim_time("ns"))
@@ -257,7 +260,7 @@ async def test_hold_after_done(dut):
     check_code(dut, 19)
     comparator.stop()
     held = {"trim": f"{19:05b}", "cal_en": "0", "cal_rst": "0", "chop": "0",
-            "sample": "0", "comp_clk": "0", "done": "1"}
+            "sample": "0", "comp_clk": "0", "done": "1", "pd": "0", "ready": "1"}
     generator = random.Random(SEED)
     toggles = 0
 
@@ -345,3 +348,127 @@ async def test_trial_phases(dut):
                         ", ".join(f"{what} {span / PERIOD_NS:g}" for what, (span, _) in measured.items()))
         wrong = {what: span / PERIOD_NS for what, (span, cycles) in measured.items() if span != cycles * PERIOD_NS}
         assert not wrong, f"trial {number + 1}: {wrong} clock periods"
+
+
+# POWER-DOWN
+def powered_down(code, done):
+    return {"trim": f"{code:05b}", "cal_en": "0", "cal_rst": "0", "chop": "0", "sample": "0",
+            "comp_clk": "0", "done": done, "pd": "1", "ready": "0"}
+
+
+async def request_power_down(dut, level):
+    """Moves pd_req away from the clock edges and returns the cycles until pd follows."""
+    await FallingEdge(dut.clk)
+    await Timer(PERIOD_NS // 3, "ns")
+    dut.pd_req.value = level
+    for cycles in range(1, SYNC_CYCLES + 2):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if dut.pd.value == level:
+            return cycles
+    raise AssertionError(f"pd did not follow pd_req = {level} within {SYNC_CYCLES + 1} cycles")
+
+
+async def cycles_to_ready(dut, limit):
+    for cycles in range(1, limit + 1):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if dut.ready.value == 1:
+            return cycles
+    raise AssertionError(f"ready not raised within {limit} cycles")
+
+
+@cocotb.test()
+async def test_power_down_after_done(dut):
+    comparator = await search(dut, target_for(19))
+    check_code(dut, 19)
+    await ReadOnly()
+    assert dut.ready.value == 1, "ready not raised with done"
+    await ClockCycles(dut.clk, 10)
+    comparator.decisions.clear()
+
+    cycles = await request_power_down(dut, 1)
+    assert cycles == SYNC_CYCLES, f"pd followed pd_req after {cycles} cycles"
+    check_outputs(snapshot(dut), powered_down(19, "1"), "as pd rose")
+    for cycle in range(1, PD_CYCLES + 1):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        check_outputs(snapshot(dut), powered_down(19, "1"), f"cycle {cycle} of pd")
+
+    await request_power_down(dut, 0)
+    awake = {"trim": f"{19:05b}", "cal_en": "0", "cal_rst": "0", "chop": "0", "sample": "0",
+             "comp_clk": "0", "done": "1", "pd": "0", "ready": "0"}
+    check_outputs(snapshot(dut), awake, "as pd fell")
+    cycles = await cycles_to_ready(dut, 2 * READY_CYCLES)
+    log.info("ready rose %d cycles after pd fell", cycles)
+    assert cycles == READY_CYCLES, f"ready rose {cycles} cycles after pd fell"
+    awake["ready"] = "1"
+    check_outputs(snapshot(dut), awake, "as ready rose")
+    assert not comparator.decisions, f"comparisons after pd: {comparator.decisions}"
+
+
+@cocotb.test()
+async def test_power_down_mid_search(dut):
+    target = target_for(9)
+    comparator = await power_up(dut, target)
+    for _ in range(2):
+        await RisingEdge(dut.comp_clk)
+    await RisingEdge(dut.chop)
+    await ClockCycles(dut.clk, 5)
+    assert dut.done.value == 0 and dut.chop.value == 1, "not inside trial 3"
+
+    await request_power_down(dut, 1)
+    check_outputs(snapshot(dut), powered_down(RESET_CODE, "0"), "as pd rose in trial 3")
+    comparator.target = target_for(22)
+    comparator.decisions.clear()
+    await ClockCycles(dut.clk, PD_CYCLES)
+    await ReadOnly()
+    check_outputs(snapshot(dut), powered_down(RESET_CODE, "0"), f"{PD_CYCLES} cycles into pd")
+
+    # The search waits for the wake count, with C_cal precharged and the replica enabled.
+    await request_power_down(dut, 0)
+    waking = dict(RESET_OUTPUTS)
+    for cycle in range(1, READY_CYCLES):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        check_outputs(snapshot(dut), waking, f"cycle {cycle} of the wake")
+    await wait_done(dut)
+    assert comparator.decisions[0][0] == RESET_CODE, f"search restarted from {comparator.decisions[0][0]:05b}"
+    assert len(comparator.decisions) == 5, f"{len(comparator.decisions)} comparisons after the wake"
+    check_code(dut, 22)
+    await ReadOnly()
+    assert dut.ready.value == 1, "ready not raised with done"
+
+
+@cocotb.test()
+async def test_reset_during_power_down(dut):
+    comparator = await search(dut, target_for(6))
+    check_code(dut, 6)
+    await request_power_down(dut, 1)
+    await ClockCycles(dut.clk, 20)
+
+    # The macro is powered through reset, so that its bias has settled when rst_n is released.
+    asserted_ns = await assert_reset(dut)
+    await Timer(1, "ns")
+    check_outputs(snapshot(dut), RESET_OUTPUTS, "1 ns after rst_n fell in pd")
+    comparator.target = target_for(27)
+    comparator.decisions.clear()
+    held = await release_reset(dut, asserted_ns)
+    check_outputs(held, RESET_OUTPUTS, "at the end of the rst_n pulse in pd")
+
+    # pd_req is still high, so pd follows it again once reset is over, and the search waits.
+    for cycles in range(1, 2 * SYNC_CYCLES + 1):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if dut.pd.value == 1:
+            break
+    log.info("pd rose %d cycles after rst_n release with pd_req high", cycles)
+    check_outputs(snapshot(dut), powered_down(RESET_CODE, "0"), "as pd rose after release")
+    await ClockCycles(dut.clk, PD_CYCLES)
+    assert not comparator.decisions, "the search ran in pd"
+
+    await request_power_down(dut, 0)
+    edges, _ = await wait_done(dut)
+    assert edges > READY_CYCLES, f"done {edges} cycles after pd fell, inside the wake count"
+    assert comparator.decisions[0][0] == RESET_CODE, f"search restarted from {comparator.decisions[0][0]:05b}"
+    check_code(dut, 27)
