@@ -26,9 +26,17 @@ def _commit(root):
                           text=True).stdout.strip()
 
 
+def _sim_command(root, config, benches, corners, out, jobs, extra=()):
+    """The signoff sim command line, with the run folder named from the project's root, as a record cites it."""
+    out = Path(out)
+    if out.is_absolute():
+        out = out.relative_to(root)
+    return ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(jobs),
+            "--out", out.as_posix(), *extra]
+
+
 def _signoff_sim(root, config, benches, corners, out, jobs, extra=()):
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(jobs),
-               "--out", str(out), *extra]
+    command = _sim_command(root, config, benches, corners, out, jobs, extra)
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if not done.stdout.strip():
         raise RuntimeError(f"signoff sim printed nothing (exit {done.returncode}):\n{done.stderr[-2000:]}")

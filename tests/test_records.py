@@ -38,3 +38,17 @@ def test_a_run_folder_without_its_stamp_fails(tmp_path):
     import pytest
     with pytest.raises(RuntimeError, match="made_by.txt"):
         records._made_by(tmp_path)
+
+
+def test_the_command_names_its_run_folder_from_the_project(tmp_path):
+    command = records._sim_command(tmp_path, "signoff/lpf.toml", ["calibrate"], ("tt", "slow"),
+                                   tmp_path / "build" / "records" / "monte_carlo", 8, ["--samples", "16"])
+    line = " ".join(command)
+    assert "--out build/records/monte_carlo " in line
+    assert str(tmp_path) not in line
+
+
+def test_a_run_folder_outside_the_project_is_refused(tmp_path):
+    import pytest
+    with pytest.raises(ValueError):
+        records._sim_command(tmp_path / "project", "signoff/lpf.toml", ["calibrate"], ("tt",), tmp_path / "elsewhere", 8)

@@ -1,6 +1,6 @@
 # Corner crossings
 
-Each block's shortest bench, run once at the crossings that the specification's ranges allow: slow transistors and cold with bcs passives at 1.08 V, fast transistors and hot at 1.08 V, and typical transistors against wcs and bcs passives at 0 C and 70 C (1.2 V). The corners are defined in tb/crossings.toml. Run by `make crossings` on 9c03d0e: `signoff sim tb/crossings.toml core_dc startup cmfb_loop ac_response thd power calibrate --corner ss_bcs_cold,ff_bcs_hot_low,tt_wcs_cold,tt_wcs_hot,tt_bcs_cold,tt_bcs_hot -j 4 --out /work/main/build/records/crossings --samples 0`, without mismatch.
+Each block's shortest bench, run once at the crossings that the specification's ranges allow: slow transistors and cold with bcs passives at 1.08 V, fast transistors and hot at 1.08 V, and typical transistors against wcs and bcs passives at 0 C and 70 C (1.2 V). The corners are defined in tb/crossings.toml. Run by `make crossings` on 9c03d0e: `signoff sim tb/crossings.toml core_dc startup cmfb_loop ac_response thd power calibrate --corner ss_bcs_cold,ff_bcs_hot_low,tt_wcs_cold,tt_wcs_hot,tt_bcs_cold,tt_bcs_hot -j 4 --out build/records/crossings --samples 0`, without mismatch. The --out path was made relative to the project by hand after the run, which printed it as an absolute path.
 
 ## Rows
 

@@ -1,6 +1,6 @@
 # Calibrated corner over mismatch samples
 
-The calibrate bench at tt, slow and fast with 16 mismatch samples a corner, drawn with seed 2 (the sign-off run uses signoff's default seed), by `make monte-carlo` on 3bea6f0: `signoff sim signoff/lpf.toml calibrate --corner tt,slow,fast -j 8 --out /work/run_wt/build/records/monte_carlo --samples 16 --seed 2`. signoff numbers the samples from the seed on. Each corner is the calibrate bench's figure f3db_hz at the code that the logic found. The last column ends with signoff's netlist label of the run, which reads 'schematic' while any block of the deck is simulated from its schematic; `make monte-carlo` builds build/gds first, so lpf_bias_core is simulated from its extracted layout, as in the sign-off run. (This sentence replaced, by hand, the generator's earlier one, which said that the column named the netlist of the core; the run folder had been removed, and lpf/records.py now writes this sentence.) This record was written from those runs by `python3 -m lpf.records monte_carlo --read-only` with lpf/records.py of e09a157.
+The calibrate bench at tt, slow and fast with 16 mismatch samples a corner, drawn with seed 2 (the sign-off run uses signoff's default seed), by `make monte-carlo` on 3bea6f0: `signoff sim signoff/lpf.toml calibrate --corner tt,slow,fast -j 8 --out build/records/monte_carlo --samples 16 --seed 2` (the --out path was made relative to the project by hand after the run, which printed it as an absolute path). signoff numbers the samples from the seed on. Each corner is the calibrate bench's figure f3db_hz at the code that the logic found. The last column ends with signoff's netlist label of the run, which reads 'schematic' while any block of the deck is simulated from its schematic; `make monte-carlo` builds build/gds first, so lpf_bias_core is simulated from its extracted layout, as in the sign-off run. (This sentence replaced, by hand, the generator's earlier one, which said that the column named the netlist of the core; the run folder had been removed, and lpf/records.py now writes this sentence.) This record was written from those runs by `python3 -m lpf.records monte_carlo --read-only` with lpf/records.py of e09a157.
 
 | Corner | Samples run | Least (Hz) | Greatest (Hz) | Mean (Hz) | Sigma (Hz) | Outside 9.4 to 10.6 kHz |
 |---|---|---|---|---|---|---|
