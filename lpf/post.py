@@ -32,15 +32,41 @@ def differential_ac(plot, plus, minus, in_plus="v(inp)", in_minus="v(inn)"):
 
 
 def calibrate(folder):
+    """The search from the transient, and the corner from AC at the code it found, in the same run.
+
+    The deck reads the code off the trim lines as the transient ends and holds the lines at it for
+    the AC run. The held code must equal the one on the trim lines 5 cycles after done.
+    """
     plot = raw.read_one(folder / "calibrate.raw", "Transient")
     time, half = plot.scale, _supply() / 2
     released = _rising(time, plot["v(rst_n)"], half)
     finished = _rising(time, plot["v(done)"], half, after=released)
     code_time = finished + 5 * CLOCK_PERIOD
+    if code_time > time[-1]:
+        raise measure.MeasureError(f"the transient ends {(code_time - time[-1]) * 1e6:.3g} us before the code is read")
     code = _code(plot, code_time, half)
-    response = _step_response(plot, code_time)
+    _no_transient_fallback(folder, "the AC run's operating point")
+    held = _held_code(raw.read_one(folder / "calibrate_op.raw", "Operating Point"), half)
+    if held != code:
+        raise measure.MeasureError(f"the AC run held code {held}, but the search found {code}")
+    ac = raw.read_one(folder / "calibrate_ac.raw", "AC")
+    response = measure.corner_from_ac(*differential_ac(ac, "v(outp)", "v(outn)"))
+    if response.dc_gain <= 0:
+        raise measure.MeasureError(f"the AC output is inverted (gain {response.dc_gain:.3g})")
     return {"f3db_hz": response.f3db_hz, "dc_gain": response.dc_gain, "code": code,
             "cycles": (finished - released) / CLOCK_PERIOD} | _trial_errors(plot, released, half)
+
+
+def _held_code(point, half):
+    """The code on the trim lines at the AC run's operating point, with the calibration path off."""
+    if point.data.shape[0] != 1:
+        raise measure.MeasureError(f"the operating point holds {point.data.shape[0]} points, not one")
+    levels = [float(np.real(point[f"v(trim{bit})"][0])) for bit in range(5)] + [float(np.real(point["v(cal_en)"][0]))]
+    if any(half / 4 < level < 2 * half - half / 4 for level in levels):
+        raise measure.MeasureError(f"a logic line sits between the rails at the operating point: {levels}")
+    if levels[5] > half:
+        raise measure.MeasureError("cal_en is high at the AC run's operating point")
+    return sum((level > half) << bit for bit, level in enumerate(levels[:5]))
 
 
 def _code(plot, at, half):
@@ -83,12 +109,7 @@ def recalibrate(folder):
     after cal_sample rises, when the hold switches have opened. The two trials run at the same
     code from the same precharge, so the switching steps at both edges are common to them.
     """
-    try:
-        log = (folder / "run.log").read_text(errors="replace")
-    except OSError as error:
-        raise measure.MeasureError(f"no simulator log to show how the rest state was solved: {error.strerror}") from None
-    if "Transient op started" in log:
-        raise measure.MeasureError("the rest state's operating point came from ngspice's transient fallback")
+    _no_transient_fallback(folder, "the rest state's operating point")
     plot = raw.read_one(folder / "recalibrate.raw", "Transient")
     time, half = plot.scale, _supply() / 2
     held = plot["v(xdut.capp)"] - plot["v(xdut.capn)"]
@@ -117,6 +138,15 @@ def recalibrate(folder):
             "trial1_discharge_mv": discharge[0] * 1e3, "warm_discharge_mv": discharge[1] * 1e3,
             "pulse_us": (releases[0] - woken) * 1e6, "code": code,
             "cycles": (finished - releases[0]) / CLOCK_PERIOD}
+
+
+def _no_transient_fallback(folder, what):
+    try:
+        log = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise measure.MeasureError(f"no simulator log to show how {what} was solved: {error.strerror}") from None
+    if "Transient op started" in log:
+        raise measure.MeasureError(f"{what} came from ngspice's transient fallback")
 
 
 def _falling(time, values, level, after=0.0):

@@ -1,4 +1,4 @@
-* calibrate: supply ramp, trim search by the logic through d_cosim, then a 2 mV differential step
+* calibrate: supply ramp and trim search by the logic through d_cosim, then AC at the code it found
 .include ../netlist/lpf_biquad.sp
 .include ../netlist/lpf.sp
 
@@ -6,11 +6,15 @@
 .param vcm_level=0.35
 .param ref_level=0.2364
 .param t_ready=250u
-.param t_step=680u
-.param step_level=0.002
+* done comes 397.5 cycles after the release, and the post reads the code 5 us later
+.param t_stop={t_ready + 406u}
+* set for the AC run by the control block
+.param ac_hold=0
+.param code=0
 
 * SUPPLY
-vsup VDD 0 pwl(0 0 10u {vdd})
+* The DC value serves the AC run's operating point only.
+vsup VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 vgnd VSS 0 0
 
 * BENCH REFERENCES
@@ -27,10 +31,9 @@ vrefn refn_drv 0 {0.45 - ref_level / 2}
 rrefp refp_drv refp 1k
 rrefn refn_drv refn 1k
 
-* SIGNAL STEP
-* 2 mV, because at 10 mV the pairs' compression read the corner 1.0 to 1.5 % below the AC corner.
-vinp inp_drv 0 pwl(0 {vcm_level} {t_step} {vcm_level} {t_step + 100n} {vcm_level + step_level / 2})
-vinn inn_drv 0 pwl(0 {vcm_level} {t_step} {vcm_level} {t_step + 100n} {vcm_level - step_level / 2})
+* SIGNAL SOURCE
+vinp inp_drv 0 dc {vcm_level} ac 0.5
+vinn inn_drv 0 dc {vcm_level} ac -0.5
 rinp inp_drv inp 10k
 rinn inn_drv inn 10k
 
@@ -39,6 +42,8 @@ vclk clk 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 vrstn rst_n 0 pwl(0 0 {t_ready} 0 {t_ready + 5n} {vdd})
 
 * CALIBRATION LOGIC
+* The AC run goes without the co-simulation, which cannot be started twice in one ngspice run.
+.if (ac_hold == 0)
 aclkin [rst_n clk comp] [d_rst_n d_clk d_comp] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 alogic [d_rst_n d_clk d_comp] [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done] lpf_cal_model
@@ -46,6 +51,7 @@ alogic [d_rst_n d_clk d_comp] [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm
 alogicout [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done]
 + [l_t4 l_t3 l_t2 l_t1 l_t0 l_en l_rs l_ch l_cc l_sm done] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+.endif
 rt0 l_t0 trim0 1k
 rt1 l_t1 trim1 1k
 rt2 l_t2 trim2 1k
@@ -57,6 +63,27 @@ rch l_ch chop 1k
 rcc l_cc comp_clk 1k
 rsm l_sm cal_sample 1k
 
+* AC HOLD
+* In the AC run the logic lines are held at the code found and the calibration controls low, as the
+* logic leaves them after done.
+.if (ac_hold == 1)
+vh4 h4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vh3 h3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vh2 h2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vh1 h1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vh0 h0 0 {vdd * (code - 2 * floor(code / 2))}
+rh4 h4 l_t4 1
+rh3 h3 l_t3 1
+rh2 h2 l_t2 1
+rh1 h1 l_t1 1
+rh0 h0 l_t0 1
+rhen l_en VSS 1
+rhrs l_rs VSS 1
+rhch l_ch VSS 1
+rhcc l_cc VSS 1
+rhsm l_sm VSS 1
+.endif
+
 * DEVICE UNDER TEST
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
 + trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample comp lpf
@@ -66,11 +93,27 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4
-.tran 0.2u 1080u uic
+.tran 0.2u {t_stop} uic
 .control
-save v(inp) v(inn) v(outp) v(outn) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
+save v(vdd) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
 run
 let replica_tail = abs(@n.xdut.xdist.xpsr.nsg13_lv_pmos[ids])
-write calibrate.raw v(inp) v(inn) v(outp) v(outn) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) replica_tail
+write calibrate.raw v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) replica_tail
+
+* AC at the code on the trim lines as the search ends
+let last = length(time) - 1
+let half = v(vdd)[last] / 2
+let found = 16 * (v(trim4)[last] gt half) + 8 * (v(trim3)[last] gt half) + 4 * (v(trim2)[last] gt half) + 2 * (v(trim1)[last] gt half) + (v(trim0)[last] gt half)
+alterparam code=$&found
+alterparam ac_hold=1
+reset
+
+* ngspice's default reltol, because with 1e-4 the operating point does not converge at slow
+option reltol=1e-3
+save v(inp) v(inn) v(outp) v(outn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(cal_en)
+op
+write calibrate_op.raw v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(cal_en)
+ac dec 100 10 100k
+write calibrate_ac.raw v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

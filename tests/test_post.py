@@ -106,3 +106,60 @@ def test_recalibration_from_a_transient_fallback_fails(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
     with pytest.raises(measure.MeasureError):
         post.recalibrate(tmp_path)
+
+
+# CALIBRATION
+
+def _calibration_files(folder, corner=10046.0, held=14, cal_en=0.0, end=656e-6, gain=1.0):
+    """A search that ends at code 14 (01110) with a steady replica tail, then the AC run at the held code."""
+    time = np.arange(0, end, 0.1e-6)
+    high = lambda *spans: sum(((time >= a) & (time < b)).astype(float) for a, b in spans) * 1.2
+    rst_n = high((250e-6, 1))
+    done = high((647.5e-6, 1))
+    cal_rst = high((250e-6, 260e-6), (330e-6, 352e-6), (420e-6, 436e-6))
+    chop = high((384e-6, 416e-6), (468e-6, 500e-6))
+    sample = high((416e-6, 418e-6), (500e-6, 502e-6))
+    trims = [np.zeros_like(time), high((500e-6, 1)), high((420e-6, 1)), high((330e-6, 1)), high((0, 330e-6))]
+    tail = np.full_like(time, 252e-9)
+    names = ["time", "v(rst_n)", "v(done)", "v(cal_rst)", "v(chop)", "v(cal_sample)",
+             *(f"v(trim{bit})" for bit in range(5)), "replica_tail"]
+    raw.write(folder / "calibrate.raw", "Transient Analysis", names,
+              np.column_stack([time, rst_n, done, cal_rst, chop, sample, *trims, tail]))
+
+    levels = [1.2 * ((held >> bit) & 1) for bit in range(5)]
+    raw.write(folder / "calibrate_op.raw", "Operating Point", [*(f"v(trim{bit})" for bit in range(5)), "v(cal_en)"],
+              np.array([[*levels, cal_en]]))
+
+    frequency = np.geomspace(10, 1e5, 401)
+    s = 1j * frequency / corner
+    response = gain / (s * s + np.sqrt(2) * s + 1)
+    raw.write(folder / "calibrate_ac.raw", "AC Analysis", ["frequency", "v(inp)", "v(inn)", "v(outp)", "v(outn)"],
+              np.column_stack([frequency, 0.35 + 0.5 + 0j * frequency, 0.35 - 0.5 + 0j * frequency,
+                               0.35 + response / 2, 0.35 - response / 2]))
+    (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_calibration_reads_the_ac_corner_at_the_found_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _calibration_files(tmp_path)
+    figures = post.calibrate(tmp_path)
+    assert figures["f3db_hz"] == pytest.approx(10046.0, rel=1e-4)
+    assert figures["code"] == 14
+    assert figures["cycles"] == pytest.approx(397.5, abs=0.05)
+    assert figures["charge_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"held": 15}, {"cal_en": 1.2}, {"cal_en": 0.6}, {"end": 650e-6}, {"gain": -1.0}])
+def test_calibration_fails_on_an_unusable_run(tmp_path, monkeypatch, change):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _calibration_files(tmp_path, **change)
+    with pytest.raises(measure.MeasureError):
+        post.calibrate(tmp_path)
+
+
+def test_calibration_from_a_transient_fallback_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _calibration_files(tmp_path)
+    (tmp_path / "run.log").write_text("Warning: gmin stepping failed\nNote: Transient op started\n")
+    with pytest.raises(measure.MeasureError):
+        post.calibrate(tmp_path)
