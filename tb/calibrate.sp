@@ -38,7 +38,9 @@ rinp inp_drv inp 10k
 rinn inn_drv inn 10k
 
 * CLOCK AND RESET
-vclk clk 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+* The clock starts 20 cycles before rst_n is released, because lpf_cal sits in its asynchronous reset
+* until then and edges there only cost time steps.
+vclk clk 0 pulse(0 {vdd} {t_ready - 19.5u} 5n 5n 495n 1u)
 vrstn rst_n 0 pwl(0 0 {t_ready} 0 {t_ready + 5n} {vdd})
 
 * CALIBRATION LOGIC
@@ -93,7 +95,7 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4
-.tran 0.2u {t_stop} uic
+.tran 1u {t_stop} uic
 .control
 save v(vdd) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
 run

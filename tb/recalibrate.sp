@@ -40,7 +40,10 @@ rinn inn_drv inn 10k
 * CLOCK AND RESET
 * The logic sits in reset from power-up, so the part sees an rst_n pulse from t_wake to
 * t_wake + t_pulse, and a second one from t_again.
-vclk clk 0 pulse(0 {vdd} {t_wake + 0.5u} 5n 5n 495n 1u)
+* The clock runs from 20 cycles before each release up to the next pulse, because lpf_cal sits in its
+* asynchronous reset while rst_n is low and edges there only cost time steps.
+vclk clk clk_again pulse(0 {vdd} {t_wake + t_pulse - 19.5u} 5n 5n 495n 1u {floor((t_again - t_wake - t_pulse) / 1u + 20.5)})
+vclk_again clk_again 0 pulse(0 {vdd} {t_again + t_pulse - 19.5u} 5n 5n 495n 1u)
 vrstn rst_n 0 pwl(0 0 {t_wake + t_pulse} 0 {t_wake + t_pulse + 5n} {vdd}
 + {t_again} {vdd} {t_again + 5n} 0 {t_again + t_pulse} 0 {t_again + t_pulse + 5n} {vdd})
 
@@ -90,7 +93,7 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear
-.tran 0.2u {t_stop}
+.tran 1u {t_stop}
 .control
 save v(rst_n) v(done) v(cal_en) v(cal_rst) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.capp) v(xdut.capn)
 run
