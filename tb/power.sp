@@ -14,9 +14,7 @@ vinp inp_drv 0 {vcm_level}
 vinn inn_drv 0 {vcm_level}
 
 .option method=gear reltol=1e-4
-* The step is held at 0.1 us, as in the start-up bench: with the larger sinks of both stages the free
-* step stopped with 'timestep too small' at vcm 33 us into the run at tt.
-.tran 1u 400u 0 0.1u uic
+.tran 1u 400u uic
 .meas tran supply_current avg i(vsup) from=300u to=400u
 .meas tran power_uw param='-supply_current * vdd * 1e6'
 .end

@@ -14,18 +14,21 @@ vinn inn_drv 0 dc {vcm_level} ac -0.5
 
 .ac dec 20 100 100k
 .control
-save v(inp) v(inn) v(outp) v(outn)
+* ngspice drops the save list at each reset, so it is given again after each one.
 alterparam supply_scale=0.9
 reset
+save v(inp) v(inn) v(outp) v(outn)
 run
-write ac_low.raw
+write ac_low.raw v(inp) v(inn) v(outp) v(outn)
 alterparam supply_scale=1.0
 reset
+save v(inp) v(inn) v(outp) v(outn)
 run
-write ac_mid.raw
+write ac_mid.raw v(inp) v(inn) v(outp) v(outn)
 alterparam supply_scale=1.1
 reset
+save v(inp) v(inn) v(outp) v(outn)
 run
-write ac_high.raw
+write ac_high.raw v(inp) v(inn) v(outp) v(outn)
 .endc
 .end
