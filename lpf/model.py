@@ -264,7 +264,6 @@ vinn inn_drv 0 dc {{vcm_level}} ac -0.5
 
 .ac dec 100 10 100k
 .control
-save v(inp) v(inn) v(outp) v(outn)
 {runs}.endc
 .end
 """
@@ -286,7 +285,9 @@ def nodes_deck(header, netlist, temp):
 
 
 def whole_deck(header, netlist, codes):
-    runs = "".join(f"alterparam code={code}\nreset\nrun\nwrite whole_{code}.raw\n" for code in codes)
+    # ngspice drops the save list at a reset, so it is given after each one.
+    nodes = "v(inp) v(inn) v(outp) v(outn)"
+    runs = "".join(f"alterparam code={code}\nreset\nsave {nodes}\nrun\nwrite whole_{code}.raw {nodes}\n" for code in codes)
     return _deck("whole circuit at the model's codes", header, netlist, WHOLE.format(root=ROOT, runs=runs))
 
 
