@@ -94,7 +94,7 @@ xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
 xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 1u {t_stop} uic
 .control
 save v(vdd) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]

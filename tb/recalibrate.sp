@@ -92,7 +92,7 @@ xcompload comp_next comp VDD VSS sg13g2_inv_1
 xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
-.option method=gear
+.option method=gear klu
 .tran 1u {t_stop}
 .control
 save v(rst_n) v(done) v(cal_en) v(cal_rst) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.capp) v(xdut.capn)
