@@ -13,7 +13,7 @@ vsup VDD 0 pwl(0 0 10u {vdd})
 vinp inp_drv 0 sin({vcm_level} 5m 1k)
 vinn inn_drv 0 sin({vcm_level} -5m 1k)
 
-.option method=gear reltol=1e-5
+.option method=gear reltol=1e-5 klu
 .tran 1u 6m 0 1u uic
 .control
 save v(outp) v(outn)
