@@ -121,4 +121,5 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - The calibrate and recalibrate benches ran their clock from the start, although lpf_cal sits in its asynchronous reset while rst_n is low. Each edge is a breakpoint, so the clock now starts 20 cycles before each release, and the time step may grow to 1 us. The calibrate figures at tt moved by less than 0.0001 % of charge error and 0.015 cycles. recalibrate's trial 1 charge error at slow went from -0.023 to +0.002 %, the same with a 0.2 us and a 1 us step, while the discharges of both trials moved by about 0.1 mV of 192 mV. That bench keeps ngspice's default reltol for its operating point, so we read the shift as the placement of its time steps, not as a change in the part.
 - The start-up and power benches held their step at 0.1 us after 'timestep too small' stops at slow and at tt in earlier forms of the circuit. Without the cap both run at tt, slow and fast, and power reads 0.99166, 0.71330 and 1.5945 uW there, as with the cap. The power bench with the planted cal_en fault, though, stopped with 'timestep too small' at vcm 33 us into the run at tt, so that bench now holds its step at 0.5 us, with which the fault reads 1.77 uW and the clean circuit the figures above. Start-up runs free. It reads the same at slow (26.8 against 26.6 us to 10 %, 151.25 against 151.45 us to 0.1 %), but at fast I_ref rings through the 0.1 % band around 70 to 80 us, and its last crossing depends on the step: 74.9, 77.5 and 79.0 us with caps of 0.1, 0.25 and 0.5 us. Against the 250 us of t_ready this does not matter, but the figure at fast is known only to a few microseconds.
 - The calibrate, recalibrate and THD benches now solve with KLU in place of Sparse. Their runs at tt took 12 % (calibrate), 20 % (recalibrate, slow) and 30 % (THD) less time, and their figures moved by less than 0.01 % (THD by 0.006 dB) at tt, slow and fast. replica_window and balance gave the same figures with KLU but no clear gain on the shared machine, so they keep Sparse. The noise bench keeps Sparse too, because KLU breaks .noise.
+- replica_window and balance stepped at most 0.1 us through their 300 us supply ramp and settling. With 0.5 us replica_window stopped with 'timestep too small' at t4, 29 us into the run at tt, so both now take at most 0.25 us, which runs at tt, slow and fast. The decay moved by 0.0002 % or less, the balance error by 0.0004 % or less, and the chop step by 0.28 uV at tt (-1.55 to -1.83 uV, against a bound of 120 uV), which is the numerical floor of that figure.
 - supply_shift wrote every node of the circuit, 10 MB a run, because ngspice drops the save list at a reset. It now saves its four nodes after each reset.
