@@ -80,7 +80,7 @@ xc2p outp VSS cap_cmim w=81u l=81u
 xc2n outn VSS cap_cmim w=81u l=81u
 
 .option method=gear reltol=1e-4
-* A step of up to 0.5 us stopped replica_window with 'timestep too small' in the supply ramp at tt.
+* A step of up to 0.5 us stopped this bench with 'timestep too small' in the supply ramp at tt.
 .tran 0.25u {t_open + 66u} uic
 .control
 save v(capp) v(capn) v(rst) v(ch) v(smp)
