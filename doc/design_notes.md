@@ -120,6 +120,6 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - Without mismatch the AC read gives 10050.2 Hz (code 14), 10009.7 Hz (code 6) and 9924.4 Hz (code 25) at tt, slow and fast, against 10045.9, 10003.8 and 9921.7 Hz from the step, so +0.043, +0.059 and +0.027 %, which matches corner_match (-0.038, -0.053 and -0.022 % step against AC). The charge error and the cycles to done are unchanged. With mismatch the two reads part: tt sample 1 gave 10062.1 Hz from the step and 10001.3 Hz by AC (-0.60 %), sample 2 10034.6 and 10046.4 Hz (+0.12 %), each at the same code. In the step runs the differential output was still moving when the step came (sample 1: 1.445 mV at 660 us, 1.420 mV at 679 us, 1.2 % of the step), and the step fit takes that drift as gain and corner. The DC gains of the fit (1.0063 and 1.0056) against those of AC (0.9977 and 1.0018) show the same. The AC read has no such term.
 - The calibrate and recalibrate benches ran their clock from the start, although lpf_cal sits in its asynchronous reset while rst_n is low. Each edge is a breakpoint, so the clock now starts 20 cycles before each release, and the time step may grow to 1 us. The calibrate figures at tt moved by less than 0.0001 % of charge error and 0.015 cycles. recalibrate's trial 1 charge error at slow went from -0.023 to +0.002 %, the same with a 0.2 us and a 1 us step, while the discharges of both trials moved by about 0.1 mV of 192 mV. That bench keeps ngspice's default reltol for its operating point, so we read the shift as the placement of its time steps, not as a change in the part.
 - The start-up and power benches held their step at 0.1 us after 'timestep too small' stops at slow and at tt in earlier forms of the circuit. Without the cap both run at tt, slow and fast, and power reads 0.99166, 0.71330 and 1.5945 uW there, as with the cap. The power bench with the planted cal_en fault, though, stopped with 'timestep too small' at vcm 33 us into the run at tt, so that bench now holds its step at 0.5 us, with which the fault reads 1.77 uW and the clean circuit the figures above. Start-up runs free. It reads the same at slow (26.8 against 26.6 us to 10 %, 151.25 against 151.45 us to 0.1 %), but at fast I_ref rings through the 0.1 % band around 70 to 80 us, and its last crossing depends on the step: 74.9, 77.5 and 79.0 us with caps of 0.1, 0.25 and 0.5 us. Against the 250 us of t_ready this does not matter, but the figure at fast is known only to a few microseconds.
-- The calibrate, recalibrate and THD benches now solve with KLU in place of Sparse. Their runs took 12 % (calibrate, tt), 20 % (recalibrate, slow) and 30 % (THD, tt) less time. The calibrate figures moved by less than 0.002 % at tt, slow and fast, recalibrate's by 0.00001 % at slow, and THD by 0.006 dB at tt (slow and fast read -58.04 and -65.62 dBc, against -58.0 and -65.6 dBc in the last sign-off run). replica_window and balance gave the same figures with KLU but no clear gain on the shared machine, so they keep Sparse. The noise bench keeps Sparse too, because KLU breaks .noise.
+- The calibrate, recalibrate and THD benches now solve with KLU in place of Sparse. Their runs took 12 % (calibrate, tt), 20 % (recalibrate, slow) and 30 % (THD, tt) less time. The calibrate figures moved by less than 0.002 % at tt, slow and fast, recalibrate's by 0.00001 % at slow, and THD by 0.006 dB at tt (slow and fast read -58.04 and -65.62 dBc, against -58.0 and -65.6 dBc in the last sign-off run). replica_window and balance gave the same figures with KLU but no clear gain on the shared machine, so they keep Sparse. The noise bench keeps Sparse too, because KLU breaks .noise. The model bench keeps it as well: with KLU its nested DC sweeps gave a unit gm 0.06 % lower at tt (corner error 0.097 against 0.156 %), and the block run at 0 C took 107 s against 32 s.
 - replica_window and balance stepped at most 0.1 us through their 300 us supply ramp and settling. With 0.5 us replica_window stopped with 'timestep too small' at t4, 29 us into the run at tt, so both now take at most 0.25 us, which runs at tt, slow and fast. The decay moved by 0.0002 % or less, the balance error by 0.0004 % or less, and the chop step by 0.28 uV at tt (-1.55 to -1.83 uV, against a bound of 120 uV), which is the numerical floor of that figure.
 - supply_shift wrote every node of the circuit, 10 MB a run, because ngspice drops the save list at a reset. It now saves its four nodes after each reset.
