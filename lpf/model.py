@@ -160,6 +160,7 @@ xben en cal_en VDD VSS sg13g2_buf_1
 rrs rst VSS 1k
 rch ch VSS 1k
 rsm smp VSS 1k
+rpd pd VSS 1k
 
 * REFERENCES
 vcm_src vcm_drv 0 {vcm_level}
@@ -194,10 +195,10 @@ vrep_p capp 0 0.45
 vrep_n capn 0 0.45
 
 * BLOCKS
-xcore VDD VSS tr0 tr1 tr2 tr3 tr4 iref lpf_bias_core
-xdist VDD VSS iref en t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
-xa VDD VSS held held held held held held t_in t_fb t_q v1p v1n cma ib_a lpf_stage_a
-xb VDD VSS intp intn t_int outp outn cmb ib_b lpf_stage_b
+xcore VDD VSS tr0 tr1 tr2 tr3 tr4 iref pd lpf_bias_core
+xdist VDD VSS iref en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
+xa VDD VSS held held held held held held t_in t_fb t_q v1p v1n cma ib_a vcm pd lpf_stage_a
+xb VDD VSS intp intn t_int outp outn cmb ib_b vcm pd lpf_stage_b
 xcma VDD VSS v1p v1n vcm vcm cma ib_cma lpf_cmfb
 xcmb VDD VSS outp outn vcm vcm cmb ib_cmb lpf_cmfb
 xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica

@@ -1,5 +1,5 @@
 * Typed out by netlist/make_bias_core.py from its sizes; edit the script and run it again.
-.subckt lpf_bias_core VDD VSS trim0 trim1 trim2 trim3 trim4 iref
+.subckt lpf_bias_core VDD VSS trim0 trim1 trim2 trim3 trim4 iref pd
 
 * PMOS MIRROR
 XMP1a y1_1 p VDD VDD sg13_lv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; W/L 3/24, IC 0.7, V_SG 0.31 V at fast leaves room for the cascode
@@ -23,7 +23,7 @@ XMPQd q q q_3 VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.
 XMNQa nq_1 g VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; W/L 1/32, a quarter of M1, 5 nA
 XMNQb nq_2 g nq_1 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series finger
 XMNQc nq_3 g nq_2 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series finger
-XMNQd q g nq_3 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series finger
+XMNQd qn g nq_3 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series finger
 
 * VITTOZ PAIR
 * M1 and M2 sit in their own p-wells on nBuLay, each well tied to its own source.
@@ -52,10 +52,10 @@ XM24d d2 g m24_3 s2 sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 * M1's gate is driven from x1 through the follower XMF, so V_DS1 = V_GS1 + V_GS(XMF) - V_GS(XMN3),
 * about 8 UT at fast. A diode through a plain cascode cannot exceed V_GS1, which is near 0.1 V there.
 XMN3 x1 x1 d1 d1 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; isolated, IC 0.05, narrow so that it stays saturated as a diode
-XMN41 p x1 d2 d2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; isolated, four of MN3 so that V_DS2 = V_DS1
-XMN42 p x1 d2 d2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; isolated, four of MN3 so that V_DS2 = V_DS1
-XMN43 p x1 d2 d2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; isolated, four of MN3 so that V_DS2 = V_DS1
-XMN44 p x1 d2 d2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; isolated, four of MN3 so that V_DS2 = V_DS1
+XMN41 pn x1 d2 d2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; isolated, four of MN3 so that V_DS2 = V_DS1
+XMN42 pn x1 d2 d2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; isolated, four of MN3 so that V_DS2 = V_DS1
+XMN43 pn x1 d2 d2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; isolated, four of MN3 so that V_DS2 = V_DS1
+XMN44 pn x1 d2 d2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; isolated, four of MN3 so that V_DS2 = V_DS1
 XMFa f_1 x1 g VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; follower, 0.13 um fingers for their high V_T, 0.22 V shift at fast
 XMFb f_2 x1 f_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 XMFc f_3 x1 f_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
@@ -79,8 +79,24 @@ XMWd w VSS w_3 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 * The sense node needs its own capacitor, otherwise the supply ramp couples it high through
 * XMSD and the start-up never fires at slow, where the leakage pull-down is only pA.
 XCS w VSS cap_cmim w=12u l=12u
-XMST1 x1 w p VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, pulls the mirror gate down
-XMST2 x1 w y1 VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; bypasses the cascode while q is high
+XMST1 xs w p VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, pulls the mirror gate down
+XMST2 xs w y1 VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; bypasses the cascode while q is high
+
+* POWER-DOWN
+* pd pulls the mirror and cascode gates to VDD, so every PMOS cascode is reverse-driven by the
+* mirror above it, and opens the NMOS legs that hang from p and q. The injectors see w = 0 in pd,
+* so their drain is opened too, and the leg fires again as pd falls.
+XMIP pdb pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; own inverter; 0.3 um wide leaked 0.9 nA at fast, 0.5 um leaks 60 pA
+XMIN pdb pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short fingers have the high V_T
+XMUP p pdb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror gate to VDD, 30 pA (0.14 %) off at fast, its gate area kept small for the tunnelling in pd
+XMUQ q pdb VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; cascode gate to VDD
+XMSPa sp_1 pdb pn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens M2's leg, two fingers for the stack effect
+XMSPb p pdb sp_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
+XMSQa sq_1 pdb qn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens the cascode bias leg
+XMSQb q pdb sq_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
+XMSI x1 pd xs VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; injector switch, not narrower because 0.3 um leaks 15 times more
+XMDW w pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; discharges w, 0.2 pF, within 1 us
+XMHT vdt pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; trim inverters' supply, which leak 1 to 3 nA each at fast
 
 * TRIM RESISTOR
 * The segments sit at the bottom, largest first, so the gate leakage of a closed switch
@@ -138,7 +154,7 @@ XR50 r4_13 r4_14 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XR51 r4_14 r4_15 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XR52 r4_15 t4 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XMT4 t tb4 t4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
-XI4 tb4 trim4 VDD VSS sg13g2_inv_1
+XI4 tb4 trim4 vdt VSS sg13g2_inv_1
 XR53 t4 r3_1 VSS rppd w=0.5u l=88.7u b=0 ; segment of 8
 XR54 r3_1 r3_2 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XR55 r3_2 r3_3 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
@@ -148,19 +164,19 @@ XR58 r3_5 r3_6 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XR59 r3_6 r3_7 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XR60 r3_7 t3 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XMT3 t4 tb3 t3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
-XI3 tb3 trim3 VDD VSS sg13g2_inv_1
+XI3 tb3 trim3 vdt VSS sg13g2_inv_1
 XR61 t3 r2_1 VSS rppd w=0.5u l=88.7u b=0 ; segment of 4
 XR62 r2_1 r2_2 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XR63 r2_2 r2_3 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XR64 r2_3 t2 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XMT2 t3 tb2 t2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
-XI2 tb2 trim2 VDD VSS sg13g2_inv_1
+XI2 tb2 trim2 vdt VSS sg13g2_inv_1
 XR65 t2 r1_1 VSS rppd w=0.5u l=88.7u b=0 ; segment of 2
 XR66 r1_1 t1 VSS rppd w=0.5u l=88.7u b=0 ; segment unit
 XMT1 t2 tb1 t1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
-XI1 tb1 trim1 VDD VSS sg13g2_inv_1
+XI1 tb1 trim1 vdt VSS sg13g2_inv_1
 XR67 t1 VSS VSS rppd w=0.5u l=88.7u b=0 ; segment of 1
 XMT0 t1 tb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; R_on 1.8 kOhm at slow, 40 pA off at fast
-XI0 tb0 trim0 VDD VSS sg13g2_inv_1
+XI0 tb0 trim0 vdt VSS sg13g2_inv_1
 
 .ends lpf_bias_core

@@ -1,5 +1,5 @@
 * Typed out by netlist/make_bias_dist.py from its sizes; edit the script and run it again.
-.subckt lpf_bias_dist VDD VSS iref cal_en t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr
+.subckt lpf_bias_dist VDD VSS iref cal_en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr
 
 * INPUT DIODE
 * iref enters an NMOS diode closed through its cascode and a follower, so the mirror
@@ -23,47 +23,47 @@ XND1a nd1_1 ng VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XND1b nd1_2 ng nd1_1 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND1c nd1_3 ng nd1_2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND1d nd1 ng nd1_3 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
-XNC1 pa iref nd1 nd1 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
+XNC1 pan iref nd1 nd1 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
 XND2a nd2_1 ng VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the diode
 XND2b nd2_2 ng nd2_1 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND2c nd2_3 ng nd2_2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND2d nd2 ng nd2_3 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
-XNC2 pa iref nd2 nd2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
+XNC2 pan iref nd2 nd2 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
 XND3a nd3_1 ng VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the diode
 XND3b nd3_2 ng nd3_1 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND3c nd3_3 ng nd3_2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND3d nd3 ng nd3_3 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
-XNC3 pa iref nd3 nd3 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
+XNC3 pan iref nd3 nd3 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
 XND4a nd4_1 ng VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the diode
 XND4b nd4_2 ng nd4_1 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND4c nd4_3 ng nd4_2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND4d nd4 ng nd4_3 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
-XNC4 pa iref nd4 nd4 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
+XNC4 pan iref nd4 nd4 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
 XND5a nd5_1 ng VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy for the cascode bias leg
 XND5b nd5_2 ng nd5_1 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND5c nd5_3 ng nd5_2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND5d nd5 ng nd5_3 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
-XNC5 pa iref nd5 nd5 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
+XNC5 pan iref nd5 nd5 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
 XND6a nd6_1 ng VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy for the cascode bias leg
 XND6b nd6_2 ng nd6_1 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND6c nd6_3 ng nd6_2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND6d nd6 ng nd6_3 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
-XNC6 pa iref nd6 nd6 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
+XNC6 pan iref nd6 nd6 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
 XND7a nd7_1 ng VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy for the cascode bias leg
 XND7b nd7_2 ng nd7_1 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND7c nd7_3 ng nd7_2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND7d nd7 ng nd7_3 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
-XNC7 pa iref nd7 nd7 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
+XNC7 pan iref nd7 nd7 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
 XND8a nd8_1 ng VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy for the cascode bias leg
 XND8b nd8_2 ng nd8_1 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND8c nd8_3 ng nd8_2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND8d nd8 ng nd8_3 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
-XNC8 pa iref nd8 nd8 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
+XNC8 pan iref nd8 nd8 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
 XND9a nd9_1 ng VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy for the cascode bias leg
 XND9b nd9_2 ng nd9_1 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND9c nd9_3 ng nd9_2 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
 XND9d nd9 ng nd9_3 VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series finger
-XNC9 pc iref nd9 nd9 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
+XNC9 pcn iref nd9 nd9 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the cascode
 
 * ARRAY DIODE AND CASCODE BIAS
 * Eight copies feed the array diode, 8 I_ref, because at 4 I_ref the gate line and the core in
@@ -360,9 +360,22 @@ XNSICMRb yiccmr enb nsicmr_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0
 * CALIBRATION ENABLE
 * With cal_en low the gated cascodes see VDD on their gates, the series switches open and
 * their inner nodes are pulled low, so each switch is off with about -0.4 V of V_SG.
-XIEN enb cal_en VDD VSS sg13g2_inv_1
+XIEN enb cal_en ven VSS sg13g2_inv_1
 XPG1 pcg enb pc VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; passes pc while enabled
 XPG2 pcg cal_en VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the gated cascodes
+
+* POWER-DOWN
+* pd lifts pa and pc to VDD, so every mirror finger sits at V_SG = 0 and every cascode below it is
+* reverse-driven, and opens the NMOS copies' drains, which would otherwise leak 1.6 nA each at fast.
+XIPP pdb pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; own inverter; 0.3 um wide leaked 0.9 nA at fast, 0.5 um leaks 60 pA
+XIPN pdb pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short fingers have the high V_T
+XPUA pa pdb VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; array gate to VDD, 60 pA against 170 nA when off
+XPUC pc pdb VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; cascode gate to VDD
+XNSAa nsa_1 pdb pan VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries 8 I_ref, two fingers for the stack effect in pd
+XNSAb pa pdb nsa_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series finger
+XNSCa nsc_1 pdb pcn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries I_ref
+XNSCb pc pdb nsc_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
+XPHE ven pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; supply of XIEN, which leaks 1 to 3 nA at fast
 
 * WIRE LOAD
 XCW1 pa VSS cparasitic c=50f

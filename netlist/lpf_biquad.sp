@@ -1,9 +1,9 @@
 * Tow-Thomas biquad: stage A integrates on C1 (v1), stage B on C2 (the output)
-.subckt lpf_biquad VDD VSS inp inn outp outn vcm t_in t_fb t_q t_int ib_a ib_b ib_cma ib_cmb
+.subckt lpf_biquad VDD VSS inp inn outp outn vcm t_in t_fb t_q t_int ib_a ib_b ib_cma ib_cmb pd
 
 * STAGES
-xa VDD VSS inp inn outp outn v1p v1n t_in t_fb t_q v1p v1n cma ib_a lpf_stage_a
-xb VDD VSS v1p v1n t_int outp outn cmb ib_b lpf_stage_b
+xa VDD VSS inp inn outp outn v1p v1n t_in t_fb t_q v1p v1n cma ib_a vcm pd lpf_stage_a
+xb VDD VSS v1p v1n t_int outp outn cmb ib_b vcm pd lpf_stage_b
 
 * COMMON-MODE LOOPS
 xcma VDD VSS v1p v1n vcm vcm cma ib_cma lpf_cmfb

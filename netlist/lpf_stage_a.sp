@@ -1,5 +1,5 @@
 * Expanded by netlist/make_stages.py from templates/lpf_stage_a.tpl; edit the template.
-.subckt lpf_stage_a VDD VSS in_p in_n fb_p fb_n q_p q_n t_in t_fb t_q outp outn cmc ib_a
+.subckt lpf_stage_a VDD VSS in_p in_n fb_p fb_n q_p q_n t_in t_fb t_q outp outn cmc ib_a vcm pd
 
 * BIAS
 XMB1 ib_a ib_a VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit diode, 21 nA, IC 0.10; 64 um2 so that the sinks, the largest offset source, match to 0.5 mV
@@ -71,6 +71,16 @@ XML1 lp pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XML2 ln pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS load unit
 XMP1 outp pc lp VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit, IC 0.01, gm/gds 1900
 XMP2 outn pc ln VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit
+
+* POWER-DOWN
+* pd lifts pb, so every PMOS load, the booster tails and the nc stack stop, and holds stage A's outputs at vcm.
+XPDP pdb pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; own inverter; 0.3 um wide leaked 0.9 nA at fast, 0.5 um leaks 60 pA
+XPDN pdb pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short fingers have the high V_T
+XPUB pb pdb VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; load gate to VDD, 60 pA against 23 nA when off, small gate for the tunnelling in pd
+XHP outp pd vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hold, 10 kOhm at slow, reverse-driven by vcm when off
+XHN outn pd vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hold
+XPKP gkp pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; cascode gate to VSS, so the held output meets a reverse-driven cascode
+XPKN gkn pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XPKP
 
 * WIRING
 XCW1 fp VSS cparasitic c=4f

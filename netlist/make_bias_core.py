@@ -4,12 +4,12 @@ from pathlib import Path
 
 from mosline import mos, stack
 
-P = dict(lu=88.7, n0=36, mw_w=2.0, nf=4, q_n=4, mst_w=0.3, mst_l=4, sw_w=0.5, cs=12)
+P = dict(lu=88.7, n0=36, mw_w=2.0, nf=4, q_n=4, mst_w=0.3, mst_l=4, sw_w=0.5, cs=12, pu_w=0.5, pu_l=2)
 
 L = []
 a = L.append
 ext = L.extend
-a(".subckt lpf_bias_core VDD VSS trim0 trim1 trim2 trim3 trim4 iref")
+a(".subckt lpf_bias_core VDD VSS trim0 trim1 trim2 trim3 trim4 iref pd")
 a("")
 a("* PMOS MIRROR")
 for name, drain, tag in (("XMP1", "y1", "y1"), ("XMP2", "y2", "y2"), ("XMP3", "y3", "y3")):
@@ -20,7 +20,7 @@ a(mos("XMPC3", "iref", "q", "y3", "VDD", "pmos", 4, 1, "output cascode"))
 a("")
 a("* CASCODE BIAS")
 ext(stack("XMPQ", "q", "q", "VDD", "VDD", "pmos", 0.5, 8, int(P["q_n"]), "W/L 0.5/32, IC 1.4, leaves about 4 UT across the mirror", "q"))
-ext(stack("XMNQ", "q", "g", "VSS", "VSS", "nmos", 1, 8, 4, "W/L 1/32, a quarter of M1, 5 nA", "nq"))
+ext(stack("XMNQ", "qn", "g", "VSS", "VSS", "nmos", 1, 8, 4, "W/L 1/32, a quarter of M1, 5 nA", "nq"))
 a("")
 a("* VITTOZ PAIR")
 a("* M1 and M2 sit in their own p-wells on nBuLay, each well tied to its own source.")
@@ -33,7 +33,7 @@ a("* M1's gate is driven from x1 through the follower XMF, so V_DS1 = V_GS1 + V_
 a("* about 8 UT at fast. A diode through a plain cascode cannot exceed V_GS1, which is near 0.1 V there.")
 a(mos("XMN3", "x1", "x1", "d1", "d1", "nmos", 1, 2, "isolated, IC 0.05, narrow so that it stays saturated as a diode"))
 for k in range(1, 5):
-    a(mos(f"XMN4{k}", "p", "x1", "d2", "d2", "nmos", 1, 2, "isolated, four of MN3 so that V_DS2 = V_DS1"))
+    a(mos(f"XMN4{k}", "pn", "x1", "d2", "d2", "nmos", 1, 2, "isolated, four of MN3 so that V_DS2 = V_DS1"))
 ext(stack("XMF", "VDD", "x1", "g", "VSS", "nmos", 0.5, 0.13, int(P["nf"]), "follower, 0.13 um fingers for their high V_T, 0.22 V shift at fast", "f"))
 ext(stack("XMS", "g", "g", "VSS", "VSS", "nmos", 1, 8, 4, "follower load, a quarter of M1", "s"))
 a("")
@@ -45,8 +45,22 @@ ext(stack("XMW", "w", "VSS", "VSS", "VSS", "nmos", P["mw_w"], 8, 4, "leakage pul
 a("* The sense node needs its own capacitor, otherwise the supply ramp couples it high through")
 a("* XMSD and the start-up never fires at slow, where the leakage pull-down is only pA.")
 a(f"XCS w VSS cap_cmim w={P['cs']:g}u l={P['cs']:g}u")
-a(mos("XMST1", "x1", "w", "p", "VDD", "pmos", P["mst_w"], P["mst_l"], "weak, pulls the mirror gate down"))
-a(mos("XMST2", "x1", "w", "y1", "VDD", "pmos", P["mst_w"], P["mst_l"], "bypasses the cascode while q is high"))
+a(mos("XMST1", "xs", "w", "p", "VDD", "pmos", P["mst_w"], P["mst_l"], "weak, pulls the mirror gate down"))
+a(mos("XMST2", "xs", "w", "y1", "VDD", "pmos", P["mst_w"], P["mst_l"], "bypasses the cascode while q is high"))
+a("")
+a("* POWER-DOWN")
+a("* pd pulls the mirror and cascode gates to VDD, so every PMOS cascode is reverse-driven by the")
+a("* mirror above it, and opens the NMOS legs that hang from p and q. The injectors see w = 0 in pd,")
+a("* so their drain is opened too, and the leg fires again as pd falls.")
+a(mos("XMIP", "pdb", "pd", "VDD", "VDD", "pmos", 0.5, 1, "own inverter; 0.3 um wide leaked 0.9 nA at fast, 0.5 um leaks 60 pA"))
+a(mos("XMIN", "pdb", "pd", "VSS", "VSS", "nmos", 0.3, 0.13, "short fingers have the high V_T"))
+a(mos("XMUP", "p", "pdb", "VDD", "VDD", "pmos", P["pu_w"], P["pu_l"], "mirror gate to VDD, 30 pA (0.14 %) off at fast, its gate area kept small for the tunnelling in pd"))
+a(mos("XMUQ", "q", "pdb", "VDD", "VDD", "pmos", 0.5, 1, "cascode gate to VDD"))
+ext(stack("XMSP", "p", "pdb", "pn", "VSS", "nmos", P["sw_w"], 0.13, 2, "opens M2's leg, two fingers for the stack effect", "sp"))
+ext(stack("XMSQ", "q", "pdb", "qn", "VSS", "nmos", P["sw_w"], 0.13, 2, "opens the cascode bias leg", "sq"))
+a(mos("XMSI", "x1", "pd", "xs", "VDD", "pmos", 0.5, 2, "injector switch, not narrower because 0.3 um leaks 15 times more"))
+a(mos("XMDW", "w", "pd", "VSS", "VSS", "nmos", P["sw_w"], 0.13, "discharges w, 0.2 pF, within 1 us"))
+a(mos("XMHT", "vdt", "pd", "VDD", "VDD", "pmos", 0.5, 1, "trim inverters' supply, which leak 1 to 3 nA each at fast"))
 a("")
 a("* TRIM RESISTOR")
 a("* The segments sit at the bottom, largest first, so the gate leakage of a closed switch")
@@ -67,7 +81,7 @@ for bit, units in segments:
         a(f"XR{count} {node} {nxt} VSS rppd w=0.5u l={P['lu']:g}u b=0" + (f" ; segment of {units}" if u == 0 else " ; segment unit"))
         node = nxt
     a(mos(f"XMT{bit}", top, f"tb{bit}", node, "VSS", "nmos", P["sw_w"], 0.13, "R_on 1.8 kOhm at slow, 40 pA off at fast"))
-    a(f"XI{bit} tb{bit} trim{bit} VDD VSS sg13g2_inv_1")
+    a(f"XI{bit} tb{bit} trim{bit} vdt VSS sg13g2_inv_1")
 a("")
 a(".ends lpf_bias_core")
 folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent

@@ -10,7 +10,7 @@ unit_l = P["l"]
 L = []
 a = L.append
 ext = L.extend
-a(".subckt lpf_bias_dist VDD VSS iref cal_en t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr")
+a(".subckt lpf_bias_dist VDD VSS iref cal_en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr")
 a("")
 a("* INPUT DIODE")
 a("* iref enters an NMOS diode closed through its cascode and a follower, so the mirror")
@@ -22,7 +22,7 @@ ext(stack("XNS", "ng", "ng", "VSS", "VSS", "nmos", 1, 8, 4, "follower load, quar
 a("")
 a("* NMOS COPIES")
 for k in range(1, 10):
-    drain = "pa" if k < 9 else "pc"
+    drain = "pan" if k < 9 else "pcn"
     ext(stack(f"XND{k}", f"nd{k}", "ng", "VSS", "VSS", "nmos", 4, 8, 4, "copy of the diode" if k < 5 else "copy for the cascode bias leg", f"nd{k}"))
     a(mos(f"XNC{k}", drain, "iref", f"nd{k}", f"nd{k}", "nmos", 1, 2, "copy of the cascode"))
 a("")
@@ -68,9 +68,20 @@ a("")
 a("* CALIBRATION ENABLE")
 a("* With cal_en low the gated cascodes see VDD on their gates, the series switches open and")
 a("* their inner nodes are pulled low, so each switch is off with about -0.4 V of V_SG.")
-a("XIEN enb cal_en VDD VSS sg13g2_inv_1")
+a("XIEN enb cal_en ven VSS sg13g2_inv_1")
 a(mos("XPG1", "pcg", "enb", "pc", "VDD", "pmos", 1, 0.5, "passes pc while enabled"))
 a(mos("XPG2", "pcg", "cal_en", "VDD", "VDD", "pmos", 1, 0.5, "parks the gated cascodes"))
+a("")
+a("* POWER-DOWN")
+a("* pd lifts pa and pc to VDD, so every mirror finger sits at V_SG = 0 and every cascode below it is")
+a("* reverse-driven, and opens the NMOS copies' drains, which would otherwise leak 1.6 nA each at fast.")
+a(mos("XIPP", "pdb", "pd", "VDD", "VDD", "pmos", 0.5, 1, "own inverter; 0.3 um wide leaked 0.9 nA at fast, 0.5 um leaks 60 pA"))
+a(mos("XIPN", "pdb", "pd", "VSS", "VSS", "nmos", 0.3, 0.13, "short fingers have the high V_T"))
+a(mos("XPUA", "pa", "pdb", "VDD", "VDD", "pmos", 0.5, 1, "array gate to VDD, 60 pA against 170 nA when off"))
+a(mos("XPUC", "pc", "pdb", "VDD", "VDD", "pmos", 0.5, 1, "cascode gate to VDD"))
+ext(stack("XNSA", "pa", "pdb", "pan", "VSS", "nmos", 1, 0.13, 2, "carries 8 I_ref, two fingers for the stack effect in pd", "nsa"))
+ext(stack("XNSC", "pc", "pdb", "pcn", "VSS", "nmos", 0.5, 0.13, 2, "carries I_ref", "nsc"))
+a(mos("XPHE", "ven", "pd", "VDD", "VDD", "pmos", 0.5, 1, "supply of XIEN, which leaks 1 to 3 nA at fast"))
 a("")
 a("* WIRE LOAD")
 a("XCW1 pa VSS cparasitic c=50f")

@@ -19,6 +19,7 @@ rt2 t2 VSS 1k
 rt1 t1 VSS 1k
 rt0 t0 VSS 1k
 ren logic_high en 1k
+rpd pd VSS 1k
 
 * WINDOWS
 * As lpf_cal places them: cal_rst falls at t_open, the chop comes 32 us later and the hold 64 us
@@ -52,8 +53,8 @@ rrefp refp_drv refp 1k
 rrefn refn_drv refn 1k
 
 * BIAS
-xcore VDD VSS t0 t1 t2 t3 t4 iref lpf_bias_core
-xdist VDD VSS iref en t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
+xcore VDD VSS t0 t1 t2 t3 t4 iref pd lpf_bias_core
+xdist VDD VSS iref en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
 
 * CALIBRATION PATH AS IN LPF
 xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
@@ -74,14 +75,16 @@ xccn5 capn VSS cap_cmim w=33.2u l=33.2u
 xccn6 capn VSS cap_cmim w=33.2u l=33.2u
 xcmatchp capp VSS cap_cmim w=12.2u l=12.2u
 xcmatchn capn VSS cap_cmim w=12.2u l=12.2u
+xhcp capp VSS vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhcn capn VSS vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xwcp capp VSS cparasitic c=15f
 xwcn capn VSS cparasitic c=15f
 xwtr t_rep VSS cparasitic c=10f
 xwcr cmr VSS cparasitic c=5f
 
 * THE IDLE FILTER'S SHARE OF THE BIAS
-xa VDD VSS vcm vcm v1p v1n v1p v1n t_in t_fb t_q v1p v1n cma ib_a lpf_stage_a
-xb VDD VSS v1p v1n t_int outp outn cmb ib_b lpf_stage_b
+xa VDD VSS vcm vcm v1p v1n v1p v1n t_in t_fb t_q v1p v1n cma ib_a vcm pd lpf_stage_a
+xb VDD VSS v1p v1n t_int outp outn cmb ib_b vcm pd lpf_stage_b
 xcma VDD VSS v1p v1n vcm vcm cma ib_cma lpf_cmfb
 xcmb VDD VSS outp outn vcm vcm cmb ib_cmb lpf_cmfb
 xc1p v1p VSS cap_cmim w=81u l=81u

@@ -10,8 +10,9 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 {vdd}
+rpd pd VSS 1k
 
-xcore VDD VSS t0 t1 t2 t3 t4 iref lpf_bias_core
+xcore VDD VSS t0 t1 t2 t3 t4 iref pd lpf_bias_core
 
 * LOAD, A COPY OF THE DIST BLOCK'S INPUT DIODE
 viref iref nin 0

@@ -10,8 +10,9 @@ rt3 trim3 VSS 1k
 rt2 trim2 VSS 1k
 rt1 trim1 VSS 1k
 rt0 trim0 VSS 1k
+rpd pd VSS 1k
 
-xcore VDD VSS trim0 trim1 trim2 trim3 trim4 iref lpf_bias_core
+xcore VDD VSS trim0 trim1 trim2 trim3 trim4 iref pd lpf_bias_core
 
 * LOAD, A COPY OF LPF_BIAS_DIST'S INPUT DIODE
 viref iref nin 0

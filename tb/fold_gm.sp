@@ -15,6 +15,7 @@ rt2 t2 VSS 1k
 rt1 t1 VSS 1k
 rt0 t0 VSS 1k
 ren logic_high en 1k
+rpd pd VSS 1k
 rrs rst VSS 1k
 rch ch VSS 1k
 rsm smp VSS 1k
@@ -51,12 +52,12 @@ vrep_p capp 0 0.45
 vrep_n capn 0 0.45
 
 * BIAS
-xcore VDD VSS t0 t1 t2 t3 t4 iref lpf_bias_core
-xdist VDD VSS iref en t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
+xcore VDD VSS t0 t1 t2 t3 t4 iref pd lpf_bias_core
+xdist VDD VSS iref en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
 
 * TRANSCONDUCTORS
-xa VDD VSS inp inn fbp fbn qp qn t_in t_fb t_q v1p v1n cma ib_a lpf_stage_a
-xb VDD VSS intp intn t_int outp outn cmb ib_b lpf_stage_b
+xa VDD VSS inp inn fbp fbn qp qn t_in t_fb t_q v1p v1n cma ib_a vcm pd lpf_stage_a
+xb VDD VSS intp intn t_int outp outn cmb ib_b vcm pd lpf_stage_b
 xcma VDD VSS v1p v1n vcm vcm cma ib_cma lpf_cmfb
 xcmb VDD VSS outp outn vcm vcm cmb ib_cmb lpf_cmfb
 xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica

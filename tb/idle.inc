@@ -30,6 +30,7 @@ rrs cal_rst VSS 1k
 rch chop VSS 1k
 rcc comp_clk VSS 1k
 rsm cal_sample VSS 1k
+rpd pd VSS 1k
 
 * SIGNAL SOURCE
 rinp inp_drv inp 10k
@@ -37,7 +38,7 @@ rinn inn_drv inn 10k
 
 * DEVICE UNDER TEST
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
-+ trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample comp lpf
++ trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample pd comp lpf
 xcompload comp_next comp VDD VSS sg13g2_inv_1
 
 * NEXT STAGE

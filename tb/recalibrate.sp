@@ -82,7 +82,8 @@ rsm l_sm cal_sample 1k
 
 * DEVICE UNDER TEST
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
-+ trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample comp lpf
++ trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample pd comp lpf
+rpd pd VSS 1k
 xcompload comp_next comp VDD VSS sg13g2_inv_1
 
 * NEXT STAGE

@@ -20,6 +20,7 @@ rrs VDD cal_rst 1k
 rch chop VSS 1k
 rcc comp_clk VSS 1k
 rsm cal_sample VSS 1k
+rpd pd VSS 1k
 
 * REFERENCES
 vcm_src vcm_drv 0 {vcm_level}
@@ -41,7 +42,7 @@ rinn inn_drv inn 10k
 
 * DEVICE UNDER TEST
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
-+ trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample comp lpf
++ trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample pd comp lpf
 xcompload comp_next comp VDD VSS sg13g2_inv_1
 xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u

@@ -12,6 +12,7 @@ rrs rst VSS 1k
 rch ch VSS 1k
 rsm smp VSS 1k
 rck cclk VSS 1k
+rpd pd VSS 1k
 
 * REFERENCES
 vcm_src vcm_drv 0 {vcm_level}
@@ -32,12 +33,12 @@ rinp inp_drv inp 10k
 rinn inn_drv inn 10k
 
 * BIAS
-xcore VDD VSS t0 t1 t2 t3 t4 iref lpf_bias_core
-xdist VDD VSS iref en t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
+xcore VDD VSS t0 t1 t2 t3 t4 iref pd lpf_bias_core
+xdist VDD VSS iref en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
 
 * FILTER
-xa VDD VSS inp inn outp outn v1p v1n t_in t_fb t_q v1p v1n x_stage_a ib_a lpf_stage_a
-xb VDD VSS v1p v1n t_int outp outn x_stage_b ib_b lpf_stage_b
+xa VDD VSS inp inn outp outn v1p v1n t_in t_fb t_q v1p v1n x_stage_a ib_a vcm pd lpf_stage_a
+xb VDD VSS v1p v1n t_int outp outn x_stage_b ib_b vcm pd lpf_stage_b
 xcma VDD VSS v1p v1n vcm vcm y_stage_a ib_cma lpf_cmfb
 xcmb VDD VSS outp outn vcm vcm y_stage_b ib_cmb lpf_cmfb
 
@@ -94,6 +95,8 @@ xccn5 capn VSS cap_cmim w=33.2u l=33.2u
 xccn6 capn VSS cap_cmim w=33.2u l=33.2u
 xcmatchp capp VSS cap_cmim w=12.2u l=12.2u
 xcmatchn capn VSS cap_cmim w=12.2u l=12.2u
+xhcp capp VSS vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhcn capn VSS vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * WIRE LOADS AS IN LPF
 xw1p v1p VSS cparasitic c=25f

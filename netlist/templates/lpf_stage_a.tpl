@@ -1,4 +1,4 @@
-.subckt lpf_stage_a VDD VSS in_p in_n fb_p fb_n q_p q_n t_in t_fb t_q outp outn cmc ib_a
+.subckt lpf_stage_a VDD VSS in_p in_n fb_p fb_n q_p q_n t_in t_fb t_q outp outn cmc ib_a vcm pd
 
 * BIAS
 M XMB1 ib_a ib_a VSS VSS n 4 16 ; sink unit diode, 21 nA, IC 0.10; 64 um2 so that the sinks, the largest offset source, match to 0.5 mV
@@ -70,6 +70,16 @@ M XML1 lp pb VDD VDD p 2 8 ; PMOS load unit, 23 nA
 M XML2 ln pb VDD VDD p 2 8 ; PMOS load unit
 M XMP1 outp pc lp VDD p 8 1 ; PMOS cascode unit, IC 0.01, gm/gds 1900
 M XMP2 outn pc ln VDD p 8 1 ; PMOS cascode unit
+
+* POWER-DOWN
+* pd lifts pb, so every PMOS load, the booster tails and the nc stack stop, and holds stage A's outputs at vcm.
+M XPDP pdb pd VDD VDD p 0.5 1 ; own inverter; 0.3 um wide leaked 0.9 nA at fast, 0.5 um leaks 60 pA
+M XPDN pdb pd VSS VSS n 0.3 0.13 ; short fingers have the high V_T
+M XPUB pb pdb VDD VDD p 0.5 1 ; load gate to VDD, 60 pA against 23 nA when off, small gate for the tunnelling in pd
+M XHP outp pd vcm VSS n 0.5 0.13 ; hold, 10 kOhm at slow, reverse-driven by vcm when off
+M XHN outn pd vcm VSS n 0.5 0.13 ; hold
+M XPKP gkp pd VSS VSS n 0.5 0.13 ; cascode gate to VSS, so the held output meets a reverse-driven cascode
+M XPKN gkn pd VSS VSS n 0.5 0.13 ; as XPKP
 
 * WIRING
 XCW1 fp VSS cparasitic c=4f

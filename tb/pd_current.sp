@@ -1,0 +1,71 @@
+* pd_current: supply current with pd asserted from power-up, logic idle at code 01110
+.include ../netlist/lpf_biquad.sp
+.include ../netlist/lpf.sp
+
+.param vdd=1.2
+.param vcm_level=0.35
+.param ref_level=0.2364
+
+* SUPPLY AND LOGIC
+* the logic holds pd and the kept code from the same supply, and every other line low
+vsup VDD 0 pwl(0 0 10u {vdd})
+vgnd VSS 0 0
+rpd VDD pd 1k
+rt4 trim4 VSS 1k
+rt3 VDD trim3 1k
+rt2 VDD trim2 1k
+rt1 VDD trim1 1k
+rt0 trim0 VSS 1k
+ren cal_en VSS 1k
+rrs cal_rst VSS 1k
+rch chop VSS 1k
+rcc comp_clk VSS 1k
+rsm cal_sample VSS 1k
+
+* REFERENCES AND SIGNAL SOURCE
+vcm_src vcm_drv 0 {vcm_level}
+rcm vcm_drv vcm 10k
+xcvcm vcm VSS cap_cmim w=36u l=36u
+vstepp stepp_drv 0 {vcm_level + 0.005}
+vstepn stepn_drv 0 {vcm_level - 0.005}
+rstepp stepp_drv stepp 10k
+rstepn stepn_drv stepn 10k
+vrefp refp_drv 0 {0.45 + ref_level / 2}
+vrefn refn_drv 0 {0.45 - ref_level / 2}
+rrefp refp_drv refp 1k
+rrefn refn_drv refn 1k
+vinp inp_drv 0 {vcm_level}
+vinn inn_drv 0 {vcm_level}
+rinp inp_drv inp 10k
+rinn inn_drv inn 10k
+
+* DEVICE UNDER TEST
+xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
++ trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample pd comp lpf
+xcompload comp_next comp VDD VSS sg13g2_inv_1
+xloadp outp VSS cap_cmim w=11.5u l=11.5u
+xloadn outn VSS cap_cmim w=11.5u l=11.5u
+
+.option method=gear reltol=1e-4
+.tran 0.5u 100u 0 0.2u uic
+.control
+save i(vsup) i(vcm_src)
+run
+* The figure is the mean over the last 40 us. A record whose two halves of that window differ by more than
+* 10 % is still moving, and prints no figure, so the row fails.
+let supply = -i(vsup)
+let reference = i(vcm_src)
+meas tran early avg supply from=60u to=80u
+meas tran late avg supply from=80u to=100u
+meas tran mean avg supply from=60u to=100u
+meas tran vcm_mean avg reference from=60u to=100u
+if abs(early - late) > 0.1 * abs(mean)
+  echo "pd_current: the supply current still moves between 60 and 100 us, so no figure is printed"
+else
+  let pd_current_na = mean * 1e9
+  let vcm_current_na = vcm_mean * 1e9
+  echo "pd_current_na = $&pd_current_na"
+  echo "vcm_current_na = $&vcm_current_na"
+end
+.endc
+.end
