@@ -269,7 +269,7 @@ for x0, x1 in ((-0.7, 0.48), ((UNITS + 1) * PITCH + 0.02, (UNITS + 1) * PITCH + 
     rect("m1", x0, RES_L + 0.13, x1, RES_L + 0.43)
     rect("m1", x0 if x0 < 0 else x1 - 0.5, -0.43, x0 + 0.5 if x0 < 0 else x1, RES_L + 0.43)
 
-trims = wires.channel(-11.25, ["s2", "t", "t4", "t3", "t2", "t1", "VSS", "VDD",
+trims = wires.channel(-11.25, ["s2", "t", "t4", "t3", "t2", "t1", "VSS", "vdt",
                                "tb4", "tb3", "tb2", "tb1", "tb0", "trim4", "trim3", "trim2", "trim1", "trim0"])
 wires.hook(trims, "VSS", 0.25, -0.28)
 wires.hook(trims, "VSS", (UNITS + 1) * PITCH + 0.25, -0.28)
@@ -304,7 +304,7 @@ for k, bit in enumerate((4, 3, 2, 1, 0)):
     wires.hook(trims, f"tb{bit}", x + 0.97, row_y + 1.70)
 rect("m1", 4.0 + 5 * 1.44, row_y - 0.22, 14.0, row_y + 0.22)
 rect("m1", 4.0 + 5 * 1.44, row_y + 3.56, 13.0, row_y + 4.0)
-wires.hook(trims, "VDD", 12.6, row_y + 3.78)
+wires.hook(trims, "vdt", 12.6, row_y + 3.78)
 
 # VITTOZ PAIR
 # M1 is split in two halves of two fingers in their own VSS wells above and below M2's well, with dummies at the
@@ -384,14 +384,36 @@ mf = Stack(XA + 69.64, en1, 0.5, 0.13, 4, +1)
 join_bars(mnq, ms)
 for device in (mnq, ms):
     device.strap(0, base + 0.36)
-nmos = wires.channel(en1 + 0.84, ["VSS", "q", "g", "x1", "VDD", "d1", "d2", "p", "w"])
+nmos = wires.channel(en1 + 0.84, ["VSS", "qn", "g", "x1", "VDD", "d1", "d2", "p", "w", "pn", "q", "pd", "pdb"])
 wires.hook(nmos, "VSS", mnq.strips[0], mnq.pin)
-wires.hook(nmos, "q", mnq.strips[1], mnq.pin)
+wires.hook(nmos, "qn", mnq.strips[1], mnq.pin)
 wires.hook(nmos, "g", mnq.gx0 + 16.0, mnq.bar)
 wires.hook(nmos, "g", ms.strips[1], ms.pin)
 wires.hook(nmos, "g", mf.strips[0], mf.pin)
 wires.hook(nmos, "VDD", mf.strips[1], mf.pin)
 wires.hook(nmos, "x1", (mf.gx0 + mf.gx1) / 2 + 0.1, mf.bar)
+
+# power-down switches: pdb's own inverter, the w discharge and the series switches of M2's leg and the bias leg
+tie(XA + 73.0, base, XA + 84.0, base + 0.36, "p")
+rect("m1", XA + 71.5, base, XA + 73.5, base + 0.36)
+min_ = Stack(XA + 74.0, en1, 0.3, 0.13, 1, +1)
+mdw = Stack(XA + 76.0, en1, 0.5, 0.13, 1, +1)
+msp = Stack(XA + 78.5, en1, 0.5, 0.13, 2, +1)
+msq = Stack(XA + 81.5, en1, 0.5, 0.13, 2, +1)
+join_bars(min_, mdw)
+join_bars(msp, msq)
+for device in (min_, mdw):
+    device.strap(0, base + 0.36)
+wires.hook(nmos, "pdb", min_.strips[1], min_.pin)
+wires.hook(nmos, "w", mdw.strips[1], mdw.pin)
+# the bar is drawn out to the left, because a single 0.13 um gate leaves no room for a third stub
+rect("m1", min_.x - 0.75, min_.bar - 0.13, min_.gx0, min_.bar + 0.13)
+wires.hook(nmos, "pd", min_.x - 0.6, min_.bar)
+wires.hook(nmos, "pn", msp.strips[0], msp.pin)
+wires.hook(nmos, "p", msp.strips[1], msp.pin)
+wires.hook(nmos, "pdb", (msp.gx0 + msp.gx1) / 2, msp.bar)
+wires.hook(nmos, "qn", msq.strips[0], msq.pin)
+wires.hook(nmos, "q", msq.strips[1], msq.pin)
 
 en2 = nmos["y1"] + 0.84
 mw = Stack(XA, en2, 2, 8, 4, -1)
@@ -420,8 +442,8 @@ for k in (0, 2, 4):
     mn4.strap(k, ei + 1.6)
 ring4 = isolate(mn4_x - 0.62, mn4.x1 + 0.62, [ei - 0.54 - 0.62, ei + 1.96 + 0.62])
 wires.hook(nmos, "d2", mn4.strips[0], mn4.pin)
-wires.hook(nmos, "p", mn4.strips[1], mn4.pin)
-wires.hook(nmos, "p", mn4.strips[3], mn4.pin)
+wires.hook(nmos, "pn", mn4.strips[1], mn4.pin)
+wires.hook(nmos, "pn", mn4.strips[3], mn4.pin)
 wires.hook(nmos, "x1", mn4.gx0 + 4.9, mn4.bar)
 
 # start-up sense capacitor, TopMetal1 plate on w
@@ -473,7 +495,8 @@ wires.hook(mir1, "p", row1[0].gx0 + 4.0, row1[0].bar)
 wires.hook(mir1, "p", row2[1].gx0 + 4.0, row2[1].bar)
 wires.hook(mir1, "VDD", XA + 3 * COLUMN + 1.5, ntap2 + 0.18)
 
-mir2 = wires.channel(ep3 + 0.84, ["y1_2", "y2_2", "y3_2", "p", "y1", "y2", "y3", "x1", "iref", "q", "w", "VDD"])
+mir2 = wires.channel(ep3 + 0.84, ["y1_2", "y2_2", "y3_2", "p", "y1", "y2", "y3", "x1", "iref", "q", "w", "VDD",
+                                   "xs", "pd", "pdb", "vdt"])
 for device, string in zip(row3, ROWS[2]):
     wires.hook(mir2, node(string, 2), device.strips[0], device.pin)
     wires.hook(mir2, node(string, 3), device.strips[1], device.pin)
@@ -486,30 +509,41 @@ pq = Stack(XA + 11.0, ep4, 0.5, 8, 4, -1)
 sd = Stack(pq.x1 + 1.0, ep4, 0.5, 8, 4, -1)
 st1 = Stack(sd.x1 + 1.5, ep4, 0.3, 4, 1, -1)
 st2 = Stack(st1.x1 + 0.6, ep4, 0.3, 4, 1, -1)
-for a, b in ((pc[0], pc[1]), (pc[1], pc[2]), (pc[2], pq), (pq, sd), (st1, st2)):
+msi = Stack(XA + 93.0, ep4, 0.5, 2, 1, -1)
+mip = Stack(XA + 97.5, ep4, 0.5, 1, 1, -1)
+mht = Stack(XA + 101.0, ep4, 0.5, 1, 1, -1)
+mup = Stack(XA + 104.5, ep4, 0.5, 2, 1, -1)
+muq = Stack(XA + 109.0, ep4, 0.5, 1, 1, -1)
+for a, b in ((pc[0], pc[1]), (pc[1], pc[2]), (pc[2], pq), (pq, sd), (st1, st2), (msi, mip), (mip, mht), (mup, muq)):
     join_bars(a, b)
 ntap3 = ep4 + 4 + 0.6
 tie(XA, ntap3, st2.x1, ntap3 + 0.36, "n")
-for device in (pq, sd):
+tie(XA + 92.5, ntap3, muq.x1, ntap3 + 0.36, "n")
+rect("m1", st2.x1 - 0.3, ntap3, XA + 92.8, ntap3 + 0.36)
+for device in (pq, sd, mip, mht, mup, muq):
     device.strap(0, ntap3)
 for device, source, drain in ((pc[0], "y1", "x1"), (pc[1], "y2", "p"), (pc[2], "y3", "iref"),
-                              (pq, "VDD", "q"), (sd, "VDD", "w"), (st1, "p", "x1"), (st2, "y1", "x1")):
+                              (pq, "VDD", "q"), (sd, "VDD", "w"), (st1, "p", "xs"), (st2, "y1", "xs"), (msi, "xs", "x1"),
+                              (mip, "VDD", "pdb"), (mht, "VDD", "vdt"), (mup, "VDD", "p"), (muq, "VDD", "q")):
     wires.hook(mir2, source, device.strips[0], device.pin)
     wires.hook(mir2, drain, device.strips[1], device.pin)
 wires.hook(mir2, "q", pq.gx0 + 10.0, pq.bar)
 wires.hook(mir2, "w", st1.gx0 + 2.0, st1.bar)
+wires.hook(mir2, "pd", (mip.gx0 + mip.gx1) / 2, mip.bar)
+wires.hook(mir2, "pdb", (mup.gx0 + mup.gx1) / 2, mup.bar)
 for row, y0, y1 in ((row1, ep1 - 3.3, ep1 + 0.64), (row2, ep2 - 0.64, ep2 + 3.3), (row3, ep3 - 3.3, ep3 + 0.64)):
     rect("psd", row[0].x - 0.18, y0, row[-1].x1 + 0.18, y1)
-rect("psd", pc[0].x - 0.18, ep4 - 0.64, st2.x1 + 0.18, ep4 + 4.3)
-rect("nwell", XA - 0.6, ntap1 - 0.31, max(st2.x1, XA + 3 * COLUMN + 2.0) + 0.6, ntap3 + 0.67)
+rect("psd", pc[0].x - 0.18, ep4 - 0.64, muq.x1 + 0.18, ep4 + 4.3)
+rect("nwell", XA - 0.6, ntap1 - 0.31, max(muq.x1, XA + 3 * COLUMN + 2.0) + 0.6, ntap3 + 0.67)
 
 # PORTS AND TRUNKS
 trunks = wires.finish(72.0)
 for net in ("trim0", "trim1", "trim2", "trim3", "trim4"):
     label(net, wires.channels[0]["span"][net][0], trims["tracks"][net], "m3")
-label("VDD", trunks["VDD"], trims["tracks"]["VDD"], "m4")
+label("VDD", trunks["VDD"], mir2["tracks"]["VDD"], "m4")
 label("VSS", trunks["VSS"], trims["tracks"]["VSS"], "m4")
 label("iref", wires.channels[-1]["span"]["iref"][0], mir2["tracks"]["iref"], "m3")
+label("pd", wires.channels[-1]["span"]["pd"][0], mir2["tracks"]["pd"], "m3")
 
 if __name__ == "__main__":
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/lpf_bias_core.gds"
