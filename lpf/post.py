@@ -9,6 +9,7 @@ import numpy as np
 from . import measure, raw
 
 CLOCK_PERIOD = 1e-6
+READY = 250 * CLOCK_PERIOD  # the logic raises ready this long after pd falls
 STEP_MIN = 1e-3  # smallest differential input step that a step post accepts
 LOOPS = ("stage_a", "stage_b", "replica")
 
@@ -275,10 +276,67 @@ def balance(folder):
             "ratio": ratio, "balance_error_pct": 100 * (ratio / (1 - COMPRESSION) - 1)}
 
 
+# POWER-DOWN
+BIAS_RUNNING = 10e-9  # a unit tail below this after a wake means the core did not start
+
+
+def _wake(time, tail, released):
+    """Times after the release of pd at which the unit tail enters 10 % and 0.1 % of its final value for good."""
+    after = time >= released
+    time, tail = time[after], tail[after]
+    final = float(np.mean(tail[time >= time[-1] - 0.05 * (time[-1] - time[0])]))
+    if final < BIAS_RUNNING:
+        raise measure.MeasureError(f"the unit tail ends at {final * 1e9:.3g} nA, so the core did not start")
+    return {"wake_settle_us": (measure.settle_time(time, tail, 0.1) - released) * 1e6,
+            "wake_ready_us": (measure.settle_time(time, tail, 1e-3) - released) * 1e6,
+            "wake_tail_na": final * 1e9}
+
+
+def _step_corner(plot, start, stop):
+    """Corner of the first differential input step between start and stop, read from 10 us before it to stop,
+    and the time of the step."""
+    time = plot.scale
+    inside = (time >= start) & (time <= stop)
+    stimulus = (plot["v(inp)"] - plot["v(inn)"])[inside]
+    output = (plot["v(outp)"] - plot["v(outn)"])[inside]
+    time = time[inside]
+    moved = np.nonzero(np.abs(stimulus - stimulus[0]) > 0.1 * STEP_MIN)[0]
+    if len(moved) == 0:
+        raise measure.MeasureError(f"no input step between {start:.6g} and {stop:.6g} s")
+    window = time >= time[moved[0]] - 10e-6
+    response = measure.corner_from_step(time[window], stimulus[window], output[window])
+    if response.dc_gain <= 0:
+        raise measure.MeasureError(f"the output steps against the input (gain {response.dc_gain:.3g})")
+    return response, float(time[moved[0]])
+
+
+def pd_wake(folder):
+    """Wake of the bias after a short pd, and the step corner before pd against the one after ready."""
+    plot = raw.read_one(folder / "pd_wake.raw", "Transient")
+    time, half = plot.scale, _supply() / 2
+    asserted = _rising(time, plot["v(pd)"], half)
+    released = _falling(time, plot["v(pd)"], half, after=asserted)
+    before, _ = _step_corner(plot, time[0], asserted)
+    after, stepped = _step_corner(plot, released, time[-1])
+    if stepped < released + READY - CLOCK_PERIOD:
+        raise measure.MeasureError(f"the step after the wake comes {(stepped - released) * 1e6:.4g} us after pd falls, before ready")
+    return _wake(time, plot["tail"], released) | {
+        "f3db_before_hz": before.f3db_hz, "f3db_after_hz": after.f3db_hz,
+        "corner_shift_pct": (after.f3db_hz / before.f3db_hz - 1) * 100}
+
+
+def pd_wake_long(folder):
+    """Wake of the bias from the rest state with the start-up sense node preset high."""
+    plot = raw.read_one(folder / "pd_wake_long.raw", "Transient")
+    time, half = plot.scale, _supply() / 2
+    released = _falling(time, plot["v(pd)"], half, after=_rising(time, plot["v(pd)"], half))
+    return _wake(time, plot["tail"], released)
+
+
 BENCHES = {"calibrate": calibrate, "ac_response": ac_response, "supply_shift": supply_shift, "thd": thd,
            "cmfb_loop": cmfb_loop, "node_cap": node_cap,
            "startup": startup, "corner_match": corner_match, "recalibrate": recalibrate,
-           "replica_window": replica_window, "balance": balance}
+           "replica_window": replica_window, "balance": balance, "pd_wake": pd_wake, "pd_wake_long": pd_wake_long}
 
 
 def main(argv=None):

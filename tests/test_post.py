@@ -106,3 +106,77 @@ def test_recalibration_from_a_transient_fallback_fails(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
     with pytest.raises(measure.MeasureError):
         post.recalibrate(tmp_path)
+
+
+# POWER-DOWN
+
+def _butterworth_step(time, start, corner, step=2e-3):
+    omega = 2 * np.pi * corner / np.sqrt(2)
+    after = np.clip(time - start, 0, None)
+    return step * (1 - np.exp(-omega * after) * (np.cos(omega * after) + np.sin(omega * after))) * (time >= start)
+
+
+def _wake_file(folder, name, tau_us, corners=None, tail_na=42.0, after_us=800.0):
+    """pd high from 450 to 550 us, the unit tail rising as 1 - exp(-t / tau) after it; steps at 200 us and at after_us."""
+    time = np.unique(np.concatenate([np.arange(0, 1050e-6, 0.2e-6), [1050e-6]]))
+    asserted, released = 450e-6, 550e-6
+    pd = 1.2 * ((time >= asserted) & (time < released))
+    tail = tail_na * 1e-9 * np.where(time < asserted, 1.0,
+                                     np.where(time < released, 1e-4, 1 - np.exp(-(time - released) / (tau_us * 1e-6))))
+    stimulus = np.zeros_like(time)
+    output = np.zeros_like(time)
+    if corners:
+        before = time < asserted
+        stimulus[before] = 2e-3 * np.clip((time[before] - 200e-6) / 100e-9, 0, 1)
+        output[before] = _butterworth_step(time[before], 200e-6, corners[0])
+        late = time >= after_us * 1e-6
+        stimulus[late] = 2e-3 * np.clip((time[late] - after_us * 1e-6) / 100e-9, 0, 1)
+        output[late] = _butterworth_step(time[late], after_us * 1e-6, corners[1])
+    names = ["time", "v(pd)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "tail"]
+    raw.write(folder / name, "Transient Analysis", names,
+              np.column_stack([time, pd, 0.35 + stimulus / 2, 0.35 - stimulus / 2, 0.35 + output / 2,
+                               0.35 - output / 2, tail]))
+
+
+def test_pd_wake_reads_settling_and_corner_shift(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _wake_file(tmp_path, "pd_wake.raw", tau_us=20.0, corners=(10000.0, 10100.0))
+    figures = post.pd_wake(tmp_path)
+    # 1 - exp(-t / tau) enters 10 % at tau ln 10 and 0.1 % at tau ln 1000
+    assert figures["wake_settle_us"] == pytest.approx(20.0 * np.log(10), abs=0.3)
+    assert figures["wake_ready_us"] == pytest.approx(20.0 * np.log(1000), abs=0.3)
+    assert figures["f3db_before_hz"] == pytest.approx(10000.0, rel=2e-3)
+    assert figures["corner_shift_pct"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_pd_wake_shift_has_the_sign_of_the_later_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _wake_file(tmp_path, "pd_wake.raw", tau_us=20.0, corners=(10100.0, 10000.0))
+    assert post.pd_wake(tmp_path)["corner_shift_pct"] == pytest.approx(-0.99, abs=0.1)
+
+
+def test_pd_wake_refuses_a_step_before_ready(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _wake_file(tmp_path, "pd_wake.raw", tau_us=20.0, corners=(10000.0, 10000.0), after_us=700.0)
+    with pytest.raises(measure.MeasureError):
+        post.pd_wake(tmp_path)
+
+
+def test_pd_wake_long_fails_when_the_core_stays_off(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _wake_file(tmp_path, "pd_wake_long.raw", tau_us=20.0, tail_na=0.005)
+    with pytest.raises(measure.MeasureError):
+        post.pd_wake_long(tmp_path)
+
+
+def test_pd_wake_long_reads_a_slow_wake(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _wake_file(tmp_path, "pd_wake_long.raw", tau_us=40.0)
+    figures = post.pd_wake_long(tmp_path)
+    assert figures["wake_settle_us"] == pytest.approx(40.0 * np.log(10), abs=0.5)
+    assert figures["wake_ready_us"] == pytest.approx(40.0 * np.log(1000), abs=0.5)
+
+
+def test_pd_wake_without_a_file_fails(tmp_path):
+    with pytest.raises(raw.RawError):
+        post.pd_wake_long(tmp_path)
