@@ -47,20 +47,21 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4
-.tran 0.5u 100u 0 0.2u uic
+.tran 0.5u 200u 0 0.2u uic
 .control
 save i(vsup) i(vcm_src)
 run
-* The figure is the mean over the last 40 us. A record whose two halves of that window differ by more than
-* 10 % is still moving, and prints no figure, so the row fails.
+* The figure is the mean over the last 80 us. A record whose two halves of that window differ by more than
+* 10 % of the mean, and by more than 0.1 nA (1 % of the limit), is still moving and prints no figure, so the
+* row fails. At slow the sub-nA current still falls through the window, so the mean reads a little high.
 let supply = -i(vsup)
 let reference = i(vcm_src)
-meas tran early avg supply from=60u to=80u
-meas tran late avg supply from=80u to=100u
-meas tran mean avg supply from=60u to=100u
-meas tran vcm_mean avg reference from=60u to=100u
-if abs(early - late) > 0.1 * abs(mean)
-  echo "pd_current: the supply current still moves between 60 and 100 us, so no figure is printed"
+meas tran early avg supply from=120u to=160u
+meas tran late avg supply from=160u to=200u
+meas tran mean avg supply from=120u to=200u
+meas tran vcm_mean avg reference from=120u to=200u
+if abs(early - late) > 0.1 * abs(mean) & abs(early - late) > 0.1e-9
+  echo "pd_current: the supply current still moves between 120 and 200 us, so no figure is printed"
 else
   let pd_current_na = mean * 1e9
   let vcm_current_na = vcm_mean * 1e9
