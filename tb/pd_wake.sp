@@ -6,10 +6,10 @@
 .param vcm_level=0.35
 .param ref_level=0.2364
 .param step_level=0.002
-.param t_before=200u
-.param t_pd=450u
-.param t_wake=550u
-.param t_after=800u
+.param t_before=400u
+.param t_pd=650u
+.param t_wake=750u
+.param t_after=1000u
 
 * SUPPLY AND LOGIC
 * the logic holds the kept code from the same supply, every calibration line low, and pd for 100 us
@@ -42,7 +42,8 @@ rrefp refp_drv refp 1k
 rrefn refn_drv refn 1k
 
 * SIGNAL SOURCE
-* the same 2 mV step before pd and once ready has risen after it; the input returns to vcm during pd
+* the same 2 mV step before pd and once ready has risen after it; the input returns to vcm during pd.
+* At slow the outputs' common mode reaches vcm only about 300 us after the supply ramp, so the first step waits.
 vinp inp_drv 0 pwl(0 {vcm_level} {t_before} {vcm_level} {t_before + 100n} {vcm_level + step_level / 2}
 + {t_pd + 10u} {vcm_level + step_level / 2} {t_pd + 10.1u} {vcm_level}
 + {t_after} {vcm_level} {t_after + 100n} {vcm_level + step_level / 2})
@@ -60,7 +61,7 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4
-.tran 0.2u 1050u 0 0.2u uic
+.tran 0.2u 1250u 0 0.1u uic
 .control
 * the unit tail is read in lpf_bias_dist's t_in cascode, as the startup bench reads it
 save v(pd) v(inp) v(inn) v(outp) v(outn) @n.xdut.xdist.xpcin.nsg13_lv_pmos[ids]
