@@ -113,3 +113,12 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - The model's search uses the replica's current at the 10 mV step itself, not a tanh extrapolation, against 236.4 mV on the measured C_cal node. It finds codes 14, 6 and 25 at tt, slow and fast, the codes the whole circuit finds with its logic.
 - The crossings record had the comparator's NOR output latch at its balance point after the supply ramp, drawing 30 uA in lpf_comp and 14 uA in the buffer on q (48.98 uW at ff transistors, bcs passives, 1.08 V, 70 C). The latch now takes the comparator's own sampleb on a third input, so it is held whenever the compare phase is off. The release of the hold and the decision both fall inside the compare phase, and lpf_cal reads comp at the clock edge that ends it, before sample's fall reaches the latch through the buffers and gates.
 - The first form held the latch at q = 1 (sampleb on the set gate). The calibrate bench found the same codes and corners as before at tt, slow and fast (10046, 10004 and 9921.6 Hz, codes 14, 6 and 25), and the power bench at the crossing gave 1.275 uW. In the sign-off run on fec56af, though, the operating point of ac_response at slow, sample 6, failed (gmin stepping, source stepping and the transient operating point all failed). The same deck converged with the old latch, and with the nor3 gate in place but its third input tied to VSS, so the device count and the mismatch draws were not the cause; with the hold at q = 0 (sampleb on the reset gate) it converges too. The hold is now at q = 0. We did not find why the q = 1 state stops this operating point, and other samples and crossings are only known to converge from the runs recorded here.
+
+## Power-down
+
+- The first cut put the replica, its lpf_cmfb and the comparator on the gated supply vdl with the buffers, and held C_cal at vcm in pd as C2 is held. At fast the reference pins then drew 3.7 uA from refp into refn and vcm drew 8.7 uA (pd_current, development run). With vdl down, every kit-cell output inside those blocks sat near 0 V, so the replica's precharge PMOS (gate rsb) and the comparator's sample and equalising PMOS (gates swb and sample) closed, and refp, capp, the comparator's gates, capn and refn formed one path, which the C_cal hold closed to vcm. The replica and its CMFB now stay on VDD, so rsb stays high in pd, and only the comparator and the buffers run from vdl. The switches on the C_cal nodes are counterparts of stage B's hold switches for the node capacitance only, with their gates at VSS as stage B's are outside pd.
+- The first own inverters and pull-ups used 0.3 um wide PMOS. At fast a 0.3u x 1u PMOS leaked 0.9 nA at V_GS = 0 against 57 pA for 0.5u x 1u (narrow-width V_T drop), and the injector switch leaked 1.3 nA the same way. Every new PMOS is now at least 0.5 um wide.
+- In pd the gate pull-ups hold their full supply across thin oxide. Gate tunnelling through a 0.5u x 4u pull-up came to about 0.7 nA at fast, so the pull-ups are 0.5u x 1u (0.5u x 2u for the core's mirror gate, which must leak little into p while the core runs). The start-up injectors XMST1 and XMST2 see p at VDD and w at 0 V in pd, which costs about 0.9 nA of gate current at fast through the w discharge switch.
+- pd_supply_current misses at fast: 42.7 nA against 10 nA (tt 2.6 nA, slow 0.5 nA, extracted core). A development copy with a supply ammeter per block gave, at fast: the pd buffer 3.9 nA, the vdl switch 0.3 nA, the core 2.2 nA, lpf_bias_dist 1.8 nA, each stage 4.5 nA, each of the three lpf_cmfb 5.0 nA and the replica with its kit cells about 3.7 nA. In each stage, pb is pulled to VDD and the diode XMB8 then feeds the NMOS bias leg XMB2 and XMB3 (4u x 16u at V_GS = 0). Each lpf_cmfb's tail diode follows the leakage of its own NMOS bias leg and its tails copy it four times. Both are the NMOS devices at V_GS = 0 that carry about 1 nA per 0.1 of W/L at ff, 70 C. The row is listed in signoff/pending.
+- The held outputs draw the same NMOS leakage of the folds from vcm: 2.6 nA at tt, 0.24 nA at slow and 41.7 nA at fast (pd_current, vcm_current_na).
+- At slow the outputs' common mode reaches vcm only about 300 us after the supply ramp (C1 and C2 charge from 0 V through the common-mode loops), although the bias settles within 0.1 % by 151.5 us. pd_wake first stepped the input at 200 us and read the corner 3.6 % above the one after the wake. Its first step is now at 400 us. The wake itself starts from outputs held at vcm.
