@@ -122,3 +122,4 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - pd_supply_current misses at fast: 42.7 nA against 10 nA (tt 2.6 nA, slow 0.5 nA, extracted core). A development copy with a supply ammeter per block gave, at fast: the pd buffer 3.9 nA, the vdl switch 0.3 nA, the core 2.2 nA, lpf_bias_dist 1.8 nA, each stage 4.5 nA, each of the three lpf_cmfb 5.0 nA and the replica with its kit cells about 3.7 nA. In each stage, pb is pulled to VDD and the diode XMB8 then feeds the NMOS bias leg XMB2 and XMB3 (4u x 16u at V_GS = 0). Each lpf_cmfb's tail diode follows the leakage of its own NMOS bias leg and its tails copy it four times. Both are the NMOS devices at V_GS = 0 that carry about 1 nA per 0.1 of W/L at ff, 70 C. The row is listed in signoff/pending.
 - The held outputs draw the same NMOS leakage of the folds from vcm: 2.6 nA at tt, 0.24 nA at slow and 41.7 nA at fast (pd_current, vcm_current_na).
 - At slow the outputs' common mode reaches vcm only about 300 us after the supply ramp (C1 and C2 charge from 0 V through the common-mode loops), although the bias settles within 0.1 % by 151.5 us. pd_wake first stepped the input at 200 us and read the corner 3.6 % above the one after the wake. Its first step is now at 400 us. The wake itself starts from outputs held at vcm.
+- The planted fault w_discharge_missing (development runs of pd_wake_long on a patched copy, core extracted from the patched layout) is caught at slow, where the core does not restart (the unit tail ends at 0.002 nA). At tt the leakage pull-down XMW brings w down within the run and the core wakes late but within the row (165.6 us to 10 %, 201.3 us to 0.1 %), and at fast it wakes at 48.0 and 68.3 us. After seconds in pd that pull-down arms the leg at tt and fast too, so slow is the corner where the missing switch matters.
