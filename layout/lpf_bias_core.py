@@ -496,7 +496,7 @@ wires.hook(mir1, "p", row2[1].gx0 + 4.0, row2[1].bar)
 wires.hook(mir1, "VDD", XA + 3 * COLUMN + 1.5, ntap2 + 0.18)
 
 mir2 = wires.channel(ep3 + 0.84, ["y1_2", "y2_2", "y3_2", "p", "y1", "y2", "y3", "x1", "iref", "q", "w", "VDD",
-                                   "xs", "pd", "pdb", "vdt"])
+                                   "xs1", "xs2", "pd", "pdb", "vdt"])
 for device, string in zip(row3, ROWS[2]):
     wires.hook(mir2, node(string, 2), device.strips[0], device.pin)
     wires.hook(mir2, node(string, 3), device.strips[1], device.pin)
@@ -509,12 +509,14 @@ pq = Stack(XA + 11.0, ep4, 0.5, 8, 4, -1)
 sd = Stack(pq.x1 + 1.0, ep4, 0.5, 8, 4, -1)
 st1 = Stack(sd.x1 + 1.5, ep4, 0.3, 4, 1, -1)
 st2 = Stack(st1.x1 + 0.6, ep4, 0.3, 4, 1, -1)
-msi = Stack(XA + 93.0, ep4, 0.5, 2, 1, -1)
-mip = Stack(XA + 97.5, ep4, 0.5, 1, 1, -1)
-mht = Stack(XA + 101.0, ep4, 0.5, 1, 1, -1)
-mup = Stack(XA + 104.5, ep4, 0.5, 2, 1, -1)
-muq = Stack(XA + 109.0, ep4, 0.5, 1, 1, -1)
-for a, b in ((pc[0], pc[1]), (pc[1], pc[2]), (pc[2], pq), (pq, sd), (st1, st2), (msi, mip), (mip, mht), (mup, muq)):
+msi1 = Stack(XA + 93.0, ep4, 0.5, 2, 1, -1)
+msi2 = Stack(XA + 96.5, ep4, 0.5, 2, 1, -1)
+mip = Stack(XA + 100.5, ep4, 0.5, 1, 1, -1)
+mht = Stack(XA + 104.0, ep4, 0.5, 1, 1, -1)
+mup = Stack(XA + 107.5, ep4, 0.5, 2, 1, -1)
+muq = Stack(XA + 112.0, ep4, 0.5, 1, 1, -1)
+for a, b in ((pc[0], pc[1]), (pc[1], pc[2]), (pc[2], pq), (pq, sd), (st1, st2), (msi1, msi2), (msi2, mip), (mip, mht),
+             (mup, muq)):
     join_bars(a, b)
 ntap3 = ep4 + 4 + 0.6
 tie(XA, ntap3, st2.x1, ntap3 + 0.36, "n")
@@ -523,7 +525,8 @@ rect("m1", st2.x1 - 0.3, ntap3, XA + 92.8, ntap3 + 0.36)
 for device in (pq, sd, mip, mht, mup, muq):
     device.strap(0, ntap3)
 for device, source, drain in ((pc[0], "y1", "x1"), (pc[1], "y2", "p"), (pc[2], "y3", "iref"),
-                              (pq, "VDD", "q"), (sd, "VDD", "w"), (st1, "p", "xs"), (st2, "y1", "xs"), (msi, "xs", "x1"),
+                              (pq, "VDD", "q"), (sd, "VDD", "w"), (st1, "p", "xs1"), (st2, "y1", "xs2"), (msi1, "xs1", "x1"),
+                              (msi2, "xs2", "x1"),
                               (mip, "VDD", "pdb"), (mht, "VDD", "vdt"), (mup, "VDD", "p"), (muq, "VDD", "q")):
     wires.hook(mir2, source, device.strips[0], device.pin)
     wires.hook(mir2, drain, device.strips[1], device.pin)

@@ -79,8 +79,8 @@ XMWd w VSS w_3 VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 * The sense node needs its own capacitor, otherwise the supply ramp couples it high through
 * XMSD and the start-up never fires at slow, where the leakage pull-down is only pA.
 XCS w VSS cap_cmim w=12u l=12u
-XMST1 xs w p VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, pulls the mirror gate down
-XMST2 xs w y1 VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; bypasses the cascode while q is high
+XMST1 xs1 w p VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, pulls the mirror gate down
+XMST2 xs2 w y1 VDD sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; bypasses the cascode while q is high
 
 * POWER-DOWN
 * pd pulls the mirror and cascode gates to VDD, so every PMOS cascode is reverse-driven by the
@@ -94,7 +94,9 @@ XMSPa sp_1 pdb pn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMSPb p pdb sp_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 XMSQa sq_1 pdb qn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens the cascode bias leg
 XMSQb q pdb sq_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMSI x1 pd xs VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; injector switch, not narrower because 0.3 um leaks 15 times more
+* One switch an injector, because with a shared drain the two injectors would carry p onto y1 in pd.
+XMSI1 x1 pd xs1 VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; injector switch, not narrower because 0.3 um leaks 15 times more
+XMSI2 x1 pd xs2 VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMSI1
 XMDW w pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; discharges w, 0.2 pF, within 1 us
 XMHT vdt pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; trim inverters' supply, which leak 1 to 3 nA each at fast
 
