@@ -70,8 +70,6 @@ XPDN pdb pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XPUB pb pdb VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; load gate to VDD, 60 pA against 23 nA when off, small gate for the tunnelling in pd
 XHP outp pd vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hold, 10 kOhm at slow, reverse-driven by vcm when off
 XHN outn pd vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hold
-XPKP gkp pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; cascode gate to VSS, so the held output meets a reverse-driven cascode
-XPKN gkn pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XPKP
 
 * WIRING
 XCW1 fp VSS cparasitic c=3f

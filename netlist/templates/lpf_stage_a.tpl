@@ -78,8 +78,6 @@ M XPDN pdb pd VSS VSS n 0.3 0.13 ; short fingers have the high V_T
 M XPUB pb pdb VDD VDD p 0.5 1 ; load gate to VDD, 60 pA against 23 nA when off, small gate for the tunnelling in pd
 M XHP outp pd vcm VSS n 0.5 0.13 ; hold, 10 kOhm at slow, reverse-driven by vcm when off
 M XHN outn pd vcm VSS n 0.5 0.13 ; hold
-M XPKP gkp pd VSS VSS n 0.5 0.13 ; cascode gate to VSS, so the held output meets a reverse-driven cascode
-M XPKN gkn pd VSS VSS n 0.5 0.13 ; as XPKP
 
 * WIRING
 XCW1 fp VSS cparasitic c=4f
