@@ -47,9 +47,10 @@ xcompload comp_next comp VDD VSS sg13g2_inv_1
 xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
-* The step is held at 0.1 us, because gear stopped with 'timestep too small' 2 us after the ramp at slow.
+* The step is held at 0.05 us. At 0.1 us gear stopped with 'timestep too small' at tt 3.7 us into the ramp, where
+* the gated logic supply vdl catches up with VDD once the pd buffer's output settles low.
 .option method=gear reltol=1e-4
-.tran 0.5u 800u 0 0.1u uic
+.tran 0.5u 800u 0 0.05u uic
 .control
 * I_ref is read in lpf_bias_dist's input device, because the drawn core's extraction renumbers the core's own.
 save @n.xdut.xdist.xnc0.nsg13_lv_nmos[ids] @n.xdut.xdist.xpcin.nsg13_lv_pmos[ids] @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
