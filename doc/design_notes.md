@@ -119,7 +119,9 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - The first cut put the replica, its lpf_cmfb and the comparator on the gated supply vdl with the buffers, and held C_cal at vcm in pd as C2 is held. At fast the reference pins then drew 3.7 uA from refp into refn and vcm drew 8.7 uA (pd_current, development run). With vdl down, every kit-cell output inside those blocks sat near 0 V, so the replica's precharge PMOS (gate rsb) and the comparator's sample and equalising PMOS (gates swb and sample) closed, and refp, capp, the comparator's gates, capn and refn formed one path, which the C_cal hold closed to vcm. The replica and its CMFB now stay on VDD, so rsb stays high in pd, and only the comparator and the buffers run from vdl. The switches on the C_cal nodes are counterparts of stage B's hold switches for the node capacitance only, with their gates at VSS as stage B's are outside pd.
 - The first own inverters and pull-ups used 0.3 um wide PMOS. At fast a 0.3u x 1u PMOS leaked 0.9 nA at V_GS = 0 against 57 pA for 0.5u x 1u (narrow-width V_T drop), and the injector switch leaked 1.3 nA the same way. Every new PMOS is now at least 0.5 um wide.
 - In pd the gate pull-ups hold their full supply across thin oxide. Gate tunnelling through a 0.5u x 4u pull-up came to about 0.7 nA at fast, so the pull-ups are 0.5u x 1u (0.5u x 2u for the core's mirror gate, which must leak little into p while the core runs). The start-up injectors XMST1 and XMST2 see p at VDD and w at 0 V in pd, which costs about 0.9 nA of gate current at fast through the w discharge switch.
-- pd_supply_current misses at fast: 42.7 nA against 10 nA (tt 2.6 nA, slow 0.5 nA, extracted core). A development copy with a supply ammeter per block gave, at fast: the pd buffer 3.9 nA, the vdl switch 0.3 nA, the core 2.2 nA, lpf_bias_dist 1.8 nA, each stage 4.5 nA, each of the three lpf_cmfb 5.0 nA and the replica with its kit cells about 3.7 nA. In each stage, pb is pulled to VDD and the diode XMB8 then feeds the NMOS bias leg XMB2 and XMB3 (4u x 16u at V_GS = 0). Each lpf_cmfb's tail diode follows the leakage of its own NMOS bias leg and its tails copy it four times. Both are the NMOS devices at V_GS = 0 that carry about 1 nA per 0.1 of W/L at ff, 70 C. The row is listed in signoff/pending.
-- The held outputs draw the same NMOS leakage of the folds from vcm: 2.6 nA at tt, 0.24 nA at slow and 41.7 nA at fast (pd_current, vcm_current_na).
+- pd_supply_current misses at fast: 41.6 nA against 10 nA (tt 2.4 nA, slow 0.5 nA, extracted core). A development copy with a supply ammeter per block gave, at fast: the pd buffer 3.9 nA, the vdl switch 0.3 nA, the core 2.2 nA (before each injector got its own switch, below), lpf_bias_dist 1.8 nA, each stage 4.5 nA, each of the three lpf_cmfb 5.0 nA and the replica with its kit cells about 3.7 nA. In each stage, pb is pulled to VDD and the diode XMB8 then feeds the NMOS bias leg XMB2 and XMB3 (4u x 16u at V_GS = 0). Each lpf_cmfb's tail diode follows the leakage of its own NMOS bias leg and its tails copy it four times. Both are the NMOS devices at V_GS = 0 that carry about 1 nA per 0.1 of W/L at ff, 70 C. The row is listed in signoff/pending.
+- The held outputs draw the same NMOS leakage of the folds from vcm: 2.7 nA at tt, 0.3 nA at slow and 42.3 nA at fast (pd_current, vcm_current_na). Pulling the boosters' outputs (the NMOS cascode gates) to VSS in pd changed that current by 2 % at fast, so those two switches a stage were taken out again.
+- With the injectors' drains joined behind one switch, p reached y1 through both injectors in pd and left the cascode XMPC1 at V_SG = 0, 0.5 nA at fast. Each injector now has its own switch.
 - At slow the outputs' common mode reaches vcm only about 300 us after the supply ramp (C1 and C2 charge from 0 V through the common-mode loops), although the bias settles within 0.1 % by 151.5 us. pd_wake first stepped the input at 200 us and read the corner 3.6 % above the one after the wake. Its first step is now at 400 us. The wake itself starts from outputs held at vcm.
 - The planted fault w_discharge_missing (development runs of pd_wake_long on a patched copy, core extracted from the patched layout) is caught at slow, where the core does not restart (the unit tail ends at 0.002 nA). At tt the leakage pull-down XMW brings w down within the run and the core wakes late but within the row (165.6 us to 10 %, 201.3 us to 0.1 %), and at fast it wakes at 48.0 and 68.3 us. After seconds in pd that pull-down arms the leg at tt and fast too, so slow is the corner where the missing switch matters.
+- With the booster pull-downs gone, the start-up bench stopped at tt with 'timestep too small' 3.7 us into the supply ramp (node trim4). During the ramp the pd buffer's output floats up until VDD is near 0.3 V, so the vdl switch stays off and vdl stalls near 0.17 V, then catches up with VDD in a fraction of a microsecond. The bench now holds its step at 0.05 us, which ran through at tt. The other ramp benches ran at 0.1 us on the same netlist.
