@@ -1,6 +1,7 @@
 """Figures of the testbenches, printed as 'name = value' from the raw files a deck wrote."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -275,7 +276,29 @@ def balance(folder):
             "ratio": ratio, "balance_error_pct": 100 * (ratio / (1 - COMPRESSION) - 1)}
 
 
-BENCHES = {"calibrate": calibrate, "ac_response": ac_response, "supply_shift": supply_shift, "thd": thd,
+# tb/fold_rule.sp names each string by its block and its bottom finger
+FOLD_GROUPS = {"sinks": r"_xm(b1|b3|b6|s\d)[a-z]*$", "cmc_fingers": r"_xmc\d[a-z]*$", "cascodes": r"_xm(b2|k\d)[a-z]*$",
+               "weak_diode": r"_xmn\d[a-z]*$", "booster_mirrors": r"_xbm\d[a-z]*$", "cmfb": r"^r_cm[abr]_"}
+
+
+def fold_rule(folder):
+    """Smallest current over own V_GS = 0 current, by device group and overall."""
+    plot = raw.read_one(folder / "fold_rule.raw", "")
+    bare = [re.sub(r"^[vi]\((.*)\)$", r"\1", name.lower()) for name in plot.names]
+    ratios = {name: float(np.abs(plot.data[0, column])) for column, name in enumerate(bare) if name.startswith("r_")}
+    if not ratios:
+        raise measure.MeasureError("fold_rule.raw holds no ratio")
+    figures = {}
+    for group, pattern in FOLD_GROUPS.items():
+        members = [value for name, value in ratios.items() if re.search(pattern, name.lower())]
+        if not members:
+            raise measure.MeasureError(f"no string of the group {group}")
+        figures[f"{group}_min"] = min(members)
+    figures["min_ratio"] = min(ratios.values())
+    return figures
+
+
+BENCHES = {"calibrate": calibrate, "fold_rule": fold_rule, "ac_response": ac_response, "supply_shift": supply_shift, "thd": thd,
            "cmfb_loop": cmfb_loop, "node_cap": node_cap,
            "startup": startup, "corner_match": corner_match, "recalibrate": recalibrate,
            "replica_window": replica_window, "balance": balance}
