@@ -89,10 +89,11 @@ XMA11 x outn sn3 sn3 sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMA12 ctl vrn sn3 sn3 sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMA6
 
 * OUTPUT
-* ctl carries I_Y - 0.5*I_X, 5.25 nA at balance and up to 21 nA. Its diode is one string of 27
-* fingers of 0.5u x 1u (W/L 1/54), so k such strings on cmc copy k*5.25 nA at balance. Short
-* fingers have a high V_T, so a string leaks about 60 pA at V_GS = 0 at fast against about 1 nA for
-* a 0.8u x 8u finger, and still carries 9x that at a tenth of its current (0.5 nA).
+* ctl carries I_Y - 0.5*I_X, 5.25 nA at balance and up to 21 nA. Its diode is one string of 18
+* fingers of 0.5u x 1u (W/L 1/36), so k such strings on cmc copy k*5.25 nA at balance. Short
+* fingers have a high V_T, so a string leaks about 80 pA at V_GS = 0 at fast against about 1 nA for
+* a 0.8u x 8u finger, and still carries more than 5x that at a tenth of its current (0.5 nA).
+* Longer strings would load cmc, whose gate area sets the replica loop's phase margin.
 XMO1a mo1_1 x VSS VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; I_X diode, two strings
 XMO1b mo1_2 x mo1_1 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
 XMO1c mo1_3 x mo1_2 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
@@ -110,16 +111,7 @@ XMO1n mo1_14 x mo1_13 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.5
 XMO1o mo1_15 x mo1_14 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
 XMO1p mo1_16 x mo1_15 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
 XMO1q mo1_17 x mo1_16 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1r mo1_18 x mo1_17 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1s mo1_19 x mo1_18 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1t mo1_20 x mo1_19 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1u mo1_21 x mo1_20 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1v mo1_22 x mo1_21 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1w mo1_23 x mo1_22 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1x mo1_24 x mo1_23 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1y mo1_25 x mo1_24 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1z mo1_26 x mo1_25 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
-XMO1aa x x mo1_26 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
+XMO1r x x mo1_17 VSS sg13_lv_nmos w=1u l=1u ng=2 as=0.265p ad=0.265p ps=2.56u pd=2.56u ; series finger
 XMO2a mo2_1 x VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half copy of I_X, VDS within a few mV of XMO1
 XMO2b mo2_2 x mo2_1 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 XMO2c mo2_3 x mo2_2 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
@@ -137,17 +129,8 @@ XMO2n mo2_14 x mo2_13 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.6
 XMO2o mo2_15 x mo2_14 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 XMO2p mo2_16 x mo2_15 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 XMO2q mo2_17 x mo2_16 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2r mo2_18 x mo2_17 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2s mo2_19 x mo2_18 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2t mo2_20 x mo2_19 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2u mo2_21 x mo2_20 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2v mo2_22 x mo2_21 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2w mo2_23 x mo2_22 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2x mo2_24 x mo2_23 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2y mo2_25 x mo2_24 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2z mo2_26 x mo2_25 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO2aa ctl x mo2_26 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3a mo3_1 ctl VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; ctl diode, one string, IC 0.3
+XMO2r ctl x mo2_17 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
+XMO3a mo3_1 ctl VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; ctl diode, one string, IC 0.2
 XMO3b mo3_2 ctl mo3_1 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 XMO3c mo3_3 ctl mo3_2 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 XMO3d mo3_4 ctl mo3_3 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
@@ -164,16 +147,7 @@ XMO3n mo3_14 ctl mo3_13 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1
 XMO3o mo3_15 ctl mo3_14 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 XMO3p mo3_16 ctl mo3_15 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 XMO3q mo3_17 ctl mo3_16 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3r mo3_18 ctl mo3_17 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3s mo3_19 ctl mo3_18 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3t mo3_20 ctl mo3_19 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3u mo3_21 ctl mo3_20 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3v mo3_22 ctl mo3_21 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3w mo3_23 ctl mo3_22 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3x mo3_24 ctl mo3_23 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3y mo3_25 ctl mo3_24 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3z mo3_26 ctl mo3_25 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
-XMO3aa ctl ctl mo3_26 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
+XMO3r ctl ctl mo3_17 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series finger
 
 * WIRING
 XCW1 pt VSS cparasitic c=3f

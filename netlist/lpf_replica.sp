@@ -88,91 +88,73 @@ XMI6p da gp t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u p
 XMI6n db gn t_rep t_rep sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * FOLDING
-* Stage B's fold repeated six times, so the fold loses the same share of gm. Three of the
-* six times four CM strings became fixed sink units, because 24 fingers put about 3 pF on cmc
-* and left the loop 59 deg of phase margin.
-XMS1a ms1_1 ib_rep VSS VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; nine sink units
-XMS1b ms1_2 ib_rep ms1_1 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1c ms1_3 ib_rep ms1_2 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1d ms1_4 ib_rep ms1_3 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1e ms1_5 ib_rep ms1_4 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1f ms1_6 ib_rep ms1_5 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1g ms1_7 ib_rep ms1_6 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1h ms1_8 ib_rep ms1_7 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1i ms1_9 ib_rep ms1_8 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1j ms1_10 ib_rep ms1_9 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1k ms1_11 ib_rep ms1_10 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1l ms1_12 ib_rep ms1_11 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1m ms1_13 ib_rep ms1_12 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS1n sa ib_rep ms1_13 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2a ms2_1 ib_rep VSS VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; nine sink units
-XMS2b ms2_2 ib_rep ms2_1 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2c ms2_3 ib_rep ms2_2 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2d ms2_4 ib_rep ms2_3 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2e ms2_5 ib_rep ms2_4 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2f ms2_6 ib_rep ms2_5 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2g ms2_7 ib_rep ms2_6 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2h ms2_8 ib_rep ms2_7 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2i ms2_9 ib_rep ms2_8 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2j ms2_10 ib_rep ms2_9 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2k ms2_11 ib_rep ms2_10 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2l ms2_12 ib_rep ms2_11 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2m ms2_13 ib_rep ms2_12 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMS2n sb ib_rep ms2_13 VSS sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u ; series finger
-XMC1a mc1_1 cmc VSS VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; CM control, 12 strings like the lpf_cmfb ctl diode
-XMC1b mc1_2 cmc mc1_1 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1c mc1_3 cmc mc1_2 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1d mc1_4 cmc mc1_3 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1e mc1_5 cmc mc1_4 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1f mc1_6 cmc mc1_5 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1g mc1_7 cmc mc1_6 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1h mc1_8 cmc mc1_7 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1i mc1_9 cmc mc1_8 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1j mc1_10 cmc mc1_9 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1k mc1_11 cmc mc1_10 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1l mc1_12 cmc mc1_11 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1m mc1_13 cmc mc1_12 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1n mc1_14 cmc mc1_13 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1o mc1_15 cmc mc1_14 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1p mc1_16 cmc mc1_15 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1q mc1_17 cmc mc1_16 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1r mc1_18 cmc mc1_17 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1s mc1_19 cmc mc1_18 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1t mc1_20 cmc mc1_19 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1u mc1_21 cmc mc1_20 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1v mc1_22 cmc mc1_21 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1w mc1_23 cmc mc1_22 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1x mc1_24 cmc mc1_23 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1y mc1_25 cmc mc1_24 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1z mc1_26 cmc mc1_25 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC1aa sa cmc mc1_26 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2a mc2_1 cmc VSS VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; CM control
-XMC2b mc2_2 cmc mc2_1 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2c mc2_3 cmc mc2_2 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2d mc2_4 cmc mc2_3 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2e mc2_5 cmc mc2_4 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2f mc2_6 cmc mc2_5 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2g mc2_7 cmc mc2_6 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2h mc2_8 cmc mc2_7 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2i mc2_9 cmc mc2_8 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2j mc2_10 cmc mc2_9 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2k mc2_11 cmc mc2_10 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2l mc2_12 cmc mc2_11 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2m mc2_13 cmc mc2_12 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2n mc2_14 cmc mc2_13 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2o mc2_15 cmc mc2_14 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2p mc2_16 cmc mc2_15 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2q mc2_17 cmc mc2_16 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2r mc2_18 cmc mc2_17 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2s mc2_19 cmc mc2_18 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2t mc2_20 cmc mc2_19 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2u mc2_21 cmc mc2_20 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2v mc2_22 cmc mc2_21 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2w mc2_23 cmc mc2_22 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2x mc2_24 cmc mc2_23 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2y mc2_25 cmc mc2_24 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2z mc2_26 cmc mc2_25 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
-XMC2aa sb cmc mc2_26 VSS sg13_lv_nmos w=6u l=1u ng=12 as=1.215p ad=1.215p ps=11.36u pd=11.36u ; series finger
+* Stage B's fold repeated six times, so the fold loses the same share of gm. Sixteen of
+* the six times four CM strings a side became four fixed sink units. All 24 put about 3 pF on
+* cmc and left the loop 59 deg of phase margin, and 12 strings a side still left 47 deg at fast.
+XMS1a ms1_1 ib_rep VSS VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; ten sink units
+XMS1b ms1_2 ib_rep ms1_1 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1c ms1_3 ib_rep ms1_2 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1d ms1_4 ib_rep ms1_3 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1e ms1_5 ib_rep ms1_4 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1f ms1_6 ib_rep ms1_5 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1g ms1_7 ib_rep ms1_6 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1h ms1_8 ib_rep ms1_7 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1i ms1_9 ib_rep ms1_8 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1j ms1_10 ib_rep ms1_9 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1k ms1_11 ib_rep ms1_10 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1l ms1_12 ib_rep ms1_11 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1m ms1_13 ib_rep ms1_12 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS1n sa ib_rep ms1_13 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2a ms2_1 ib_rep VSS VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; ten sink units
+XMS2b ms2_2 ib_rep ms2_1 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2c ms2_3 ib_rep ms2_2 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2d ms2_4 ib_rep ms2_3 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2e ms2_5 ib_rep ms2_4 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2f ms2_6 ib_rep ms2_5 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2g ms2_7 ib_rep ms2_6 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2h ms2_8 ib_rep ms2_7 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2i ms2_9 ib_rep ms2_8 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2j ms2_10 ib_rep ms2_9 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2k ms2_11 ib_rep ms2_10 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2l ms2_12 ib_rep ms2_11 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2m ms2_13 ib_rep ms2_12 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMS2n sb ib_rep ms2_13 VSS sg13_lv_nmos w=10u l=4u ng=10 as=2.05p ad=2.05p ps=15.1u pd=15.1u ; series finger
+XMC1a mc1_1 cmc VSS VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; CM control, eight strings like the lpf_cmfb ctl diode
+XMC1b mc1_2 cmc mc1_1 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1c mc1_3 cmc mc1_2 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1d mc1_4 cmc mc1_3 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1e mc1_5 cmc mc1_4 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1f mc1_6 cmc mc1_5 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1g mc1_7 cmc mc1_6 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1h mc1_8 cmc mc1_7 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1i mc1_9 cmc mc1_8 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1j mc1_10 cmc mc1_9 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1k mc1_11 cmc mc1_10 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1l mc1_12 cmc mc1_11 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1m mc1_13 cmc mc1_12 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1n mc1_14 cmc mc1_13 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1o mc1_15 cmc mc1_14 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1p mc1_16 cmc mc1_15 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1q mc1_17 cmc mc1_16 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC1r sa cmc mc1_17 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2a mc2_1 cmc VSS VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; CM control, eight strings like the lpf_cmfb ctl diode
+XMC2b mc2_2 cmc mc2_1 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2c mc2_3 cmc mc2_2 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2d mc2_4 cmc mc2_3 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2e mc2_5 cmc mc2_4 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2f mc2_6 cmc mc2_5 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2g mc2_7 cmc mc2_6 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2h mc2_8 cmc mc2_7 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2i mc2_9 cmc mc2_8 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2j mc2_10 cmc mc2_9 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2k mc2_11 cmc mc2_10 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2l mc2_12 cmc mc2_11 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2m mc2_13 cmc mc2_12 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2n mc2_14 cmc mc2_13 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2o mc2_15 cmc mc2_14 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2p mc2_16 cmc mc2_15 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2q mc2_17 cmc mc2_16 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
+XMC2r sb cmc mc2_17 VSS sg13_lv_nmos w=4u l=1u ng=8 as=0.835p ad=0.835p ps=7.84u pd=7.84u ; series finger
 XMK1 op gkp fp VSS sg13_lv_nmos w=16u l=4u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u ; two NMOS cascode units at 66 nA each, IC 0.03, small gate for a fast boost loop
 XMK2 on gkn fn VSS sg13_lv_nmos w=16u l=4u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u ; as XMK1
 

@@ -120,16 +120,7 @@ XMC1n mc1_14 cmc mc1_13 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4
 XMC1o mc1_15 cmc mc1_14 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
 XMC1p mc1_16 cmc mc1_15 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
 XMC1q mc1_17 cmc mc1_16 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1r mc1_18 cmc mc1_17 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1s mc1_19 cmc mc1_18 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1t mc1_20 cmc mc1_19 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1u mc1_21 cmc mc1_20 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1v mc1_22 cmc mc1_21 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1w mc1_23 cmc mc1_22 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1x mc1_24 cmc mc1_23 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1y mc1_25 cmc mc1_24 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1z mc1_26 cmc mc1_25 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC1aa fp cmc mc1_26 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
+XMC1r fp cmc mc1_17 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
 XMC2a mc2_1 cmc VSS VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; CM control
 XMC2b mc2_2 cmc mc2_1 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
 XMC2c mc2_3 cmc mc2_2 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
@@ -147,16 +138,7 @@ XMC2n mc2_14 cmc mc2_13 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4
 XMC2o mc2_15 cmc mc2_14 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
 XMC2p mc2_16 cmc mc2_15 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
 XMC2q mc2_17 cmc mc2_16 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2r mc2_18 cmc mc2_17 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2s mc2_19 cmc mc2_18 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2t mc2_20 cmc mc2_19 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2u mc2_21 cmc mc2_20 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2v mc2_22 cmc mc2_21 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2w mc2_23 cmc mc2_22 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2x mc2_24 cmc mc2_23 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2y mc2_25 cmc mc2_24 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2z mc2_26 cmc mc2_25 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
-XMC2aa fn cmc mc2_26 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
+XMC2r fn cmc mc2_17 VSS sg13_lv_nmos w=2u l=1u ng=4 as=0.455p ad=0.455p ps=4.32u pd=4.32u ; series finger
 XMK1 outp gkp fp VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; NMOS cascode unit, gm/gds 60
 XMK2 outn gkn fn VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; NMOS cascode unit, gm/gds 60
 

@@ -36,13 +36,14 @@ M XMA11 x outn sn3 sn3 p 2 2 ; as XMA5
 M XMA12 ctl vrn sn3 sn3 p 2 2 ; as XMA6
 
 * OUTPUT
-* ctl carries I_Y - 0.5*I_X, 5.25 nA at balance and up to 21 nA. Its diode is one string of 27
-* fingers of 0.5u x 1u (W/L 1/54), so k such strings on cmc copy k*5.25 nA at balance. Short
-* fingers have a high V_T, so a string leaks about 60 pA at V_GS = 0 at fast against about 1 nA for
-* a 0.8u x 8u finger, and still carries 9x that at a tenth of its current (0.5 nA).
-M XMO1 x x VSS VSS n 1 1 ng2 s27 ; I_X diode, two strings
-M XMO2 ctl x VSS VSS n 0.5 1 s27 ; half copy of I_X, VDS within a few mV of XMO1
-M XMO3 ctl ctl VSS VSS n 0.5 1 s27 ; ctl diode, one string, IC 0.3
+* ctl carries I_Y - 0.5*I_X, 5.25 nA at balance and up to 21 nA. Its diode is one string of 18
+* fingers of 0.5u x 1u (W/L 1/36), so k such strings on cmc copy k*5.25 nA at balance. Short
+* fingers have a high V_T, so a string leaks about 80 pA at V_GS = 0 at fast against about 1 nA for
+* a 0.8u x 8u finger, and still carries more than 5x that at a tenth of its current (0.5 nA).
+* Longer strings would load cmc, whose gate area sets the replica loop's phase margin.
+M XMO1 x x VSS VSS n 1 1 ng2 s18 ; I_X diode, two strings
+M XMO2 ctl x VSS VSS n 0.5 1 s18 ; half copy of I_X, VDS within a few mV of XMO1
+M XMO3 ctl ctl VSS VSS n 0.5 1 s18 ; ctl diode, one string, IC 0.2
 
 * WIRING
 XCW1 pt VSS cparasitic c=3f

@@ -41,8 +41,8 @@ M XMQ2 fn q_n t_q t_q p 14.14 4 ng2 ; as XMQ1
 * balance against the 32 nA needed.
 M XMS1 fp ib_a VSS VSS n 3 4 ng3 s14 ; three sink units, sigma(dI) 0.8 % of 63 nA
 M XMS2 fn ib_a VSS VSS n 3 4 ng3 s14 ; three sink units
-M XMC1 fp cmc VSS VSS n 2.5 1 ng5 s27 ; CM control, five strings like the lpf_cmfb ctl diode
-M XMC2 fn cmc VSS VSS n 2.5 1 ng5 s27 ; CM control
+M XMC1 fp cmc VSS VSS n 2.5 1 ng5 s18 ; CM control, five strings like the lpf_cmfb ctl diode
+M XMC2 fn cmc VSS VSS n 2.5 1 ng5 s18 ; CM control
 M XMK1 outp gkp fp VSS n 8 4 ; NMOS cascode unit
 M XMK2 outn gkn fn VSS n 8 4 ; NMOS cascode unit
 

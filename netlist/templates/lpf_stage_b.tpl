@@ -32,8 +32,8 @@ M XMI2 fp in_n t_int t_int p 10 4 ; as XMI1
 * the current that the load leaves.
 M XMS1 fp ib_b VSS VSS n 1 4 s14 ; sink unit, sigma(dI) 1.3 % of 21 nA
 M XMS2 fn ib_b VSS VSS n 1 4 s14 ; sink unit
-M XMC1 fp cmc VSS VSS n 2 1 ng4 s27 ; CM control, four strings like the lpf_cmfb ctl diode
-M XMC2 fn cmc VSS VSS n 2 1 ng4 s27 ; CM control
+M XMC1 fp cmc VSS VSS n 2 1 ng4 s18 ; CM control, four strings like the lpf_cmfb ctl diode
+M XMC2 fn cmc VSS VSS n 2 1 ng4 s18 ; CM control
 M XMK1 outp gkp fp VSS n 8 4 ; NMOS cascode unit, gm/gds 60
 M XMK2 outn gkn fn VSS n 8 4 ; NMOS cascode unit, gm/gds 60
 
