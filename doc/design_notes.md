@@ -113,3 +113,36 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - The model's search uses the replica's current at the 10 mV step itself, not a tanh extrapolation, against 236.4 mV on the measured C_cal node. It finds codes 14, 6 and 25 at tt, slow and fast, the codes the whole circuit finds with its logic.
 - The crossings record had the comparator's NOR output latch at its balance point after the supply ramp, drawing 30 uA in lpf_comp and 14 uA in the buffer on q (48.98 uW at ff transistors, bcs passives, 1.08 V, 70 C). The latch now takes the comparator's own sampleb on a third input, so it is held whenever the compare phase is off. The release of the hold and the decision both fall inside the compare phase, and lpf_cal reads comp at the clock edge that ends it, before sample's fall reaches the latch through the buffers and gates.
 - The first form held the latch at q = 1 (sampleb on the set gate). The calibrate bench found the same codes and corners as before at tt, slow and fast (10046, 10004 and 9921.6 Hz, codes 14, 6 and 25), and the power bench at the crossing gave 1.275 uW. In the sign-off run on fec56af, though, the operating point of ac_response at slow, sample 6, failed (gmin stepping, source stepping and the transient operating point all failed). The same deck converged with the old latch, and with the nor3 gate in place but its third input tied to VSS, so the device count and the mismatch draws were not the cause; with the hold at q = 0 (sampleb on the reset gate) it converges too. The hold is now at q = 0. We did not find why the q = 1 state stops this operating point, and other samples and crossings are only known to converge from the runs recorded here.
+
+## Fold resize for the divided currents
+
+The ECG mode divides every current of the signal path by about ten. At a tenth of its bias at fast (fold_rule), the NMOS fingers of the folds and of lpf_cmfb carry only 1.0 to 2.9 times their own V_GS = 0 current, and the cascode units 0.2 times. We resized the sinks, CM-control devices, booster mirrors, bleeders and every NMOS of lpf_cmfb as strings of short fingers, whose high V_T keeps the V_GS = 0 current low, and ran the sinks at IC 1.2 (strings of 14 fingers of 1u x 4u) for less noise. The cascodes kept their sizes (below). The resized fold met fold_gm, cmfb_loop, thd, supply_power and the calibrate rows without mismatch, but two of the ten mismatch samples of ac_response found no operating point at slow, so the resize was taken back and the stages, lpf_cmfb and the replica have their earlier sizes. The figures below are from the resized fold.
+
+| Smallest ratio at a tenth of the bias, fast | Before | Resized |
+|---|---|---|
+| Sinks and bleeders | 1.5 | 14.3 |
+| CM-control strings | 1.0 | 6.1 |
+| lpf_cmfb | 1.0 | 6.1 |
+| Booster mirrors | 2.5 | 10.7 |
+| nc diode | 13.1 | 7.3 |
+| Cascode units and boosted cascodes | 0.21 | 0.10 |
+
+Output noise from 10 Hz to 10 kHz (noise bench, shares of the noise power from `.noise` with one summary point):
+
+| Corner | Total | Pairs | PMOS loads | NMOS sinks | CM-control | Booster | Flicker share |
+|---|---|---|---|---|---|---|---|
+| tt, before | 98.3 uVrms | 63.3 (42 %) | 50.7 (27 %) | 40.2 (17 %) | 37.8 (15 %) | 6.2 (0.4 %) | 27 % |
+| tt, resized | 95.0 uVrms | 63.3 (44 %) | 52.6 (31 %) | 31.9 (11 %) | 35.1 (14 %) | 3.1 (0.1 %) | 27 % |
+| slow, before | 93.4 uVrms | 60.7 (42 %) | 47.5 (26 %) | 37.7 (16 %) | 36.3 (15 %) | 5.7 (0.4 %) | 27 % |
+| slow, resized | 91.0 uVrms | 60.7 (44 %) | 50.1 (30 %) | 30.7 (11 %) | 33.6 (14 %) | 1.6 (0.0 %) | 28 % |
+| fast, before | 106.5 uVrms | 66.7 (39 %) | 57.5 (29 %) | 45.0 (18 %) | 39.1 (13 %) | 7.1 (0.4 %) | 27 % |
+| fast, resized | 100.2 uVrms | 66.7 (44 %) | 55.3 (30 %) | 33.3 (11 %) | 37.1 (14 %) | 6.4 (0.4 %) | 26 % |
+
+Each group's figure is its own rms contribution with its share of the noise power. Thermal noise includes the share that PSP reports under igig. The rest (CMFB amplifiers, bias, resistors) is below 2 uVrms.
+
+- A first cut made the cascode units (XMB2) and the boosted cascodes (XMK) meet the rule too, with 0.5u x 1u strings. Such a cascode needs about 0.3 V of V_GS at slow, so nc had to rise by the same amount and the booster output had almost no room below its PMOS pair. With the old nc diode the folding nodes fell to 0.07 V at tt, and with a weaker nc diode (64 fingers of 0.3u x 1u) or a 1u x 64u booster pair the noise bench found no operating point at slow. The cascodes keep their old sizes and the row review_fold_leakage_ratio is listed open. The nc stack and the booster need a new bias scheme before the ECG mode.
+- CM strings of 28 fingers of 0.5u x 0.5u gave no operating point at slow either, although their V_GS = 0 current is lowest. The strings use 0.5u x 1u fingers.
+- PMOS loads of 2u x 16u, or 2u x 24u with a four-unit cascode diode, gave no operating point of the noise bench at slow. The loads keep 2u x 8u, so their share of the noise is unchanged and the stretch row is still not met.
+- With 12 CM strings of 27 fingers a side on the replica's cmc, the replica's CM loop had 52.5 deg of phase margin at tt and 46.6 deg at fast (cmfb_loop). The strings were cut to 18 fingers and the replica got ten sink units and eight CM strings a side, which gives 74.8 to 81.0 deg.
+- The strings add several hundred MOS instances, and the calibrate bench took about 16 min a corner on this machine instead of about 8 min.
+- With the resized fold, slow samples 2 and 9 of ac_response (10 mismatch samples) found no operating point: gmin and source stepping failed and the transient operating point stopped with 'timestep too small' at vcm. The cause was not found in the time available. Until it is, passband_gain cannot be judged at slow, which is why the resize was taken back.
