@@ -263,6 +263,8 @@ vsup VDD 0 {{vdd}}
 vinp inp_drv 0 dc {{vcm_level}} ac 0.5
 vinn inn_drv 0 dc {{vcm_level}} ac -0.5
 
+* As in the noise bench: the drawn core's leakage-defined nodes left the operating point singular at slow.
+.option rshunt=1e12
 .ac dec 100 10 100k
 .control
 {runs}.endc
@@ -437,7 +439,9 @@ def run(header, netlist, folder, corner_temp):
     code = calibrated_code(here)
     code_27 = calibrated_code(blocks[27])
     codes = sorted({code, UNCALIBRATED_CODE})
-    _run(whole_deck(header, netlist, codes), folder / "whole", "whole")
+    log = kit.run(whole_deck(header, netlist, codes), folder / "whole", "whole", minutes=20)
+    if "Transient op started" in log:
+        raise ModelError(f"an operating point of the whole circuit fell back to a transient, see {folder / 'whole'}")
     transistors = {found: whole_corner(folder / "whole", found) for found in codes}
 
     cases = [(blocks[temp], each) for temp in temps for each in CODES]

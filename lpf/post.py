@@ -317,7 +317,12 @@ def _wake(time, tail, released):
     time, tail = time[after], tail[after]
     final = float(np.mean(tail[time >= time[-1] - 0.05 * (time[-1] - time[0])]))
     if final < BIAS_RUNNING:
-        raise measure.MeasureError(f"the unit tail ends at {final * 1e9:.3g} nA, so the core did not start")
+        # A core that never starts has no final value to settle to. Both times are then at least the record
+        # after the release, which is longer than either limit, so the rows fail with a figure instead of none.
+        record_us = (time[-1] - released) * 1e6
+        print(f"the unit tail ends at {final * 1e9:.3g} nA, so the core did not start; both wake times are "
+              f"given as the {record_us:.4g} us of record after the release", file=sys.stderr)
+        return {"wake_settle_us": record_us, "wake_ready_us": record_us, "wake_tail_na": final * 1e9}
     return {"wake_settle_us": (measure.settle_time(time, tail, 0.1) - released) * 1e6,
             "wake_ready_us": (measure.settle_time(time, tail, 1e-3) - released) * 1e6,
             "wake_tail_na": final * 1e9}

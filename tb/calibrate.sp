@@ -98,7 +98,9 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4 klu
-.tran 1u {t_stop} uic
+* The step is held at 0.5 us, because with steps up to 1 us one mismatch sample at slow stopped with
+* 'timestep too small' inside trial 3.
+.tran 1u {t_stop} 0 0.5u uic
 .control
 save v(vdd) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
 run

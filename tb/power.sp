@@ -14,9 +14,9 @@ vinp inp_drv 0 {vcm_level}
 vinn inn_drv 0 {vcm_level}
 
 .option method=gear reltol=1e-4
-* The step is held at 0.5 us, because with the planted cal_en fault the free step stopped with
-* 'timestep too small' at vcm 33 us into the run at tt.
-.tran 1u 400u 0 0.5u uic
+* The step is held at 0.25 us, because with the planted cal_en fault the free step, and since power-down
+* was added a 0.5 us cap too, stopped with 'timestep too small' at vcm about 34 us into the run at tt.
+.tran 1u 400u 0 0.25u uic
 .meas tran supply_current avg i(vsup) from=300u to=400u
 .meas tran power_uw param='-supply_current * vdd * 1e6'
 .end

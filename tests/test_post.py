@@ -219,11 +219,13 @@ def test_pd_wake_refuses_a_step_before_ready(tmp_path, monkeypatch):
         post.pd_wake(tmp_path)
 
 
-def test_pd_wake_long_fails_when_the_core_stays_off(tmp_path, monkeypatch):
+def test_pd_wake_long_gives_the_whole_record_when_the_core_stays_off(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     _wake_file(tmp_path, "pd_wake_long.raw", tau_us=20.0, tail_na=0.005)
-    with pytest.raises(measure.MeasureError):
-        post.pd_wake_long(tmp_path)
+    figures = post.pd_wake_long(tmp_path)
+    # the record runs 500 us past the release at 550 us
+    assert figures["wake_settle_us"] == pytest.approx(500.0, abs=0.5)
+    assert figures["wake_ready_us"] == pytest.approx(500.0, abs=0.5)
 
 
 def test_pd_wake_long_reads_a_slow_wake(tmp_path, monkeypatch):

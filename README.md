@@ -9,7 +9,7 @@ lpf is a second-order Butterworth low-pass with a 10 kHz corner for the biopoten
                  ^ t_in t_fb t_q  ^ t_int   +-- both loops closed by lpf_cmfb
  [lpf_bias_core]--iref-->[lpf_bias_dist]--t_rep-->[lpf_replica]--C_cal 10 pF a side-->[lpf_comp]--comp
    ^ trim[4:0] (R = R0 + code R_lsb)                     ^ cal_rst chop hold               ^ sample clk
- [lpf_cal] SystemVerilog: trim[4:0] cal_en cal_rst chop comp_clk sample done   <- clk, rst_n from the bench
+ [lpf_cal] SystemVerilog: trim[4:0] cal_en cal_rst chop comp_clk sample done pd ready   <- clk, rst_n, pd_req
 ```
 
 ## Results
@@ -61,10 +61,10 @@ The whole circuit calibrates itself at every corner. Without mismatch the calibr
 ## Running it
 
 ```
-make          # builds the logic for d_cosim and runs the calibrate bench at tt, printing the code and the corner
+make          # installs the Python packages, builds the logic for d_cosim and runs the calibrate bench at tt, printing the code and the corner
 make layout   # writes build/gds/lpf_bias_core.gds from layout/lpf_bias_core.py
 make model    # compiles model/lpf_biquad.va with OpenVAF into build/lpf_biquad.osdi
-make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/lpf_bias_core.toml, then the open items
+make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/lpf_bias_core.toml side by side, then the open items
 ```
 
 `make tables` regenerates the gm/ID tables (build/tables) from which the devices were sized, and `make review-r1` and `make review-r5` repeat the review runs R1 (replica offset) and R5 (Vittoz pair offset) and write doc/records/r1.md and r5.md. `make layout-rules` measures LU.b and the wide-metal spacing on the drawn core. `make monte-carlo` records the calibrated corner over 16 mismatch samples a corner, and `make crossings` each block's shortest bench at the crossings of tb/crossings.toml, in doc/records (neither is part of CI).
@@ -78,8 +78,9 @@ The project needs the `signoff` command, which judges every locked row of signof
 - **Bias.** lpf_bias_core is a Vittoz reference with a unit and a 4x isolated NMOS (W/L 4/32 per unit), each body tied to its own source, so I_ref = n UT ln4 / R. NMOS cascodes and a level-shifting follower hold M1 at 8.5 UT or more, a cascoded PMOS mirror forces equal branches, and a start-up leg injects current only while the loop is off. R is 36 + code units of rppd (w 0.5 um, l 88.7 um), about 2.35 MOhm at code 16 with R_lsb = 45.2 kOhm. lpf_bias_dist copies I_ref into one array of cascoded PMOS tails (17 fingers of 3u x 1.6u per unit tail, t_q at 17:12) driven by a diode at 8 I_ref, and gates the replica's currents with cal_en.
 - **Filter.** Each stage is a fully differential folded cascode with PMOS input pairs of 10u x 4u at 21 nA per device (unit gm 0.63 uS), wells tied to the common source. Stage A sums the input, feedback and damping pairs (damping tail at sqrt 2), stage B has one pair. Input and output common mode is vcm = 0.35 V. Each stage's common mode is held by an lpf_cmfb amplifier, three offset PMOS pairs per side so that its sense stays linear over +-150 mV.
 - **Calibration.** lpf_replica is six unit pairs on a six-fold copy of stage B's fold, with NMOS switches that precharge C_cal, chop the step and the outputs at cycle 32 and hold the result. While cal_en is low, lpf_bias_dist gates the replica's tail and bias currents and the replica parks its load gate at VDD. lpf_comp samples C_cal only in the compare phase. lpf_cal runs 64 integrate and 2 compare cycles per bit from the reset code 10000, after 4, 22, 16, 12 and 12 settle cycles for the five trials. The first trial keeps the reset code, so its settle cycles went to the 8 and 4 LSB steps, whose bias chain needs about 20 us. done is asserted 396 cycles plus two cycles of reset synchronisation after rst_n.
+- **Power-down.** pd stops every current of lpf, the core included. In the core it pulls the mirror and cascode gates to VDD, opens the NMOS legs below them with series switches, discharges the start-up sense node w and opens each start-up injector with its own series switch, so the start-up leg is silent in pd and armed at release. lpf_bias_dist pulls its gate lines to VDD and opens its NMOS copies, and each stage parks its load gate line at VDD and holds its outputs (v1 and the filter outputs) at vcm through NMOS switches, whose counterparts sit on C_cal's nodes for the node match. The kit cells except pd's own buffer, and lpf_comp, run from a supply that a PMOS switch opens in pd, because each cell leaks 1 to 3.6 nA at fast.
 - **Model.** model/lpf_biquad.va is the Tow-Thomas of the signal path as four tanh transconductors (gm vl tanh(v / vl)) on the two integrating nodes, with each node's capacitance and output conductance. The model bench (lpf/model.py, a command bench of signoff) simulates lpf_bias_core, lpf_bias_dist, both stages with their CMFB and the replica through signoff's header and netlist at the corner being judged, at 0, 27 and 70 C. Nested DC sweeps give, for every code 0 to 31, stage B's unit gm and tanh range, both stages' output conductance and the replica's current at the 10 mV step; AC admittance at 1 to 3 MHz gives the v1, output and C_cal node capacitances. It searches the code as the logic would (the largest code whose replica discharges C_cal by 236.4 mV in 64 us), runs the compiled model at every code and temperature, and runs the whole transistor circuit in AC at the found code and at code 16. It prints the model's corner against the transistors', the drift from 0 to 70 C at the code found at 27 C, the corner at code 16, and the range of the final error over the trim range (quantization.csv in its run folder).
-- **Logic verification.** tb/logic/test_lpf_cal.py is a self-checking cocotb bench of lpf_cal on Icarus, with a comparator that answers from the ideal trim law R = (36 + code) R_lsb. Its 25 tests cover target codes 0 and 31, targets 0.05 % either side of every bit boundary at both ends of the range, a recalibration by a 250 us rst_n pulse, rst_n inside trial 3, the cycles to done, the held code after done and every trial's phase timing. tb/lpf_cal_reset.sv resets lpf_cal with its inputs at X and then known, and counts unknown output bits. flow/ takes lpf_cal through the stock OpenROAD-flow-scripts flow on ihp-sg13g2 at 1 MHz with a 5 % derate, at the slow and fast Liberty corners.
+- **Logic verification.** tb/logic/test_lpf_cal.py is a self-checking cocotb bench of lpf_cal on Icarus, with a comparator that answers from the ideal trim law R = (36 + code) R_lsb. Its 28 tests cover target codes 0 and 31, targets 0.05 % either side of every bit boundary at both ends of the range, a recalibration by a 250 us rst_n pulse, rst_n inside trial 3, the cycles to done, the held code after done, every trial's phase timing, pd after done (the code is kept and ready rises exactly 250 cycles after pd falls), pd_req inside trial 3 (the search stops, waits for the wake count and starts again from 10000) and rst_n during pd. tb/lpf_cal_reset.sv resets lpf_cal with its inputs at X and then known, and counts unknown output bits. flow/ takes lpf_cal through the stock OpenROAD-flow-scripts flow on ihp-sg13g2 at 1 MHz with a 5 % derate, at the slow and fast Liberty corners.
 
 ## Ports of lpf
 
@@ -93,9 +94,12 @@ The project needs the `signoff` command, which judges every locked row of signof
 | cal_refp, cal_refn | input | calibration reference, 0.45 V +- 118.2 mV (236.4 mV for a 10 mV step) |
 | trim0 to trim4 | input | trim code from lpf_cal |
 | cal_en, cal_rst, chop, comp_clk, cal_sample | input | calibration controls from lpf_cal (cal_sample holds the replica and connects the comparator) |
+| pd | input | power-down from lpf_cal, high: every current stops, the outputs are held at vcm and the trim code is kept |
 | comp | output | comparator decision, 1 when the replica's gm is below target; held at 0 outside the compare phase |
 
-Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf. rst_n may be released only t_ready = 250 us after the supply is good, and calibration ends 398 cycles of the 1 MHz clock later. A new calibration is started by holding rst_n low for at least 250 us. The replica is off after done, and it wakes from its rest state during that pulse, because lpf_cal asserts cal_en throughout reset.
+Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf. Every cell but pd's own buffer runs from a supply that pd opens. rst_n may be released only t_ready = 250 us after the supply is good, and calibration ends 398 cycles of the 1 MHz clock later. A new calibration is started by holding rst_n low for at least 250 us. The replica is off after done, and it wakes from its rest state during that pulse, because lpf_cal asserts cal_en throughout reset.
+
+lpf_cal takes the power-down request pd_req, asynchronous, through a two-stage synchroniser and drives pd and ready. In pd it holds cal_en, cal_rst, chop, comp_clk and sample low and keeps the trim code, so a part wakes without a new search. ready falls with pd and with rst_n, rises with done after a search, and rises exactly 250 clock cycles after pd falls when the code is kept. A pd_req during a search stops it, and the search starts again from 10000 once the 250 cycles have passed. Reset clears the request path, so the macro is powered through reset and its bias has settled when the search starts. A new search is needed after pd only when the temperature has moved by more than the drift budget since the last one.
 
 ## Files
 
@@ -114,4 +118,4 @@ Every digital line passes through a kit standard cell (sg13g2_buf_1) inside lpf.
 
 ## Tools
 
-ngspice 45 with d_cosim (simulation="ivlng"), Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME, /opt/orfs/flow by default), the IHP SG13G2 kit under PDK_ROOT and `signoff` come with the machine image. Magic, netgen and KLayout come with the image too, for the drawn core. Python 3 with numpy, pytest, gdstk, cocotb and matplotlib is installed by .ci/run from requirements.txt. matplotlib serves only doc/plots.py, which CI does not run.
+ngspice 45 with d_cosim (simulation="ivlng"), Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME, /opt/orfs/flow by default), the IHP SG13G2 kit under PDK_ROOT and `signoff` come with the machine image. Magic, netgen and KLayout come with the image too, for the drawn core. Python 3 with numpy, pytest, gdstk, cocotb and matplotlib is installed from requirements.txt by make itself (the stamp build/requirements.stamp), so `make` and `make test` need no other set-up. matplotlib serves only doc/plots.py, which CI does not run.

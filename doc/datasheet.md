@@ -9,7 +9,7 @@ lpf is a self-tuning second-order Butterworth gm-C low-pass with a 10 kHz corner
                  ^ t_in t_fb t_q  ^ t_int   +-- both loops closed by lpf_cmfb
  [lpf_bias_core]--iref-->[lpf_bias_dist]--t_rep-->[lpf_replica]--C_cal 10 pF a side-->[lpf_comp]--comp
    ^ trim[4:0] (R = R0 + code R_lsb)                     ^ cal_rst chop hold               ^ sample clk
- [lpf_cal] SystemVerilog: trim[4:0] cal_en cal_rst chop comp_clk sample done   <- clk, rst_n from the bench
+ [lpf_cal] SystemVerilog: trim[4:0] cal_en cal_rst chop comp_clk sample done pd ready   <- clk, rst_n, pd_req
 ```
 
 A higher code gives a larger R and a lower corner. The reset code is 16 (10000). The bias core is drawn (below), and every other analog block is a schematic.
@@ -30,9 +30,10 @@ lpf, the analog macro:
 | cal_refp, cal_refn | input | calibration reference, 0.45 V + 118.2 mV and 0.45 V - 118.2 mV |
 | trim0 to trim4 | input | trim code from lpf_cal |
 | cal_en, cal_rst, chop, comp_clk, cal_sample | input | calibration controls from lpf_cal |
+| pd | input | power-down from lpf_cal, high: every current stops, the outputs are held at vcm and the trim code is kept |
 | comp | output | comparator decision, 1 when the replica's gm is below target; held at 0 outside the compare phase |
 
-Every digital input and comp pass through an sg13g2_buf_1 inside lpf.
+Every digital input and comp pass through an sg13g2_buf_1 inside lpf. Every cell but pd's own buffer runs from a supply that pd opens.
 
 lpf_cal, the calibration logic (rtl/lpf_cal.sv):
 
@@ -41,6 +42,7 @@ lpf_cal, the calibration logic (rtl/lpf_cal.sv):
 | clk | input | 1 MHz clock |
 | rst_n | input | asynchronous reset, active low, released in step with clk by a two-stage synchroniser |
 | comp | input | from lpf comp |
+| pd_req | input | power-down request, asynchronous, through a two-stage synchroniser |
 | trim[4:0] | output | trim code, 10000 during reset |
 | cal_en | output | calibration path on, high from reset until done |
 | cal_rst | output | precharge of C_cal to the reference (settle phase) |
@@ -48,8 +50,10 @@ lpf_cal, the calibration logic (rtl/lpf_cal.sv):
 | sample | output | compare phase, to lpf cal_sample |
 | comp_clk | output | comparator clock, last cycle of each trial |
 | done | output | search finished, code frozen |
+| pd | output | to lpf pd, pd_req two cycles later; held low through reset |
+| ready | output | code valid and bias settled: rises with done, or 250 cycles after pd falls |
 
-The parameters INTEGRATE_CYCLES (64) and COMPARE_CYCLES (2) must stay at their defaults, because the bench reference is scaled to a 64-period window.
+The parameters INTEGRATE_CYCLES (64) and COMPARE_CYCLES (2) must stay at their defaults, because the bench reference is scaled to a 64-period window. READY_CYCLES (250) is the wake count after pd.
 
 ## Operating conditions
 
@@ -77,6 +81,28 @@ Every figure below is given at three corners:
 4. done rises 398 clock cycles after rst_n is released (396 cycles of search and 2 of reset synchronisation). cal_en then falls, the replica and comparator are off and the code is held.
 
 Note that the trial codes move the filter's corner, so the output is not valid until done. A new calibration is started by holding rst_n low for at least 250 us. lpf_cal keeps cal_en asserted through reset, and the replica needs that time to wake from its rest state before trial 1.
+
+## Power-down
+
+lpf_cal takes pd_req and drives lpf pd two clock cycles later. In pd every current of lpf stops, the bias core included, stage A's outputs and the filter outputs are held at vcm, and the trim code is kept, so the part wakes without a new search. lpf_cal holds cal_en, cal_rst, chop, comp_clk and sample low while pd is high.
+
+1. ready falls with pd. The output is not valid from then on.
+2. When pd_req falls, pd falls two cycles later and the bias wakes. ready rises exactly 250 clock cycles after pd falls. The bias is within 0.1 % of its final value 188 us after pd falls at slow, the slowest corner, after a short or a long power-down.
+3. A pd_req during a search stops it. The search starts again from code 10000 when the 250 cycles after pd's fall have passed, and done and ready follow 396 cycles later.
+4. rst_n clears the request path, so the macro is powered through reset as at power-up. If pd_req is still high when rst_n is released, pd rises again once the search has left reset, and the search waits as in step 3.
+
+A new search after a power-down is needed only when the temperature has moved by more than the drift budget since the last one.
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Supply current in pd | 2.4 nA | 0.5 nA | 41.6 nA | at most 10 nA (not met at fast) | extracted core (pd_current) |
+| Bias within 10 % after a 100 us pd | 48.7 us | 21.7 us | 60.5 us | at most 200 us | extracted core (pd_wake) |
+| Bias within 0.1 % after a 100 us pd | 87.3 us | 187.9 us | 81.6 us | before ready, 250 us | extracted core (pd_wake) |
+| Bias within 10 % after a long pd | 49.8 us | 24.0 us | 60.5 us | at most 200 us | extracted core (pd_wake_long) |
+| Bias within 0.1 % after a long pd | 88.3 us | 186.2 us | 81.7 us | before ready, 250 us | extracted core (pd_wake_long) |
+| Corner after the wake against before pd, code kept | +0.0007 % | -0.0001 % | +0.0011 % | within 0.3 % | extracted core (pd_wake) |
+
+The figures come from the sign-off run of `.ci/run` on 3709bf3. A long pd is simulated from the rest state with the core's start-up sense node preset at VDD, as it is after seconds in pd. The corner is read from a 2 mV step at code 01110 before pd and after ready, and that read lies within 0.06 % of the AC corner (review_step_ac_corner). At fast the supply current in pd is set by the NMOS bias legs of both stages and of the three lpf_cmfb, which leak at V_GS = 0 through their PMOS diodes (about 24 nA together), by pd's own buffer (3.9 nA) and by the replica's kit cells (about 3 nA).
 
 ## Electrical characteristics
 

@@ -168,3 +168,16 @@ Each group's figure is its own rms contribution with its share of the noise powe
 - With 12 CM strings of 27 fingers a side on the replica's cmc, the replica's CM loop had 52.5 deg of phase margin at tt and 46.6 deg at fast (cmfb_loop). The strings were cut to 18 fingers and the replica got ten sink units and eight CM strings a side, which gives 74.8 to 81.0 deg.
 - The strings add several hundred MOS instances, and the calibrate bench took about 16 min a corner on this machine instead of about 8 min.
 - With the resized fold, slow samples 2 and 9 of ac_response (10 mismatch samples) found no operating point: gmin and source stepping failed and the transient operating point stopped with 'timestep too small' at vcm. The cause was not found in the time available. Until it is, passband_gain cannot be judged at slow, which is why the resize was taken back.
+
+## Power-down in the logic
+
+- The first form of lpf_cal cleared the pd synchroniser with rst_n itself. After a rst_n pulse with pd_req still high, pd then rose on the same clock edge at which the search left reset, while cal_rst still held its reset value of 1 for one more cycle, so the precharge switches were closed for a cycle in pd (cocotb test test_reset_during_power_down). The synchroniser is now cleared by the synchronised reset, so pd_req reaches pd two cycles after the search has left reset, and the phase outputs are already driven by the search state when pd rises.
+- The start-up bench had been held at a 0.05 us step, because at a 0.1 us cap gear stopped at tt while the gated logic supply caught up with VDD. With a free step it runs at tt, slow and fast (39.9 / 32.6 / 44.2 us to 10 %, 94.9 / 158.7 / 75.7 us to 0.1 %, development runs with the extracted core), so the cap was dropped.
+
+## The first clean-clone CI with power-down
+
+- In the first clean-clone CI after power-down was merged, calibrate stopped with 'timestep too small' at 491.5 us at slow, mismatch sample 3, inside trial 3, with KLU and steps up to 1 us. The same run ended normally without KLU, with KLU and a 0.5 us step cap, and with both changes, and all three read 10210.9 Hz at code 6. The bench keeps KLU and holds the step at 0.5 us.
+- In the same run the noise bench at slow found its operating point only through the transient fallback and printed 66.6 uVrms against 93.4 before. The log showed a singular matrix at two unnamed nets of the extracted core, which in normal operation are defined only by leakage. With `.option rshunt=1e12` the operating point converges and the bench reads 98.3, 93.4 and 106.5 uVrms at tt, slow and fast. The model bench's whole-circuit AC at code 16 fell back the same way at slow (52.7 Hz printed as the uncalibrated corner), so its deck got the same option, and the bench now fails if an operating point of the whole circuit falls back to a transient.
+- The planted cal_en fault stopped the power bench with 'timestep too small' at vcm at tt with the 0.5 us step cap once power-down was merged, so the fault gave no figure and was not caught. At 0.25 us and at 0.1 us the patched copy reads 1.77 uW at tt. The cap is now 0.25 us.
+- The planted w discharge fault gave no figure at slow either, because the wake post stopped when the core never started. The post now gives both wake times as the length of the record after the release, which is longer than either limit, so the row fails with a figure.
+- Without mismatch the calibrated corner at fast moved from 9924.4 to 9890.8 Hz at the same code 25 once power-down was merged, and the model bench's whole-circuit AC at that code agrees (9890.8 Hz). The replica's rows (replica_window, balance, fold_gm, node_cap) did not move, so the unit gm at code 25 moved for filter and replica alike, which shifts the corner inside its code step. Which power-down device in the core or the distribution causes the 0.34 % was not isolated.
