@@ -264,7 +264,7 @@ vinp inp_drv 0 dc {{vcm_level}} ac 0.5
 vinn inn_drv 0 dc {{vcm_level}} ac -0.5
 
 * As in the noise bench: the drawn core's leakage-defined nodes left the operating point singular at slow.
-.option rshunt=1e12
+.option rshunt=1e15
 .ac dec 100 10 100k
 .control
 {runs}.endc

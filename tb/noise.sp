@@ -13,9 +13,9 @@ vinp inp_drv 0 dc {vcm_level} ac 1
 vinn inn_drv 0 dc {vcm_level}
 
 * The drawn core has nodes that are defined only by leakage while it runs, and the operating point found
-* them singular at slow and fell back to a transient. 1 TOhm from every node to ground removes that, and its
-* noise current is far below any device's.
-.option rshunt=1e12
+* them singular at slow and fell back to a transient. 1e15 Ohm from every node to ground removes that. It is
+* 0.01 % of the output nodes' own conductance, and 1e12 Ohm already moved the model's AC corner by 0.08 %.
+.option rshunt=1e15
 .noise v(outp,outn) vinp dec 20 10 10k
 .control
 run
