@@ -106,12 +106,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - After a power-down the core would not restart at slow. Its start-up sense node w sits at VDD while the core runs, and in pd its only pull-down is pA of leakage into the sense capacitor, so on release the injectors see V_SG of 0 or less.
      - serious
      - lpf_bias_core takes pd. In pd an NMOS discharges w and a series switch opens each injector, the mirror and cascode gates are pulled to VDD and series switches open the NMOS legs below them. The core was redrawn and signed off again in its own configuration.
-     - Benches pd_wake (100 us pd) and pd_wake_long (rest state with w preset at VDD), rows pd_wake_settle and pd_wake_long_settle (at most 200 us to 10 %) and pd_wake_ready and pd_wake_long_ready (0.1 % before ready, 250 us): 48.7 / 21.7 / 60.5 us and 87.3 / 187.9 / 81.6 us after the short pd, 49.8 / 24.0 / 60.5 us and 88.3 / 186.2 / 81.7 us after the long one, at tt, slow and fast (extracted core, `.ci/run` on 3709bf3). The planted fault w_discharge_missing leaves the discharge switch out of the netlist and the layout, and the core then stays off at slow. Row pd_supply_current (at most 10 nA): 2.4 and 0.5 nA at tt and slow, 41.6 nA at fast, which is open (signoff/pending). The drawn core passes DRC, LVS (158 devices, 9 ports) and core_startup.
+     - Benches pd_wake (100 us pd) and pd_wake_long (rest state with w preset at VDD), rows pd_wake_settle and pd_wake_long_settle (at most 200 us to 10 %) and pd_wake_ready and pd_wake_long_ready (0.1 % before ready, 250 us): 48.7 / 21.7 / 60.5 us and 87.3 / 187.9 / 81.6 us after the short pd, 49.8 / 24.0 / 60.5 us and 88.3 / 186.2 / 81.7 us after the long one, at tt, slow and fast (extracted core, `.ci/run` on b6d7fb8). The planted fault w_discharge_missing leaves the discharge switch out of the netlist and the layout, and the core then stays off at slow. Row pd_supply_current (at most 10 nA): 2.4 and 0.5 nA at tt and slow, 41.6 nA at fast, which is open (signoff/pending). The drawn core passes DRC, LVS (158 devices, 9 ports) and core_startup.
    * - E2
      - The NMOS side of the folds and of lpf_cmfb cannot carry divided currents: at a tenth of today's currents the CMFB ctl diode and the CM fingers would carry about their own V_GS = 0 current at ff, 70 C.
      - serious
      - Every NMOS that carries a divided current must carry at least five times its own V_GS = 0 current at ff, 70 C, so the folds' and lpf_cmfb's NMOS devices are resized before the ECG mode is added.
-     - Bench fold_rule runs both folds, their lpf_cmfb and the replica's fold at a tenth of their bias and compares every NMOS string with a copy of itself at V_GS = 0. Stretch row review_fold_leakage_ratio (at least 5, fast): 0.21, set by the NMOS cascodes, with the ctl diode and the CM fingers at 1.0 (`.ci/run` on 3709bf3). A resize into strings of short fingers met the rule for every string but the cascodes and lowered the noise to 95.0 / 91.0 / 100.2 uVrms, but left two of ten slow mismatch samples of ac_response without an operating point, and was taken back (design notes). Open, listed in signoff/pending.
+     - Bench fold_rule runs both folds, their lpf_cmfb and the replica's fold at a tenth of their bias and compares every NMOS string with a copy of itself at V_GS = 0. Stretch row review_fold_leakage_ratio (at least 5, fast): 0.21, set by the NMOS cascodes, with the ctl diode and the CM fingers at 1.0 (`.ci/run` on b6d7fb8). A resize into strings of short fingers met the rule for every string but the cascodes and lowered the noise to 95.0 / 91.0 / 100.2 uVrms, but left two of ten slow mismatch samples of ac_response without an operating point, and was taken back (design notes). Open, listed in signoff/pending.
    * - E4
      - A ready count taken from the 10 kHz wake alone would be too short for the slower ECG mode.
      - moderate
@@ -121,4 +121,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The CI budget did not add up: lpf.toml alone took 37 minutes, and every drawn block and mode adds to it.
      - moderate
      - The calibrate bench reads its corner by AC at the code that the search found, in the same ngspice run, and ends 8.5 us after done. Its clock starts 20 cycles before rst_n is released, and it and recalibrate solve with KLU and step up to 1 us. Step caps that no longer served were lifted, and each bench saves only the nodes it reads. The core's configuration runs beside lpf.toml.
-     - `.ci/run` on a clean clone of 3709bf3 with an empty HOME: 1403 s (23.4 min) wall on 8 cores, against 41.6 min on d3c5cb1. The AC read gives 10050.2, 10009.7 and 9924.4 Hz at tt, slow and fast against 10045.9, 10003.8 and 9921.7 Hz from the step (codes 14, 6 and 25), within 0.007 % of the step-to-AC difference of review_step_ac_corner.
+     - `.ci/run` on a clean clone of b6d7fb8 with an empty HOME: 1375 s (22.9 min) wall on 8 cores (spec runs of lpf.toml 1010 s, its faults 355 s, each calibrate run 213 to 303 s), against 41.6 min on d3c5cb1 (spec runs 2235 s, faults 237 s, about 455 s a calibrate run). The AC read gives 10050.2, 10009.7 and 9924.4 Hz at tt, slow and fast against 10045.9, 10003.8 and 9921.7 Hz from the step (codes 14, 6 and 25), within 0.007 % of the step-to-AC difference of review_step_ac_corner.

@@ -14,49 +14,54 @@ lpf is a second-order Butterworth low-pass with a 10 kHz corner for the biopoten
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` on commit 9c03d0e, which ended SIGNOFF PASS, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. The Source column says what was simulated. "Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic (signoff labels such a run 'schematic', because some block is a schematic). "Model" means the Verilog-A model with parameters from block runs with the extracted core, made in the same bench. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
+Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` inside `.ci/run` on a clean clone of commit b6d7fb8, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. That run ended SIGNOFF OPEN, because the supply current in pd misses its own row at fast and stands in signoff/pending; every row of the specification is met. The Source column says what was simulated. "Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic (signoff labels such a run 'schematic', because some block is a schematic). "Model" means the Verilog-A model with parameters from block runs with the extracted core, made in the same bench. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| Corner after calibration | 9.4 to 10.6 kHz | 10046 Hz (code 14) | 10004 Hz (code 6) | 9922 Hz (code 25) | calibrate | extracted core |
-| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9805 to 10062 Hz | 9727 to 10168 Hz | 9748 to 9993 Hz | calibrate | extracted core |
-| Model corner at the model's calibrated code | | 10066 Hz (code 14) | 10019 Hz (code 6) | 9948 Hz (code 25) | model | model |
-| AC corner of the whole circuit at that code | | 10050 Hz | 10010 Hz | 9924 Hz | model | extracted core |
+| Corner after calibration | 9.4 to 10.6 kHz | 10044 Hz (code 14) | 10003 Hz (code 6) | 9891 Hz (code 25) | calibrate | extracted core |
+| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9948 to 10228 Hz | 9882 to 10211 Hz | 9817 to 10047 Hz | calibrate | extracted core |
+| Model corner at the model's calibrated code | | 10060 Hz (code 14) | 10012 Hz (code 6) | 9915 Hz (code 25) | model | model |
+| AC corner of the whole circuit at that code | | 10044 Hz | 10003 Hz | 9891 Hz | model | extracted core |
 | Model corner against the transistors | at most 3 % | +0.16 % | +0.09 % | +0.24 % | model | model, extracted core |
-| Corner drift from 0 to 70 C, code found at 27 C (stretch) | at most 6 % | 0.52 % | 0.42 % | 0.69 % | model | model |
-| Corner before calibration, code 10000 | (recorded) | 9661 Hz model, 9634 Hz transistors | 8014 Hz model, 8006 Hz transistors | 11768 Hz model, 11742 Hz transistors | model | model, extracted core |
-| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9368 to 9806 Hz | 7757 to 8152 Hz | 11471 to 11911 Hz | ac_response | extracted core |
-| Final corner error over the trim range (quantization.csv) | (recorded) | -1.33 to +1.51 % | -1.11 to +1.73 % | -1.62 to +1.26 % | model | model |
-| Step corner against AC corner, code 01110 | +-0.3 % | -0.038 % | -0.053 % | -0.022 % | corner_match | extracted core |
+| Corner drift from 0 to 70 C, code found at 27 C (stretch) | at most 6 % | 0.51 % | 0.44 % | 0.91 % | model | model |
+| Corner before calibration, code 10000 | (recorded) | 9643 Hz model, 9628 Hz transistors | 8014 Hz model, 8000 Hz transistors | 11734 Hz model, 11707 Hz transistors | model | model, extracted core |
+| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9319 to 9826 Hz | 7710 to 8188 Hz | 11406 to 11881 Hz | ac_response | extracted core |
+| Final corner error over the trim range (quantization.csv) | (recorded) | -1.33 to +1.51 % | -1.11 to +1.70 % | -1.62 to +1.26 % | model | model |
+| Step corner against AC corner, code 01110 | +-0.3 % | -0.040 % | -0.057 % | -0.020 % | corner_match | extracted core |
 | Cycles from rst_n release to done | at most 400 | 397.5 | 397.5 | 397.5 | calibrate | extracted core |
 | Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.15 % | 0.13 % | 0.18 % | calibrate | extracted core |
-| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | -0.023 % | | recalibrate | extracted core |
-| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.031 to +0.165 dB | -0.034 to +0.187 dB | -0.027 to +0.149 dB | ac_response | extracted core |
+| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.003 % | | recalibrate | extracted core |
+| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.056 to +0.199 dB | -0.064 to +0.224 dB | -0.048 to +0.171 dB | ac_response | extracted core |
 | THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.4 dBc | -58.0 dBc | -65.6 dBc | thd | extracted core |
-| Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.16 % | | | supply_shift | extracted core |
-| Bias within 10 % after a 10 us ramp | at most 200 us | 44.8 us | 26.6 us | 47.9 us | startup | extracted core |
-| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 89.2 us | 151.5 us | 74.9 us | startup | extracted core |
+| Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.15 % | | | supply_shift | extracted core |
+| Bias within 10 % after a 10 us ramp | at most 200 us | 39.9 us | 32.6 us | 44.2 us | startup | extracted core |
+| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 94.9 us | 158.7 us | 75.7 us | startup | extracted core |
 | Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 0.99 uW | | | power | extracted core |
-| Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 14) | 0.89 uW (code 6) | 1.38 uW (code 25) | power | extracted core |
-| CMFB phase margin, stage A / B / replica | at least 60 deg | 86.5 / 87.5 / 79.6 | 87.4 / 88.1 / 83.4 | 86.3 / 87.5 / 77.9 | cmfb_loop | extracted core |
+| Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 14) | 0.89 uW (code 6) | 1.39 uW (code 25) | power | extracted core |
+| CMFB phase margin, stage A / B / replica | at least 60 deg | 86.5 / 87.5 / 79.6 | 87.4 / 88.1 / 83.4 | 86.4 / 87.5 / 77.9 | cmfb_loop | extracted core |
+| Supply current in pd, from power-up | at most 10 nA (own row) | 2.4 nA | 0.5 nA | 41.6 nA, not met | pd_current | extracted core |
+| Bias within 10 % / 0.1 % after a 100 us pd | 200 us / 250 us (own rows) | 48.7 / 87.3 us | 21.7 / 187.9 us | 60.5 / 81.6 us | pd_wake | extracted core |
+| Bias within 10 % / 0.1 % after a long pd, w preset at VDD | 200 us / 250 us (own rows) | 49.8 / 88.3 us | 24.0 / 186.2 us | 60.5 / 81.7 us | pd_wake_long | extracted core |
+| Corner after the wake against before pd, code 01110 kept | +-0.3 % (own row) | +0.0007 % | -0.0001 % | +0.0011 % | pd_wake | extracted core |
 | Replica C_cal difference lost over the window, no step | +-0.3 % | 0.054 % | 0.027 % | 0.225 % | replica_window | extracted core |
 | C_cal step at the chop, no step | +-0.12 mV | -0.002 mV | -0.002 mV | -0.003 mV | replica_window | extracted core |
 | Stage A / B gm per unit pair against the replica's | +-0.5 % | 0.14 / 0.01 % | 0.14 / 0.01 % | 0.20 / 0.07 % | fold_gm | extracted core |
 | 10 mV trial against the small-signal discharge, less the compression | +-0.6 % | -0.40 % | -0.55 % | -0.12 % | balance | extracted core |
 | C_cal node against C2 node | +-0.5 % | +0.01 % | +0.06 % | -0.06 % | node_cap | extracted core |
-| Vittoz M1 V_DS / UT | at least 5 | 13.1 | 17.7 | 8.5 | core_dc | extracted core |
-| Output noise 10 Hz to 10 kHz, estimate from .noise (stretch) | at most 80 uVrms | 98.3 | 93.4 | 106.5 | noise | extracted core |
-| Logic bench, failed tests of 25 | 0 | 0 | | | logic_tb | RTL |
+| Vittoz M1 V_DS / UT | at least 5 | 13.1 | 17.7 | 8.4 | core_dc | extracted core |
+| Output noise 10 Hz to 10 kHz, estimate from .noise (stretch) | at most 80 uVrms | 98.3 | 93.4 | 106.6 | noise | extracted core |
+| NMOS current over its own V_GS = 0 current at a tenth of the bias, smallest (stretch) | at least 5 (own row) | | | 0.21 | fold_rule | schematic |
+| Logic bench, failed tests of 28 | 0 | 0 | | | logic_tb | RTL |
 | Reset test, unknown output bits | 0 | 0 | | | logic_reset | RTL |
-| Routed lpf_cal: DRC violations / worst setup / worst hold slack at slow and fast, 5 % derate | 0 / at least 0 / at least 0 | 0 / 798.4 ns / 0.097 ns | | | logic_flow | OpenROAD flow |
+| Routed lpf_cal: DRC violations / worst setup / worst hold slack at slow and fast, 5 % derate | 0 / at least 0 / at least 0 | 0 / 798.8 ns / 0.094 ns | | | logic_flow | OpenROAD flow |
 
-(1) `signoff sim signoff/lpf.toml power --corner C --at code=N` on the same commit, one run a corner.
+(1) `signoff sim signoff/lpf.toml power --corner C --at code=N` on b6d7fb8, one run a corner.
 
-The planted faults are each caught in the same run: cal_en tied high (supply_power), one finger missing from the damping tail string (model_agreement, 9.4 to 9.6 % against 3 %), the comparator's sense inverted in lpf_cal (logic_bench, 25 of 25 tests fail), and, in the core's own configuration, the isolated cascodes' wells strapped to their drains (LVS).
+The planted faults are each caught in the same run: cal_en tied high (supply_power, 1.77 uW at tt), one finger missing from the damping tail string (model_agreement, 9.4 to 9.6 % against 3 %), the comparator's sense inverted in lpf_cal (logic_bench, 28 of 28 tests fail), the core's w discharge switch left out of the netlist and the layout (pd_wake_long_settle, the core stays off at slow), and, in the core's own configuration, the isolated cascodes' wells strapped to their drains (LVS).
 
-The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` on the same commit: KLayout DRC without a violation, netgen LVS of Magic's extraction with 146 devices and 8 ports matched, and core_startup at 24.7, 26.2 and 23.6 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) finds no LU.b and no wide-metal spacing violation.
+The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` in the same `.ci/run`: KLayout DRC without a violation, netgen LVS of Magic's extraction with 158 devices and 9 ports matched, and core_startup at 24.0, 23.5 and 23.0 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) found no LU.b and no wide-metal spacing violation on the redrawn core (development run).
 
-The whole circuit calibrates itself at every corner. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt, slow and fast, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.25 %, and the logic passes its bench, reset test and flow. The noise stretch row is not met. The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 3bea6f0, 16 samples a corner with seed 2, extracted core) puts all 48 calibrated samples within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast; it was made before the comparator's output latch got its idle hold, which does not take part in a decision, and was not run again. In the crossings record (doc/records/crossings.md, `make crossings` on 9c03d0e, extracted core) every bench runs at all six crossings, every row is met, the calibrated corner lies from 9875 to 10022 Hz and the supply power is at most 1.30 uW (tt transistors, bcs passives, 70 C). signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
+The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt and slow and 1.1 % low at fast, where the corner at code 25 moved 0.34 % lower, for filter and replica alike, when power-down was added (design notes). Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.25 %, and the logic passes its bench, reset test and flow. The power-down wakes within 0.1 % before ready rises at every corner and keeps the corner within 0.002 %. Not met: the supply current in pd at fast (41.6 nA against 10 nA), the noise stretch row, and the fold rule of the ECG mode (stretch until that mode is added). The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 3bea6f0, 16 samples a corner with seed 2, extracted core) puts all 48 calibrated samples within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast, and the crossings record (doc/records/crossings.md, `make crossings` on 9c03d0e) has every row met at all six crossings; neither was run again after power-down was added. signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
 
 ## Running it
 
@@ -71,7 +76,7 @@ make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/l
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A locked row that stands in signoff/pending ends the run SIGNOFF OPEN. The list now holds only the project's own items, so both configurations end SIGNOFF PASS. `.ci/run` on a clean clone of 1a0099a took 43.5 min on 8 cores, over the specification's aim of 30 minutes, which signoff/pending lists. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. signoff/lpf_bias_core.toml ends SIGNOFF PASS, and signoff/lpf.toml ends SIGNOFF OPEN while the supply current in pd at fast stands there. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of b6d7fb8 with an empty HOME took 22.9 min on 8 cores (make test 1367 s, the spec runs of lpf.toml 1010 s and its faults 355 s), within the specification's aim of 30 minutes. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Design
 

@@ -102,66 +102,70 @@ A new search after a power-down is needed only when the temperature has moved by
 | Bias within 0.1 % after a long pd | 88.3 us | 186.2 us | 81.7 us | before ready, 250 us | extracted core (pd_wake_long) |
 | Corner after the wake against before pd, code kept | +0.0007 % | -0.0001 % | +0.0011 % | within 0.3 % | extracted core (pd_wake) |
 
-The figures come from the sign-off run of `.ci/run` on 3709bf3. A long pd is simulated from the rest state with the core's start-up sense node preset at VDD, as it is after seconds in pd. The corner is read from a 2 mV step at code 01110 before pd and after ready, and that read lies within 0.06 % of the AC corner (review_step_ac_corner). At fast the supply current in pd is set by the NMOS bias legs of both stages and of the three lpf_cmfb, which leak at V_GS = 0 through their PMOS diodes (about 24 nA together), by pd's own buffer (3.9 nA) and by the replica's kit cells (about 3 nA).
+The figures come from the sign-off run of `.ci/run` on b6d7fb8. A long pd is simulated from the rest state with the core's start-up sense node preset at VDD, as it is after seconds in pd. The corner is read from a 2 mV step at code 01110 before pd and after ready, and that read lies within 0.06 % of the AC corner (review_step_ac_corner). At fast the supply current in pd is set by the NMOS bias legs of both stages and of the three lpf_cmfb, which leak at V_GS = 0 through their PMOS diodes (about 24 nA together), by pd's own buffer (3.9 nA) and by the replica's kit cells (about 3 nA).
 
 ## Electrical characteristics
 
-"Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic. "Model" means the Verilog-A model (model/lpf_biquad.va), whose parameters the model bench fits from block runs with the extracted core at the same corner. "Sign-off run" is `signoff run signoff/lpf.toml` on commit 9c03d0e, which ended SIGNOFF PASS, and the bench that gives the figure is named in parentheses. "Monte Carlo record" is doc/records/monte_carlo.md (`make monte-carlo` on 3bea6f0, 16 mismatch samples a corner with seed 2). Rows without a sample count are without mismatch. Where a row gives a minimum and a maximum over corners, the typical value is the tt figure. Corner errors are against 10 kHz.
+"Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic. "Model" means the Verilog-A model (model/lpf_biquad.va), whose parameters the model bench fits from block runs with the extracted core at the same corner. "Sign-off run" is `signoff run signoff/lpf.toml` inside `.ci/run` on a clean clone of commit b6d7fb8, which ended SIGNOFF OPEN only because the supply current in pd misses its own row at fast, and the bench that gives the figure is named in parentheses. Power-down was added after the Monte Carlo and crossings records were made (`make monte-carlo` on 3bea6f0, 16 mismatch samples a corner with seed 2). Rows without a sample count are without mismatch. Where a row gives a minimum and a maximum over corners, the typical value is the tt figure. Corner errors are against 10 kHz.
 
 ### Corner before and after trim
 
 | Corner | Code | Transistors | Error | Model | Error | Model against transistors |
 |---|---|---|---|---|---|---|
-| tt, after trim | 14 | 10046 Hz | +0.46 % | 10066 Hz | +0.66 % | +0.16 % |
-| slow, after trim | 6 | 10004 Hz | +0.04 % | 10019 Hz | +0.19 % | +0.09 % |
-| fast, after trim | 25 | 9922 Hz | -0.78 % | 9948 Hz | -0.52 % | +0.24 % |
-| tt, before trim | 16 | 9634 Hz | -3.66 % | 9661 Hz | -3.39 % | +0.28 % |
-| slow, before trim | 16 | 8006 Hz | -19.94 % | 8014 Hz | -19.86 % | +0.10 % |
-| fast, before trim | 16 | 11742 Hz | +17.42 % | 11768 Hz | +17.68 % | +0.22 % |
+| tt, after trim | 14 | 10044 Hz | +0.44 % | 10060 Hz | +0.60 % | +0.16 % |
+| slow, after trim | 6 | 10003 Hz | +0.03 % | 10012 Hz | +0.12 % | +0.09 % |
+| fast, after trim | 25 | 9891 Hz | -1.09 % | 9915 Hz | -0.85 % | +0.24 % |
+| tt, before trim | 16 | 9628 Hz | -3.72 % | 9643 Hz | -3.57 % | +0.16 % |
+| slow, before trim | 16 | 8000 Hz | -20.00 % | 8014 Hz | -19.86 % | +0.17 % |
+| fast, before trim | 16 | 11707 Hz | +17.07 % | 11734 Hz | +17.34 % | +0.23 % |
 
-The transistor corners after trim come from the calibrate bench, where the whole circuit finds its own code with lpf_cal and the corner is read from a 2 mV step (sign-off run, extracted core). Every other figure of this table comes from the model bench of the same run: the model's search finds the same codes, and the bench compares the model's -3 dB corner with the whole circuit's AC corner at that code and at code 16 (extracted core). The AC corner at the calibrated code is 10050, 10010 and 9924 Hz, within 0.06 % of the step reading. model_agreement allows 3 %.
+The transistor corners after trim come from the calibrate bench, where the whole circuit finds its own code with lpf_cal and the same ngspice run then reads the AC corner at that code (sign-off run, extracted core). Every other figure of this table comes from the model bench of the same run: the model's search finds the same codes, and the bench compares the model's -3 dB corner with the whole circuit's AC corner at that code and at code 16 (extracted core), which agrees with the calibrate bench within 0.01 Hz. model_agreement allows 3 %.
 
 ### Electrical table
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Corner after trim | tt, 16 samples | 9540 | 10046 | 10257 | Hz | 9400 to 10600 | extracted core, typ from the sign-off run (calibrate), min and max from the Monte Carlo record |
-| Corner after trim | slow, 16 samples | 9725 | 10004 | 10230 | Hz | 9400 to 10600 | as above |
-| Corner after trim | fast, 16 samples | 9563 | 9922 | 10237 | Hz | 9400 to 10600 | as above |
-| Corner after trim | 4 samples a corner | 9727 | | 10168 | Hz | 9400 to 10600 | extracted core, sign-off run (calibrate) |
-| Corner before trim | tt, code 16, 10 samples | 9368 | 9634 | 9806 | Hz | | extracted core, sign-off run (ac_response; typ without mismatch from the model bench's whole-circuit AC) |
-| Corner before trim | slow, code 16, 10 samples | 7757 | 8006 | 8152 | Hz | | as above |
-| Corner before trim | fast, code 16, 10 samples | 11471 | 11742 | 11911 | Hz | | as above |
-| Final corner error over the trim range | a part whose gm is scaled, each corner | -1.62 | | +1.73 | % | | model, sign-off run (model, quantization.csv) |
-| Corner drift, 0 to 70 C | code found at 27 C, each corner | 0.42 | 0.52 | 0.69 | % | at most 6 (stretch) | model, sign-off run (model) |
-| Passband gain at 100 Hz | code 16, 10 samples a corner | -0.034 | | +0.187 | dB | 0 +- 0.3 | extracted core, sign-off run (ac_response) |
-| Corner shift over 1.08 to 1.32 V | tt, code 16 frozen | | 0.16 | | % | at most 3 | extracted core, sign-off run (supply_shift) |
+| Corner after trim | tt, 16 samples | 9540 | 10044 | 10257 | Hz | 9400 to 10600 | extracted core, typ from the sign-off run (calibrate), min and max from the Monte Carlo record (before power-down) |
+| Corner after trim | slow, 16 samples | 9725 | 10003 | 10230 | Hz | 9400 to 10600 | as above |
+| Corner after trim | fast, 16 samples | 9563 | 9891 | 10237 | Hz | 9400 to 10600 | as above |
+| Corner after trim | 4 samples a corner | 9817 | | 10228 | Hz | 9400 to 10600 | extracted core, sign-off run (calibrate) |
+| Corner before trim | tt, code 16, 10 samples | 9319 | 9628 | 9826 | Hz | | extracted core, sign-off run (ac_response; typ without mismatch from the model bench's whole-circuit AC) |
+| Corner before trim | slow, code 16, 10 samples | 7710 | 8000 | 8188 | Hz | | as above |
+| Corner before trim | fast, code 16, 10 samples | 11406 | 11707 | 11881 | Hz | | as above |
+| Final corner error over the trim range | a part whose gm is scaled, each corner | -1.62 | | +1.70 | % | | model, sign-off run (model, quantization.csv) |
+| Corner drift, 0 to 70 C | code found at 27 C, each corner | 0.44 | 0.51 | 0.91 | % | at most 6 (stretch) | model, sign-off run (model) |
+| Passband gain at 100 Hz | code 16, 10 samples a corner | -0.064 | | +0.224 | dB | 0 +- 0.3 | extracted core, sign-off run (ac_response) |
+| Corner shift over 1.08 to 1.32 V | tt, code 16 frozen | | 0.15 | | % | at most 3 | extracted core, sign-off run (supply_shift) |
 | Supply power, calibration path off | tt, code 16 | | 0.99 | | uW | at most 1.3 | extracted core, sign-off run (power) |
-| Supply power, calibration path off | calibrated code | 0.89 (slow) | 1.03 (tt) | 1.38 (fast) | uW | | extracted core, `signoff sim signoff/lpf.toml power --corner C --at code=N` on 9c03d0e |
+| Supply power, calibration path off | calibrated code | 0.89 (slow) | 1.03 (tt) | 1.39 (fast) | uW | | extracted core, `signoff sim signoff/lpf.toml power --corner C --at code=N` on b6d7fb8, one run a corner |
 | THD | 20 mVpp differential, 1 kHz, code 16 | -65.6 | -61.4 | -58.0 | dBc | at most -45 | extracted core, sign-off run (thd) |
-| Output noise, 10 Hz to 10 kHz, estimate from .noise | code 16 | 93.4 | 98.3 | 106.5 | uVrms | at most 80 (stretch) | extracted core, sign-off run (noise) |
-| Start-up, bias within 10 % | 10 us supply ramp | 26.6 | 44.8 | 47.9 | us | at most 200 | extracted core, sign-off run (startup) |
-| Start-up, bias within 0.1 % | 10 us supply ramp | 74.9 | 89.2 | 151.5 | us | at most 250 | extracted core, sign-off run (startup) |
+| Output noise, 10 Hz to 10 kHz, estimate from .noise | code 16 | 93.4 | 98.3 | 106.6 | uVrms | at most 80 (stretch) | extracted core, sign-off run (noise) |
+| Start-up, bias within 10 % | 10 us supply ramp | 32.6 | 39.9 | 44.2 | us | at most 200 | extracted core, sign-off run (startup) |
+| Start-up, bias within 0.1 % | 10 us supply ramp | 75.7 | 94.9 | 158.7 | us | at most 250 | extracted core, sign-off run (startup) |
 | t_ready, supply good to rst_n release | | 250 | | | us | | set from the slow start-up above |
 | Calibration, rst_n release to done | each corner | | 397.5 | | cycles | at most 400 | extracted core, sign-off run (calibrate) |
 | Minimum rst_n pulse for a new calibration | from the rest state | 250 | | | us | | extracted core, sign-off run (recalibrate) |
 | CMFB phase margin | three loops, each corner | 77.9 | | 88.1 | deg | at least 60 | extracted core, sign-off run (cmfb_loop) |
+| Supply current in pd | each corner | 0.5 (slow) | 2.4 (tt) | 41.6 (fast) | nA | at most 10 (own row, not met at fast) | extracted core, sign-off run (pd_current) |
+| Wake from pd, bias within 0.1 % | short and long pd, each corner | 81.6 | | 187.9 | us | before ready, 250 us | extracted core, sign-off run (pd_wake, pd_wake_long) |
 
-The calibrate bench releases rst_n half a clock period before a rising edge, so it counts 397.5 periods to done. With a 250 us rst_n pulse from the rest state, trial 1 of the new search differs from a warm repeat by -0.023 % in charge at slow (recalibrate, limit +-0.2 %). The drawn core alone starts in 24.7, 26.2 and 23.6 us at tt, slow and fast (core_startup of `signoff run signoff/lpf_bias_core.toml` on 9c03d0e, extracted core). The final corner error over the trim range is the model's corner at each code times the gm scale of a part that keeps that code, for every scale that keeps a code from 0 to 31, so it contains the quantization and each corner's own offset. The logic passes its cocotb bench (25 tests), its Icarus reset test (no unknown output bit) and the OpenROAD flow at 1 MHz with a 5 % derate (no DRC violation, worst setup slack 798.4 ns and worst hold slack 0.097 ns over the slow and fast Liberty corners), all in the sign-off run.
+The calibrate bench releases rst_n half a clock period before a rising edge, so it counts 397.5 periods to done. With a 250 us rst_n pulse from the rest state, trial 1 of the new search differs from a warm repeat by +0.003 % in charge at slow (recalibrate, limit +-0.2 %). The drawn core alone starts in 24.0, 23.5 and 23.0 us at tt, slow and fast (core_startup of `signoff run signoff/lpf_bias_core.toml` in the same `.ci/run`, extracted core). The final corner error over the trim range is the model's corner at each code times the gm scale of a part that keeps that code, for every scale that keeps a code from 0 to 31, so it contains the quantization and each corner's own offset. The logic passes its cocotb bench (28 tests), its Icarus reset test (no unknown output bit) and the OpenROAD flow at 1 MHz with a 5 % derate (no DRC violation, worst setup slack 798.8 ns and worst hold slack 0.094 ns over the slow and fast Liberty corners), all in the sign-off run.
 
 We note the following limitations:
-- Supply power at fast with the calibrated code (1.38 uW) is above 1.3 uW. The specification states that row at tt only.
+- Supply power at fast with the calibrated code (1.39 uW) is above 1.3 uW. The specification states that row at tt only.
 - The output noise estimate misses the stretch limit of 80 uVrms at every corner.
-- The Monte Carlo record was made on 3bea6f0, before the comparator's output latch was given its idle hold. The hold does not take part in a decision, and the calibrated corners of the sign-off run without mismatch and with its 4 samples a corner are the same as on 3bea6f0, but the record was not run again.
-- In the crossings record (doc/records/crossings.md, `make crossings` on 9c03d0e) every row is met at the six crossings. The supply power reaches 1.30 uW at tt transistors, bcs passives, 1.2 V, 70 C, at code 16.
+- The supply current in pd misses 10 nA at fast (41.6 nA).
+- Without mismatch the calibrated corner at fast lies 1.1 % below 10 kHz, against +-1 % at tt and slow. It moved 0.34 % lower at the same code when power-down was added, for filter and replica alike.
+- The Monte Carlo record was made on 3bea6f0, before the comparator's output latch was given its idle hold and before power-down was added, and was not run again. Power-down adds devices, so each mismatch sample now draws a different part.
+- In the crossings record (doc/records/crossings.md, `make crossings` on 9c03d0e, before power-down) every row is met at the six crossings. The supply power reaches 1.30 uW at tt transistors, bcs passives, 1.2 V, 70 C, at code 16.
 
 ## Curves
 
-The calibrated response at each corner's code is shown below. The AC corners read from these curves are 10050, 10010 and 9924 Hz at tt, slow and fast. They come from the corner_match bench with the extracted core, run at the codes of the sign-off run (`signoff sim signoff/lpf.toml corner_match --corner tt --at code=14 -j 1 --out build/helper_doc/response_tt`, and likewise slow at code 6 and fast at code 25, on 99e3a60). The plot was made by `python3 doc/plots.py response --tt build/helper_doc/response_tt --slow build/helper_doc/response_slow --fast build/helper_doc/response_fast`.
+The calibrated response at each corner's code is shown below. The AC corners read from these curves are 10044, 10003 and 9891 Hz at tt, slow and fast. They come from the corner_match bench with the extracted core, run at the codes of the sign-off run, on b6d7fb8 (`signoff sim signoff/lpf.toml corner_match --corner tt --at code=14 -j 1 --out build/doc/response_tt`, and likewise slow at code 6 and fast at code 25). The plot was made by `python3 doc/plots.py response --tt build/doc/response_tt/spec/corner_match/tt_code_14.0 --slow build/doc/response_slow/spec/corner_match/slow_code_6.0 --fast build/doc/response_fast/spec/corner_match/fast_code_25.0`.
 
 ![Calibrated frequency response](plots/response.png)
 
-The corner against the trim code at each corner comes from the model, from the model bench of the sign-off run on 9c03d0e (`python3 doc/plots.py corner_code --tt RUN/tt --slow RUN/slow --fast RUN/fast`, where RUN is the bench's run folder build/signoff/lpf/spec/model). The transistors agree with it at the codes in the table above.
+The corner against the trim code at each corner comes from the model, from the model bench of the sign-off run on b6d7fb8 (`python3 doc/plots.py corner_code --tt RUN/tt --slow RUN/slow --fast RUN/fast`, where RUN is the bench's run folder build/signoff/lpf/spec/model). The transistors agree with it at the codes in the table above.
 
 ![Corner against trim code](plots/corner_code.png)
 
