@@ -178,6 +178,6 @@ Each group's figure is its own rms contribution with its share of the noise powe
 
 - In the first clean-clone CI after power-down was merged, calibrate stopped with 'timestep too small' at 491.5 us at slow, mismatch sample 3, inside trial 3, with KLU and steps up to 1 us. The same run ended normally without KLU, with KLU and a 0.5 us step cap, and with both changes, and all three read 10210.9 Hz at code 6. The bench keeps KLU and holds the step at 0.5 us.
 - In the same run the noise bench at slow found its operating point only through the transient fallback and printed 66.6 uVrms against 93.4 before. The log showed a singular matrix at two unnamed nets of the extracted core, which in normal operation are defined only by leakage. With `.option rshunt=1e15` (1e15 Ohm from every node to ground) the operating point converges and the bench reads 93.4 uVrms at slow, as before power-down. 1e12 Ohm converged too, but it is about a tenth of the output nodes' own conductance and moved the model bench's AC corner at slow by 0.08 %, while 1e15 Ohm gives 10003 Hz at code 6, the figure without the shunt. The model bench's whole-circuit AC at code 16 fell back the same way at slow (52.7 Hz printed as the uncalibrated corner), so its deck got the same option, and the bench now fails if an operating point of the whole circuit falls back to a transient.
-- The planted cal_en fault stopped the power bench with 'timestep too small' at vcm at tt with the 0.5 us step cap once power-down was merged, so the fault gave no figure and was not caught. At 0.25 us and at 0.1 us the patched copy reads 1.77 uW at tt. The cap is now 0.25 us.
+- The planted cal_en fault stopped the power bench with 'timestep too small' at vcm at tt with the 0.5 us step cap once power-down was merged, so the fault gave no figure and was not caught. At 0.25 us and at 0.1 us the patched copy reads 1.77 uW at tt. The cap was set to 0.25 us, which then stopped 3.2 us into the supply ramp at the crossing of tt transistors with bcs passives at 70 C (first crossings record with power-down); at 0.1 us that crossing reads 1.298 uW and tt 0.99 uW, so the cap is 0.1 us, as before the CI-time changes.
 - The planted w discharge fault gave no figure at slow either, because the wake post stopped when the core never started. The post now gives both wake times as the length of the record after the release, which is longer than either limit, so the row fails with a figure.
 - Without mismatch the calibrated corner at fast moved from 9924.4 to 9890.8 Hz at the same code 25 once power-down was merged, and the model bench's whole-circuit AC at that code agrees (9890.8 Hz). The replica's rows (replica_window, balance, fold_gm, node_cap) did not move, so the unit gm at code 25 moved for filter and replica alike, which shifts the corner inside its code step. Which power-down device in the core or the distribution causes the 0.34 % was not isolated.
