@@ -61,7 +61,7 @@ The planted faults are each caught in the same run: cal_en tied high (supply_pow
 
 The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` in the same `.ci/run`: KLayout DRC without a violation, netgen LVS of Magic's extraction with 158 devices and 9 ports matched, and core_startup at 24.0, 23.5 and 23.0 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) found no LU.b and no wide-metal spacing violation on the redrawn core (development run).
 
-The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt and slow and 1.1 % low at fast, where the corner at code 25 moved 0.34 % lower, for filter and replica alike, when power-down was added (design notes). Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.25 %, and the logic passes its bench, reset test and flow. The power-down wakes within 0.1 % before ready rises at every corner and keeps the corner within 0.002 %. Not met: the supply current in pd at fast (41.6 nA against 10 nA), the noise stretch row, and the fold rule of the ECG mode (stretch until that mode is added). The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 3bea6f0, 16 samples a corner with seed 2, extracted core) puts all 48 calibrated samples within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast, and the crossings record (doc/records/crossings.md, `make crossings` on 9c03d0e) has every row met at all six crossings; neither was run again after power-down was added. signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
+The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt and slow and 1.1 % low at fast, where the corner at code 25 moved 0.34 % lower, for filter and replica alike, when power-down was added (design notes). Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.25 %, and the logic passes its bench, reset test and flow. The power-down wakes within 0.1 % before ready rises at every corner and keeps the corner within 0.002 %. Not met: the supply current in pd at fast (41.6 nA against 10 nA), the noise stretch row, and the fold rule of the ECG mode (stretch until that mode is added). The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 178c4fa, 16 samples a corner with seed 2, extracted core) puts all 48 calibrated samples within 9619 to 10120 Hz, with sigma 99, 124 and 116 Hz at tt, slow and fast. In the crossings record (doc/records/crossings.md, `make crossings` on 3649d72, extracted core) every bench runs at all six crossings, every row is met, the calibrated corner lies from 9866 to 10020 Hz and the supply power is at most 1.30 uW (tt transistors, bcs passives, 70 C). signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
 
 ## Running it
 
@@ -113,7 +113,7 @@ lpf_cal takes the power-down request pd_req, asynchronous, through a two-stage s
 | netlist/ | one subcircuit a file. lpf_bias_core and lpf_bias_dist are typed out by make_bias_core.py and make_bias_dist.py beside them, the stages and lpf_cmfb are expanded from netlist/templates by make_stages.py, and the rest is written by hand |
 | rtl/ | lpf_cal.sv |
 | tb/ | ngspice testbenches, the d_cosim wrapper lpf_cal_cosim.sv, the cocotb bench of lpf_cal (tb/logic/) and its Icarus reset test |
-| lpf/ | Python: gm/ID tables, raw-file reader, corner, THD, settling and loop-gain measurements, the post scripts of the benches, the model bench (model.py), the runners of the logic benches, review runs and records |
+| lpf/ | Python: gm/ID tables, raw-file reader, corner, THD, settling and loop-gain measurements, the post scripts of the benches, the model bench (model.py), the runners of the logic benches, review runs and records, the probe writer of the fold-rule bench (fold_rule.py) and the noise split by device group (noise_split.py) |
 | model/ | lpf_biquad.va, the Verilog-A filter model |
 | flow/ | OpenROAD-flow-scripts configuration, SDC and run script for lpf_cal on ihp-sg13g2 |
 | signoff/ | lpf.toml, the copied locked limits, pending |

@@ -106,7 +106,7 @@ The figures come from the sign-off run of `.ci/run` on b6d7fb8. A long pd is sim
 
 ## Electrical characteristics
 
-"Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic. "Model" means the Verilog-A model (model/lpf_biquad.va), whose parameters the model bench fits from block runs with the extracted core at the same corner. "Sign-off run" is `signoff run signoff/lpf.toml` inside `.ci/run` on a clean clone of commit b6d7fb8, which ended SIGNOFF OPEN only because the supply current in pd misses its own row at fast, and the bench that gives the figure is named in parentheses. Power-down was added after the Monte Carlo and crossings records were made (`make monte-carlo` on 3bea6f0, 16 mismatch samples a corner with seed 2). Rows without a sample count are without mismatch. Where a row gives a minimum and a maximum over corners, the typical value is the tt figure. Corner errors are against 10 kHz.
+"Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic. "Model" means the Verilog-A model (model/lpf_biquad.va), whose parameters the model bench fits from block runs with the extracted core at the same corner. "Sign-off run" is `signoff run signoff/lpf.toml` inside `.ci/run` on a clean clone of commit b6d7fb8, which ended SIGNOFF OPEN only because the supply current in pd misses its own row at fast, and the bench that gives the figure is named in parentheses. "Monte Carlo record" is doc/records/monte_carlo.md (`make monte-carlo` on 178c4fa, 16 mismatch samples a corner with seed 2). Rows without a sample count are without mismatch. Where a row gives a minimum and a maximum over corners, the typical value is the tt figure. Corner errors are against 10 kHz.
 
 ### Corner before and after trim
 
@@ -125,9 +125,9 @@ The transistor corners after trim come from the calibrate bench, where the whole
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Corner after trim | tt, 16 samples | 9540 | 10044 | 10257 | Hz | 9400 to 10600 | extracted core, typ from the sign-off run (calibrate), min and max from the Monte Carlo record (before power-down) |
-| Corner after trim | slow, 16 samples | 9725 | 10003 | 10230 | Hz | 9400 to 10600 | as above |
-| Corner after trim | fast, 16 samples | 9563 | 9891 | 10237 | Hz | 9400 to 10600 | as above |
+| Corner after trim | tt, 16 samples | 9728 | 10044 | 10078 | Hz | 9400 to 10600 | extracted core, typ from the sign-off run (calibrate), min and max from the Monte Carlo record |
+| Corner after trim | slow, 16 samples | 9660 | 10003 | 10120 | Hz | 9400 to 10600 | as above |
+| Corner after trim | fast, 16 samples | 9619 | 9891 | 10078 | Hz | 9400 to 10600 | as above |
 | Corner after trim | 4 samples a corner | 9817 | | 10228 | Hz | 9400 to 10600 | extracted core, sign-off run (calibrate) |
 | Corner before trim | tt, code 16, 10 samples | 9319 | 9628 | 9826 | Hz | | extracted core, sign-off run (ac_response; typ without mismatch from the model bench's whole-circuit AC) |
 | Corner before trim | slow, code 16, 10 samples | 7710 | 8000 | 8188 | Hz | | as above |
@@ -156,8 +156,7 @@ We note the following limitations:
 - The output noise estimate misses the stretch limit of 80 uVrms at every corner.
 - The supply current in pd misses 10 nA at fast (41.6 nA).
 - Without mismatch the calibrated corner at fast lies 1.1 % below 10 kHz, against +-1 % at tt and slow. It moved 0.34 % lower at the same code when power-down was added, for filter and replica alike.
-- The Monte Carlo record was made on 3bea6f0, before the comparator's output latch was given its idle hold and before power-down was added, and was not run again. Power-down adds devices, so each mismatch sample now draws a different part.
-- In the crossings record (doc/records/crossings.md, `make crossings` on 9c03d0e, before power-down) every row is met at the six crossings. The supply power reaches 1.30 uW at tt transistors, bcs passives, 1.2 V, 70 C, at code 16.
+- In the crossings record (doc/records/crossings.md, `make crossings` on 3649d72) every row is met at the six crossings. The supply power reaches 1.30 uW at tt transistors, bcs passives, 1.2 V, 70 C, at code 16, and the calibrated corner lies from 9866 to 10020 Hz.
 
 ## Curves
 
@@ -169,6 +168,6 @@ The corner against the trim code at each corner comes from the model, from the m
 
 ![Corner against trim code](plots/corner_code.png)
 
-The calibrated corner over the 48 samples of the Monte Carlo record lies within 9540 to 10257 Hz, with sigma 186, 139 and 163 Hz at tt, slow and fast. The plot was made by `python3 doc/plots.py monte_carlo doc/records/monte_carlo.md`.
+The calibrated corner over the 48 samples of the Monte Carlo record (`make monte-carlo` on 178c4fa) lies within 9619 to 10120 Hz, with sigma 99, 124 and 116 Hz at tt, slow and fast. The plot was made by `python3 doc/plots.py monte_carlo doc/records/monte_carlo.md`.
 
 ![Calibrated corner over mismatch samples](plots/monte_carlo.png)
