@@ -148,6 +148,18 @@ async def release_reset(dut, asserted_ns):
     return held
 
 
+async def reset_pulse(dut, comparator, code, where):
+    """A minimum rst_n pulse with the outputs checked at both ends; the comparator then aims at code."""
+    asserted_ns = await assert_reset(dut)
+    await Timer(1, "ns")
+    check_outputs(snapshot(dut), RESET_OUTPUTS, f"1 ns after rst_n fell{where}")
+    comparator.target = target_for(code)
+    comparator.decisions.clear()
+    held = await release_reset(dut, asserted_ns)
+    check_outputs(held, RESET_OUTPUTS, f"at the end of the rst_n pulse{where}")
+    return asserted_ns
+
+
 async def wait_done(dut):
     for edges in range(1, SEARCH_LIMIT_CYCLES + 1):
         await RisingEdge(dut.clk)
@@ -191,15 +203,9 @@ async def test_recalibration(dut):
     check_code(dut, 11)
     await ClockCycles(dut.clk, 20)
 
-    asserted_ns = await assert_reset(dut)
-    await Timer(1, "ns")
-    check_outputs(snapshot(dut), RESET_OUTPUTS, "1 ns after rst_n fell")
-    comparator.target = target_for(22)
-    comparator.decisions.clear()
-    held = await release_reset(dut, asserted_ns)
+    asserted_ns = await reset_pulse(dut, comparator, 22, "")
     pulse_ns = get_sim_time("ns") - asserted_ns
     assert pulse_ns == RESET_PULSE_NS, f"rst_n pulse {pulse_ns} ns"
-    check_outputs(held, RESET_OUTPUTS, "at the end of the rst_n pulse")
 
     edges, _ = await wait_done(dut)
     assert comparator.decisions, "no comparison after the rst_n pulse"
@@ -448,13 +454,7 @@ async def test_reset_during_power_down(dut):
     await ClockCycles(dut.clk, 20)
 
     # The macro is powered through reset, so that its bias has settled when rst_n is released.
-    asserted_ns = await assert_reset(dut)
-    await Timer(1, "ns")
-    check_outputs(snapshot(dut), RESET_OUTPUTS, "1 ns after rst_n fell in pd")
-    comparator.target = target_for(27)
-    comparator.decisions.clear()
-    held = await release_reset(dut, asserted_ns)
-    check_outputs(held, RESET_OUTPUTS, "at the end of the rst_n pulse in pd")
+    await reset_pulse(dut, comparator, 27, " in pd")
 
     # pd_req is still high, so pd follows it again once reset is over, and the search waits.
     for cycles in range(1, 2 * SYNC_CYCLES + 1):
