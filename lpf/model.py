@@ -199,10 +199,10 @@ xcore VDD VSS tr0 tr1 tr2 tr3 tr4 iref pd lpf_bias_core
 xdist VDD VSS iref en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
 xa VDD VSS held held held held held held t_in t_fb t_q v1p v1n cma ib_a vcm pd lpf_stage_a
 xb VDD VSS intp intn t_int outp outn cmb ib_b vcm pd lpf_stage_b
-xcma VDD VSS v1p v1n vcm vcm cma ib_cma lpf_cmfb
-xcmb VDD VSS outp outn vcm vcm cmb ib_cmb lpf_cmfb
+xcma VDD VSS v1p v1n vcm vcm cma ib_cma pd lpf_cmfb
+xcmb VDD VSS outp outn vcm vcm cmb ib_cmb pd lpf_cmfb
 xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
-xcmr VDD VSS capp capn refp refn cmr ib_cmr lpf_cmfb
+xcmr VDD VSS capp capn refp refn cmr ib_cmr pd lpf_cmfb
 
 .control
 * stage B's pair over its range, calibration path off

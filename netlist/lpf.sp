@@ -34,8 +34,14 @@ xfilter VDD VSS inp inn outp outn vcm t_in t_fb t_q t_int ib_a ib_b ib_cma ib_cm
 * CALIBRATION PATH
 * the replica is held off C_cal whenever the comparator samples it
 xrep VDD VSS cal_stepp cal_stepn cal_refp cal_refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
-xcmr VDD VSS capp capn cal_refp cal_refn cmr ib_cmr lpf_cmfb
+xcmr VDD VSS capp capn cal_refp cal_refn cmr ib_cmr enb lpf_cmfb
 xcmp vdl VSS capp capn smp cclk q lpf_comp
+
+* REPLICA CMFB ENABLE
+* en low, in pd too, takes the replica's CMFB off its header.
+xienp enb en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, which tunnels 0.03 nA when on in pd
+xienn enb en ens VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two short fingers in series, 0.07 nA off at fast
+xiens ens en VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * C_CAL, six cells a side as C2
 xccp1 capp VSS cap_cmim w=33.2u l=33.2u

@@ -369,8 +369,8 @@ XPG2 pcg cal_en VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 * reverse-driven, and opens the NMOS copies' drains, which would otherwise leak 1.6 nA each at fast.
 XIPP pdb pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; own inverter; 0.3 um wide leaked 0.9 nA at fast, 0.5 um leaks 60 pA
 XIPN pdb pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short fingers have the high V_T
-XPUA pa pdb VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; array gate to VDD, 60 pA against 170 nA when off
-XPUC pc pdb VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; cascode gate to VDD
+XPUA pa pdb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; array gate to VDD, 70 pA against 170 nA when off; a 0.5u x 1u gate tunnelled 0.19 nA in pd
+XPUC pc pdb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; cascode gate to VDD
 XNSAa nsa_1 pdb pan VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries 8 I_ref, two fingers for the stack effect in pd
 XNSAb pa pdb nsa_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series finger
 XNSCa nsc_1 pdb pcn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries I_ref

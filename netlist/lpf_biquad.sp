@@ -6,8 +6,8 @@ xa VDD VSS inp inn outp outn v1p v1n t_in t_fb t_q v1p v1n cma ib_a vcm pd lpf_s
 xb VDD VSS v1p v1n t_int outp outn cmb ib_b vcm pd lpf_stage_b
 
 * COMMON-MODE LOOPS
-xcma VDD VSS v1p v1n vcm vcm cma ib_cma lpf_cmfb
-xcmb VDD VSS outp outn vcm vcm cmb ib_cmb lpf_cmfb
+xcma VDD VSS v1p v1n vcm vcm cma ib_cma pd lpf_cmfb
+xcmb VDD VSS outp outn vcm vcm cmb ib_cmb pd lpf_cmfb
 
 * C1, six cells a side
 xc1p1 v1p VSS cap_cmim w=33.2u l=33.2u

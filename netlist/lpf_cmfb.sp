@@ -1,5 +1,5 @@
 * Expanded by netlist/make_stages.py from templates/lpf_cmfb.tpl; edit the template.
-.subckt lpf_cmfb VDD VSS outp outn vrp vrn ctl ib
+.subckt lpf_cmfb VDD VSS outp outn vrp vrn ctl ib pd
 
 * BIAS
 * NMOS current per um depends on W in weak inversion (a 2u finger carries half of an 8u one),
@@ -8,15 +8,15 @@ XMB1 ib ib nbs VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11
 XMB2 nbs ib VSS VSS sg13_lv_nmos w=3.2u l=8u ng=4 as=0.728p ad=0.728p ps=5.82u pd=5.82u ; self-cascode bottom, 4 fingers of 0.8u
 XMB3 pt ib nms VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one finger of XMB1, 5.25 nA
 XMB4 nms ib VSS VSS sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; one finger of XMB2, same VDS so DIBL cancels
-XMB5 pt pt VDD VDD sg13_lv_pmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; tail diode, 0.5 nA/um, gm/gds 5000
+XMB5 pt pt vdc vdc sg13_lv_pmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; tail diode, 0.5 nA/um, gm/gds 5000
 
 * TAILS
-XMT1 sp1 pt VDD VDD sg13_lv_pmos w=8u l=8u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 4.2 nA, VSD sat near 0.1 V at slow
-XMT2 sp2 pt VDD VDD sg13_lv_pmos w=8u l=8u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 4.2 nA
-XMT3 sp3 pt VDD VDD sg13_lv_pmos w=4u l=8u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u ; 2.1 nA, centre pair at half weight
-XMT4 sn1 pt VDD VDD sg13_lv_pmos w=8u l=8u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 4.2 nA
-XMT5 sn2 pt VDD VDD sg13_lv_pmos w=8u l=8u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 4.2 nA
-XMT6 sn3 pt VDD VDD sg13_lv_pmos w=4u l=8u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u ; 2.1 nA
+XMT1 sp1 pt vdc vdc sg13_lv_pmos w=8u l=8u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 4.2 nA, VSD sat near 0.1 V at slow
+XMT2 sp2 pt vdc vdc sg13_lv_pmos w=8u l=8u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 4.2 nA
+XMT3 sp3 pt vdc vdc sg13_lv_pmos w=4u l=8u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u ; 2.1 nA, centre pair at half weight
+XMT4 sn1 pt vdc vdc sg13_lv_pmos w=8u l=8u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 4.2 nA
+XMT5 sn2 pt vdc vdc sg13_lv_pmos w=8u l=8u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 4.2 nA
+XMT6 sn3 pt vdc vdc sg13_lv_pmos w=4u l=8u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u ; 2.1 nA
 
 * SENSE, OUTP AGAINST VRP
 * Three pairs offset by about +-n*UT*ln(15) keep the CM gain within 0.7 to 1.2 of its centre
@@ -44,6 +44,12 @@ XMO1 x x VSS VSS sg13_lv_nmos w=1.6u l=8u ng=2 as=0.424p ad=0.424p ps=3.46u pd=3
 XMO2 ctl x VSS VSS sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; half copy of I_X, VDS within a few mV of XMO1
 XMO3 ctl ctl VSS VSS sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; ctl diode, one finger
 
+* POWER-DOWN
+* The header takes the tails and the tail diode, wells included, off VDD. Left on VDD, pt sank to where
+* the diode carried the bias leg's leakage, and at fast the tails then pushed about 5 nA into the NMOS
+* diodes. With the wells on VDD, their gates tunnelled 1 nA from the wells once pt had fallen.
+XPH vdc pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 26 nA at 3 mV when on, 0.06 nA off at fast
+
 * WIRING
 XCW1 pt VSS cparasitic c=3f
 XCW2 x VSS cparasitic c=3f
@@ -54,5 +60,6 @@ XCW6 sp3 VSS cparasitic c=1f
 XCW7 sn1 VSS cparasitic c=1f
 XCW8 sn2 VSS cparasitic c=1f
 XCW9 sn3 VSS cparasitic c=1f
+XCW10 vdc VSS cparasitic c=2f
 
 .ends lpf_cmfb

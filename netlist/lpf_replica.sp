@@ -1,8 +1,19 @@
 .subckt lpf_replica VDD VSS stepp stepn refp refn t_rep cal_rst chop hold capp capn cmc ib_rep en
 
 * CONTROL DECODE
-xinvch chb chop VDD VSS sg13g2_inv_1
-xinvhd hb hold VDD VSS sg13g2_inv_1
+* Own inverters, because every control line is low in pd and a kit inverter then leaked about 1 nA
+* at fast through its NMOS. Two short NMOS fingers in series leak 0.07 nA. The hold inverter runs from en,
+* so the hold switches are open while the replica is off. The chopper's direct switches stay closed, because
+* with the pair gates floating the operating point of a bench with the replica off was not found.
+XICHP chb chop VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, which tunnels 0.03 nA when on in pd
+XICHN chb chop chbs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series pair of high-V_T fingers
+XICHS chbs chop VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIHDP hb hold en en sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; supplied from en
+XIHDN hb hold hbs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIHDS hbs hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIENP enb en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on VDD, small gate, which tunnels 0.03 nA when on
+XIENN enb en enbs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIENS enbs en VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * INPUT CHOPPER
 * NMOS alone passes the 0.35 V step levels with more than 0.5 V of gate drive.
@@ -14,12 +25,12 @@ XSI4 gn chop stepp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 * BIAS
 XMB1 ib_rep ib_rep VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink unit diode as in lpf_stage_b
 XMB2 pc nc nbl VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode unit
-XMB3 nbl ib_rep VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink unit
+XMB3 nbl ib_rep nsw VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sink unit
 XMB4 pc ib_rep nsu1 VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; start-up bleeder
 XMB5 nsu1 ib_rep nsu2 VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bleeder
-XMB6 nsu2 ib_rep VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bleeder
+XMB6 nsu2 ib_rep nsw VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bleeder
 XMB7 pb pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS load unit diode
-XMB8 pc pc pb VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit diode
+XMB8 pc pc pbc VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit diode
 XMB9 ncl pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS load unit into the nc stack
 XMB10 nc pc ncl VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit
 XMN1 nc nc ns1 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak diode as in lpf_stage_b
@@ -109,7 +120,9 @@ XSO2 capp hb on VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * sets the start voltage. A minimum NMOS alone left capp 18 mV short of refp at slow, where
 * refp leaves it under 0.1 V of overdrive. Terminals stay at 0.33 to 0.62 V, so both devices
 * see at least 0.38 V of reverse gate drive when off.
-xinvrs rsb cal_rst VDD VSS sg13g2_inv_1
+XIRSP rsb cal_rst VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, which tunnels 0.03 nA when on in pd
+XIRSN rsb cal_rst rsbs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIRSS rsbs cal_rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSR1 capp cal_rst refp VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L=0.5u: V_T 0.34 V at slow against 0.5 V at 0.13u
 XSR2 capn cal_rst refn VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XSR1
 XSR3 capp rsb refp VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries the upper half of the reference range
@@ -118,7 +131,10 @@ XSR4 capn rsb refn VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u 
 * POWER-DOWN
 * With en low the load gate line is parked at VDD. Left to itself it sinks to where the load
 * diode carries the NMOS bias leakage, and at fast the loads then push about 19 nA a side.
-XPDL pb en VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.073 nA/um at V_GS = 0 at fast (pmos_fast_l1 table), 37 pA against the load diode's 21 nA
+XPDL pb en VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 70 pA at V_GS = 0 at fast against the load diode's 21 nA; a 0.5u x 1u gate tunnelled 0.18 nA when on
+XPBC pbc enb pb VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens the pc leg, which drew 3 nA at fast through XMB8 with pb parked
+XNSWa nsw_1 en VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; opens the NMOS leg too, two short fingers for the stack effect
+XNSWb nsw en nsw_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series finger
 
 * WIRING
 XCW1 fp VSS cparasitic c=10f

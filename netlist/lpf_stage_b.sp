@@ -4,14 +4,14 @@
 * BIAS
 XMB1 ib_b ib_b VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit diode, 21 nA, IC 0.10; 64 um2 so that the sinks, the largest offset source, match to 0.5 mV
 XMB2 pc nc nbl VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode unit, IC 0.01
-XMB3 nbl ib_b VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit, same drain voltage as the output sinks
+XMB3 nbl ib_b nsw VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink unit, same drain voltage as the output sinks
 * The bleeder keeps the PMOS stack conducting while nc is still low, so the bias cannot rest at
 * zero. It adds about 2 nA to every PMOS load, which the sinks below are sized for.
 XMB4 pc ib_b nsu1 VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; start-up bleeder, three series fingers
 XMB5 nsu1 ib_b nsu2 VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bleeder
-XMB6 nsu2 ib_b VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bleeder
+XMB6 nsu2 ib_b nsw VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bleeder
 XMB7 pb pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS load unit, diode, IC 0.4
-XMB8 pc pc pb VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit, diode on XMB7, so the loads keep V_SD = V_SG
+XMB8 pc pc pbc VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit, diode on XMB7, so the loads keep V_SD = V_SG
 XMB9 ncl pb VDD VDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS load unit, 23 nA into the nc stack
 XMB10 nc pc ncl VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit
 * Five series fingers of 0.5u x 1u form one weak diode far below the cascode unit in
@@ -64,10 +64,13 @@ XMP1 outp pc lp VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 XMP2 outn pc ln VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PMOS cascode unit
 
 * POWER-DOWN
-* pd lifts pb, so every PMOS load, the booster tails and the nc stack stop, and holds the filter outputs at vcm.
+* pd lifts pb, so every PMOS load, the booster tails and the nc stack stop, opens the pc leg, and holds the filter outputs at vcm.
 XPDP pdb pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; own inverter; 0.3 um wide leaked 0.9 nA at fast, 0.5 um leaks 60 pA
 XPDN pdb pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short fingers have the high V_T
-XPUB pb pdb VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; load gate to VDD, 60 pA against 23 nA when off, small gate for the tunnelling in pd
+XPUB pb pdb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; load gate to VDD, 70 pA against 23 nA when off; a 0.5u x 1u gate tunnelled 0.19 nA in pd
+XPBC pbc pd pb VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opens the pc leg, which leaked 4 nA at fast through XMB8 into the NMOS leg and the PMOS gates on pc and nbl
+XNSWa nsw_1 pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; opens the NMOS leg too, two short fingers for the stack effect
+XNSWb nsw pdb nsw_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series finger
 XHP outp pd vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hold, 10 kOhm at slow, reverse-driven by vcm when off
 XHN outn pd vcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; hold
 

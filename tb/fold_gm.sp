@@ -58,10 +58,10 @@ xdist VDD VSS iref en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cm
 * TRANSCONDUCTORS
 xa VDD VSS inp inn fbp fbn qp qn t_in t_fb t_q v1p v1n cma ib_a vcm pd lpf_stage_a
 xb VDD VSS intp intn t_int outp outn cmb ib_b vcm pd lpf_stage_b
-xcma VDD VSS v1p v1n vcm vcm cma ib_cma lpf_cmfb
-xcmb VDD VSS outp outn vcm vcm cmb ib_cmb lpf_cmfb
+xcma VDD VSS v1p v1n vcm vcm cma ib_cma pd lpf_cmfb
+xcmb VDD VSS outp outn vcm vcm cmb ib_cmb pd lpf_cmfb
 xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
-xcmr VDD VSS capp capn refp refn cmr ib_cmr lpf_cmfb
+xcmr VDD VSS capp capn refp refn cmr ib_cmr pd lpf_cmfb
 
 .ac lin 1 1 1
 .control

@@ -41,7 +41,7 @@ vpd pd 0 0
 
 xbq VDD VSS inp inn outp outn vcm t_in t_fb t_q t_int ib_a ib_b ib_cma ib_cmb pd lpf_biquad
 xrep VDD VSS stepp stepn refp refn t_rep cal_rst chop hold capp capn cmr ib_rep en lpf_replica
-xcmr VDD VSS capp capn refp refn cmr ib_cmr lpf_cmfb
+xcmr VDD VSS capp capn refp refn cmr ib_cmr pd lpf_cmfb
 xccp capp VSS cap_cmim w=33.2u l=33.2u
 xccn capn VSS cap_cmim w=33.2u l=33.2u
 
@@ -55,11 +55,11 @@ eza_xmb2s za_xmb2s 0 xbq.xa.nbl 0 1
 eza_xmb2b za_xmb2b 0 VSS 0 1
 xza_xmb2_0 za_xmb2d za_xmb2s za_xmb2s za_xmb2b sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 eza_xmb3d za_xmb3d 0 xbq.xa.nbl 0 1
-eza_xmb3s za_xmb3s 0 VSS 0 1
+eza_xmb3s za_xmb3s 0 xbq.xa.nsw 0 1
 eza_xmb3b za_xmb3b 0 VSS 0 1
 xza_xmb3_0 za_xmb3d za_xmb3s za_xmb3s za_xmb3b sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 eza_xmb6d za_xmb6d 0 xbq.xa.pc 0 1
-eza_xmb6s za_xmb6s 0 VSS 0 1
+eza_xmb6s za_xmb6s 0 xbq.xa.nsw 0 1
 eza_xmb6b za_xmb6b 0 VSS 0 1
 xza_xmb6_0 za_xmb6_1 za_xmb6s za_xmb6s za_xmb6b sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xza_xmb6_1 za_xmb6_2 za_xmb6s za_xmb6_1 za_xmb6b sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -125,11 +125,11 @@ ezb_xmb2s zb_xmb2s 0 xbq.xb.nbl 0 1
 ezb_xmb2b zb_xmb2b 0 VSS 0 1
 xzb_xmb2_0 zb_xmb2d zb_xmb2s zb_xmb2s zb_xmb2b sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 ezb_xmb3d zb_xmb3d 0 xbq.xb.nbl 0 1
-ezb_xmb3s zb_xmb3s 0 VSS 0 1
+ezb_xmb3s zb_xmb3s 0 xbq.xb.nsw 0 1
 ezb_xmb3b zb_xmb3b 0 VSS 0 1
 xzb_xmb3_0 zb_xmb3d zb_xmb3s zb_xmb3s zb_xmb3b sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 ezb_xmb6d zb_xmb6d 0 xbq.xb.pc 0 1
-ezb_xmb6s zb_xmb6s 0 VSS 0 1
+ezb_xmb6s zb_xmb6s 0 xbq.xb.nsw 0 1
 ezb_xmb6b zb_xmb6b 0 VSS 0 1
 xzb_xmb6_0 zb_xmb6_1 zb_xmb6s zb_xmb6s zb_xmb6b sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xzb_xmb6_1 zb_xmb6_2 zb_xmb6s zb_xmb6_1 zb_xmb6b sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -239,11 +239,11 @@ ezrep_xmb2s zrep_xmb2s 0 xrep.nbl 0 1
 ezrep_xmb2b zrep_xmb2b 0 VSS 0 1
 xzrep_xmb2_0 zrep_xmb2d zrep_xmb2s zrep_xmb2s zrep_xmb2b sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 ezrep_xmb3d zrep_xmb3d 0 xrep.nbl 0 1
-ezrep_xmb3s zrep_xmb3s 0 VSS 0 1
+ezrep_xmb3s zrep_xmb3s 0 xrep.nsw 0 1
 ezrep_xmb3b zrep_xmb3b 0 VSS 0 1
 xzrep_xmb3_0 zrep_xmb3d zrep_xmb3s zrep_xmb3s zrep_xmb3b sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ezrep_xmb6d zrep_xmb6d 0 xrep.pc 0 1
-ezrep_xmb6s zrep_xmb6s 0 VSS 0 1
+ezrep_xmb6s zrep_xmb6s 0 xrep.nsw 0 1
 ezrep_xmb6b zrep_xmb6b 0 VSS 0 1
 xzrep_xmb6_0 zrep_xmb6_1 zrep_xmb6s zrep_xmb6s zrep_xmb6b sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xzrep_xmb6_1 zrep_xmb6_2 zrep_xmb6s zrep_xmb6_1 zrep_xmb6b sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

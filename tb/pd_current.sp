@@ -7,14 +7,16 @@
 .param ref_level=0.2364
 
 * SUPPLY AND LOGIC
-* the logic holds pd and the kept code from the same supply, and every other line low
+* The logic holds pd and the kept code from its own supply, at the same level, and every other line low.
+* Its gate on comp is on that supply too, so vsup carries the current of lpf alone.
 vsup VDD 0 pwl(0 0 10u {vdd})
+vlogic VLOGIC 0 pwl(0 0 10u {vdd})
 vgnd VSS 0 0
-rpd VDD pd 1k
+rpd VLOGIC pd 1k
 rt4 trim4 VSS 1k
-rt3 VDD trim3 1k
-rt2 VDD trim2 1k
-rt1 VDD trim1 1k
+rt3 VLOGIC trim3 1k
+rt2 VLOGIC trim2 1k
+rt1 VLOGIC trim1 1k
 rt0 trim0 VSS 1k
 ren cal_en VSS 1k
 rrs cal_rst VSS 1k
@@ -42,31 +44,35 @@ rinn inn_drv inn 10k
 * DEVICE UNDER TEST
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
 + trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample pd comp lpf
-xcompload comp_next comp VDD VSS sg13g2_inv_1
+xcompload comp_next comp VLOGIC VSS sg13g2_inv_1
 xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4
 .tran 0.5u 200u 0 0.2u uic
 .control
-save i(vsup) i(vcm_src)
+save i(vsup) i(vcm_src) i(vlogic)
 run
 * The figure is the mean over the last 80 us. A record whose two halves of that window differ by more than
 * 10 % of the mean, and by more than 0.1 nA (1 % of the limit), is still moving and prints no figure, so the
 * row fails. At slow the sub-nA current still falls through the window, so the mean reads a little high.
 let supply = -i(vsup)
 let reference = i(vcm_src)
+let logic = -i(vlogic)
 meas tran early avg supply from=120u to=160u
 meas tran late avg supply from=160u to=200u
 meas tran mean avg supply from=120u to=200u
 meas tran vcm_mean avg reference from=120u to=200u
+meas tran logic_mean avg logic from=120u to=200u
 if abs(early - late) > 0.1 * abs(mean) & abs(early - late) > 0.1e-9
   echo "pd_current: the supply current still moves between 120 and 200 us, so no figure is printed"
 else
   let pd_current_na = mean * 1e9
   let vcm_current_na = vcm_mean * 1e9
+  let logic_current_na = logic_mean * 1e9
   echo "pd_current_na = $&pd_current_na"
   echo "vcm_current_na = $&vcm_current_na"
+  echo "logic_current_na = $&logic_current_na"
 end
 .endc
 .end

@@ -48,7 +48,7 @@ xdist VDD VSS iref en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cm
 
 * CALIBRATION PATH AS IN LPF
 xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
-xcmr VDD VSS capp capn refp refn cmr ib_cmr lpf_cmfb
+xcmr VDD VSS capp capn refp refn cmr ib_cmr pd lpf_cmfb
 xcmp VDD VSS capp capn smp cclk q lpf_comp
 xqload qb q VDD VSS sg13g2_inv_1
 xccp1 capp VSS cap_cmim w=33.2u l=33.2u
@@ -75,8 +75,8 @@ xwcr cmr VSS cparasitic c=5f
 * THE IDLE FILTER'S SHARE OF THE BIAS
 xa VDD VSS vcm vcm v1p v1n v1p v1n t_in t_fb t_q v1p v1n cma ib_a vcm pd lpf_stage_a
 xb VDD VSS v1p v1n t_int outp outn cmb ib_b vcm pd lpf_stage_b
-xcma VDD VSS v1p v1n vcm vcm cma ib_cma lpf_cmfb
-xcmb VDD VSS outp outn vcm vcm cmb ib_cmb lpf_cmfb
+xcma VDD VSS v1p v1n vcm vcm cma ib_cma pd lpf_cmfb
+xcmb VDD VSS outp outn vcm vcm cmb ib_cmb pd lpf_cmfb
 xc1p v1p VSS cap_cmim w=81u l=81u
 xc1n v1n VSS cap_cmim w=81u l=81u
 xc2p outp VSS cap_cmim w=81u l=81u

@@ -39,12 +39,12 @@ xdist VDD VSS iref en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cm
 * FILTER
 xa VDD VSS inp inn outp outn v1p v1n t_in t_fb t_q v1p v1n x_stage_a ib_a vcm pd lpf_stage_a
 xb VDD VSS v1p v1n t_int outp outn x_stage_b ib_b vcm pd lpf_stage_b
-xcma VDD VSS v1p v1n vcm vcm y_stage_a ib_cma lpf_cmfb
-xcmb VDD VSS outp outn vcm vcm y_stage_b ib_cmb lpf_cmfb
+xcma VDD VSS v1p v1n vcm vcm y_stage_a ib_cma pd lpf_cmfb
+xcmb VDD VSS outp outn vcm vcm y_stage_b ib_cmb pd lpf_cmfb
 
 * CALIBRATION PATH
 xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn x_replica ib_rep en lpf_replica
-xcmr VDD VSS capp capn refp refn y_replica ib_cmr lpf_cmfb
+xcmr VDD VSS capp capn refp refn y_replica ib_cmr pd lpf_cmfb
 xcmp VDD VSS capp capn smp cclk q lpf_comp
 xqload q_next q VDD VSS sg13g2_inv_1
 

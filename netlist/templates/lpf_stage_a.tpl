@@ -3,14 +3,14 @@
 * BIAS
 M XMB1 ib_a ib_a VSS VSS n 4 16 ; sink unit diode, 21 nA, IC 0.10; 64 um2 so that the sinks, the largest offset source, match to 0.5 mV
 M XMB2 pc nc nbl VSS n 8 4 ; cascode unit, IC 0.01
-M XMB3 nbl ib_a VSS VSS n 4 16 ; sink unit, same drain voltage as the output sinks
+M XMB3 nbl ib_a nsw VSS n 4 16 ; sink unit, same drain voltage as the output sinks
 * The bleeder keeps the PMOS stack conducting while nc is still low, so the bias cannot rest at
 * zero. It adds about 2 nA to every PMOS load, which the sinks below are sized for.
 M XMB4 pc ib_a nsu1 VSS n 0.5 8 ; start-up bleeder, three series fingers
 M XMB5 nsu1 ib_a nsu2 VSS n 0.5 8 ; bleeder
-M XMB6 nsu2 ib_a VSS VSS n 0.5 8 ; bleeder
+M XMB6 nsu2 ib_a nsw VSS n 0.5 8 ; bleeder
 M XMB7 pb pb VDD VDD p 2 8 ; PMOS load unit, diode, IC 0.4
-M XMB8 pc pc pb VDD p 8 1 ; PMOS cascode unit, diode on XMB7, so the loads keep V_SD = V_SG
+M XMB8 pc pc pbc VDD p 8 1 ; PMOS cascode unit, diode on XMB7, so the loads keep V_SD = V_SG
 M XMB9 ncl pb VDD VDD p 2 8 ; PMOS load unit, 23 nA into the nc stack
 M XMB10 nc pc ncl VDD p 8 1 ; PMOS cascode unit
 * Five series fingers of 0.5u x 1u form one weak diode far below the cascode unit in
@@ -72,10 +72,12 @@ M XMP1 outp pc lp VDD p 8 1 ; PMOS cascode unit, IC 0.01, gm/gds 1900
 M XMP2 outn pc ln VDD p 8 1 ; PMOS cascode unit
 
 * POWER-DOWN
-* pd lifts pb, so every PMOS load, the booster tails and the nc stack stop, and holds stage A's outputs at vcm.
+* pd lifts pb, so every PMOS load, the booster tails and the nc stack stop, opens the pc leg, and holds stage A's outputs at vcm.
 M XPDP pdb pd VDD VDD p 0.5 1 ; own inverter; 0.3 um wide leaked 0.9 nA at fast, 0.5 um leaks 60 pA
 M XPDN pdb pd VSS VSS n 0.3 0.13 ; short fingers have the high V_T
-M XPUB pb pdb VDD VDD p 0.5 1 ; load gate to VDD, 60 pA against 23 nA when off, small gate for the tunnelling in pd
+M XPUB pb pdb VDD VDD p 0.15 0.5 ; load gate to VDD, 70 pA against 23 nA when off; a 0.5u x 1u gate tunnelled 0.19 nA in pd
+M XPBC pbc pd pb VDD p 0.5 1 ; opens the pc leg, which leaked 4 nA at fast through XMB8 into the NMOS leg and the PMOS gates on pc and nbl
+M XNSW nsw pdb VSS VSS n 0.3 0.13 s2 ; opens the NMOS leg too, two short fingers for the stack effect
 M XHP outp pd vcm VSS n 0.5 0.13 ; hold, 10 kOhm at slow, reverse-driven by vcm when off
 M XHN outn pd vcm VSS n 0.5 0.13 ; hold
 

@@ -129,7 +129,7 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - The first cut put the replica, its lpf_cmfb and the comparator on the gated supply vdl with the buffers, and held C_cal at vcm in pd as C2 is held. At fast the reference pins then drew 3.7 uA from refp into refn and vcm drew 8.7 uA (pd_current, development run). With vdl down, every kit-cell output inside those blocks sat near 0 V, so the replica's precharge PMOS (gate rsb) and the comparator's sample and equalising PMOS (gates swb and sample) closed, and refp, capp, the comparator's gates, capn and refn formed one path, which the C_cal hold closed to vcm. The replica and its CMFB now stay on VDD, so rsb stays high in pd, and only the comparator and the buffers run from vdl. The switches on the C_cal nodes are counterparts of stage B's hold switches for the node capacitance only, with their gates at VSS as stage B's are outside pd.
 - The first own inverters and pull-ups used 0.3 um wide PMOS. At fast a 0.3u x 1u PMOS leaked 0.9 nA at V_GS = 0 against 57 pA for 0.5u x 1u (narrow-width V_T drop), and the injector switch leaked 1.3 nA the same way. Every new PMOS is now at least 0.5 um wide.
 - In pd the gate pull-ups hold their full supply across thin oxide. Gate tunnelling through a 0.5u x 4u pull-up came to about 0.7 nA at fast, so the pull-ups are 0.5u x 1u (0.5u x 2u for the core's mirror gate, which must leak little into p while the core runs). The start-up injectors XMST1 and XMST2 see p at VDD and w at 0 V in pd, which costs about 0.9 nA of gate current at fast through the w discharge switch.
-- pd_supply_current misses at fast: 41.6 nA against 10 nA (tt 2.4 nA, slow 0.5 nA, extracted core). A development copy with a supply ammeter per block gave, at fast: the pd buffer 3.9 nA, the vdl switch 0.3 nA, the core 2.2 nA (before each injector got its own switch, below), lpf_bias_dist 1.8 nA, each stage 4.5 nA, each of the three lpf_cmfb 5.0 nA and the replica with its kit cells about 3.7 nA. In each stage, pb is pulled to VDD and the diode XMB8 then feeds the NMOS bias leg XMB2 and XMB3 (4u x 16u at V_GS = 0). Each lpf_cmfb's tail diode follows the leakage of its own NMOS bias leg and its tails copy it four times. Both are the NMOS devices at V_GS = 0 that carry about 1 nA per 0.1 of W/L at ff, 70 C. The row is listed in signoff/pending.
+- pd_supply_current misses at fast: 41.6 nA against 10 nA (tt 2.4 nA, slow 0.5 nA, extracted core). A development copy with a supply ammeter per block gave, at fast: the pd buffer 3.9 nA, the vdl switch 0.3 nA, the core 2.2 nA (before each injector got its own switch, below), lpf_bias_dist 1.8 nA, each stage 4.5 nA, each of the three lpf_cmfb 5.0 nA and the replica with its kit cells about 3.7 nA. In each stage, pb is pulled to VDD and the diode XMB8 then feeds the NMOS bias leg XMB2 and XMB3 (4u x 16u at V_GS = 0). Each lpf_cmfb's tail diode follows the leakage of its own NMOS bias leg and its tails copy it four times. Both are the NMOS devices at V_GS = 0 that carry about 1 nA per 0.1 of W/L at ff, 70 C. The row was listed in signoff/pending until the changes under "Supply current in pd at fast" below.
 - The held outputs draw the same NMOS leakage of the folds from vcm: 2.7 nA at tt, 0.3 nA at slow and 42.3 nA at fast (pd_current, vcm_current_na). Pulling the boosters' outputs (the NMOS cascode gates) to VSS in pd changed that current by 2 % at fast, so those two switches a stage were taken out again.
 - With the injectors' drains joined behind one switch, p reached y1 through both injectors in pd and left the cascode XMPC1 at V_SG = 0, 0.5 nA at fast. Each injector now has its own switch.
 - At slow the outputs' common mode reaches vcm only about 300 us after the supply ramp (C1 and C2 charge from 0 V through the common-mode loops), although the bias settles within 0.1 % by 151.5 us. pd_wake first stepped the input at 200 us and read the corner 3.6 % above the one after the wake. Its first step is now at 400 us. The wake itself starts from outputs held at vcm.
@@ -181,3 +181,21 @@ Each group's figure is its own rms contribution with its share of the noise powe
 - The planted cal_en fault stopped the power bench with 'timestep too small' at vcm at tt with the 0.5 us step cap once power-down was merged, so the fault gave no figure and was not caught. At 0.25 us and at 0.1 us the patched copy reads 1.77 uW at tt. The cap was set to 0.25 us, which then stopped 3.2 us into the supply ramp at the crossing of tt transistors with bcs passives at 70 C (first crossings record with power-down); at 0.1 us that crossing reads 1.298 uW and tt 0.99 uW, so the cap is 0.1 us, as before the CI-time changes.
 - The planted w discharge fault gave no figure at slow either, because the wake post stopped when the core never started. The post now gives both wake times as the length of the record after the release, which is longer than either limit, so the row fails with a figure.
 - Without mismatch the calibrated corner at fast moved from 9924.4 to 9890.8 Hz at the same code 25 once power-down was merged, and the model bench's whole-circuit AC at that code agrees (9890.8 Hz). The replica's rows (replica_window, balance, fold_gm, node_cap) did not move, so the unit gm at code 25 moved for filter and replica alike, which shifts the corner inside its code step. Which power-down device in the core or the distribution causes the 0.34 % was not isolated.
+
+## Supply current in pd at fast
+
+The supply current in pd was 41.6 nA at fast against 10 nA. We split it with an ammeter in the supply of every block of lpf and lpf_biquad, and with the terminal currents of every MOS of a development copy of pd_current at fast (schematic blocks, extracted core). The fix works block by block:
+
+- lpf_cmfb has a pd port and a PMOS header (0.5u x 1u) that takes the tail diode, the six tails and their wells off VDD. lpf_biquad drives it with pd, and lpf drives the replica's lpf_cmfb with the inverse of en from two devices of its own, so that CMFB is off whenever the replica is.
+- In both stages and in the replica a PMOS switch at the source of XMB8 opens the pc leg, and two short NMOS fingers in series at the sources of XMB3 and the bleeder open the NMOS leg below it. The replica's gate comes from its own inverter of en.
+- The replica's three kit inverters became own inverters with a 0.3u x 0.13u PMOS and two 0.3u x 0.13u NMOS fingers in series (0.07 nA off at fast against about 1 nA for the kit cell).
+- The pull-ups of the load, array and cascode gate lines are 0.15u x 0.5u. Such a PMOS leaks 67 pA at V_GS = 0 and 0.6 V at fast, about as much as the 0.5u x 1u before, and its gate passes 19 pA instead of 0.19 nA when on.
+- pd_current's logic levels and the kit gate on comp run from a supply of their own at the same level, because they belong to the logic. vsup then carries the current of lpf alone. The logic supply gives 1.7 nA at fast, most of it the gate current of the vdl buffers' inputs held high while vdl is down.
+
+Supply current in pd after the change (development runs of pd_current, extracted core): 0.73, 0.30 and 9.52 nA at tt, slow and fast. At fast the pd buffer takes 3.5 nA, the core 1.4 nA, lpf_bias_dist 1.4 nA, the replica with its inverters 1.7 nA, each stage 0.45 nA, the vdl switch 0.3 nA and each lpf_cmfb 0.06 nA.
+
+- A header with the wells left on VDD let pt fall with the header's output, and the tails' gates then passed 1 nA from their wells (gate current of 320 um2 at 1.3 V). The wells follow the header now.
+- Pulling pc to VDD in pd, in place of the switch at XMB8, left 0.47 nA a stage through the NMOS leg and 0.19 nA through the pull-up's gate. With pb at VDD and the switch open, the PMOS gates on pc and nbl draw only their tunnelling current.
+- Running the replica's chop and hold inverters from en opened the chopper's direct switches while the replica was off. The pair gates then floated, and ac_response at slow found no operating point (gmin and source stepping failed, and the transient fallback gave a gain of -116 dB at 100 Hz). The chop inverter is on VDD again, and only the hold inverter runs from en.
+- The held outputs still draw 34 nA from vcm at fast (2.8 nA at tt), through the NMOS sinks and CM fingers of the folds at V_GS = 0. That current belongs to the fold sizes, which the fold resize for the divided currents changes.
+
