@@ -48,7 +48,7 @@ XMO3 ctl ctl VSS VSS sg13_lv_nmos w=0.8u l=8u ng=1 as=0.272p ad=0.272p ps=2.28u 
 * The header takes the tails and the tail diode, wells included, off VDD. Left on VDD, pt sank to where
 * the diode carried the bias leg's leakage, and at fast the tails then pushed about 5 nA into the NMOS
 * diodes. With the wells on VDD, their gates tunnelled 1 nA from the wells once pt had fallen.
-XPH vdc pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 26 nA at 3 mV when on, 0.06 nA off at fast
+XPH vdc pd VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drops 0.7 mV at tt when on, 0.06 nA off at fast
 
 * WIRING
 XCW1 pt VSS cparasitic c=3f

@@ -47,7 +47,7 @@ M XMO3 ctl ctl VSS VSS n 0.8 8 ; ctl diode, one finger
 * The header takes the tails and the tail diode, wells included, off VDD. Left on VDD, pt sank to where
 * the diode carried the bias leg's leakage, and at fast the tails then pushed about 5 nA into the NMOS
 * diodes. With the wells on VDD, their gates tunnelled 1 nA from the wells once pt had fallen.
-M XPH vdc pd VDD VDD p 0.5 1 ; 26 nA at 3 mV when on, 0.06 nA off at fast
+M XPH vdc pd VDD VDD p 0.5 1 ; drops 0.7 mV at tt when on, 0.06 nA off at fast
 
 * WIRING
 XCW1 pt VSS cparasitic c=3f
