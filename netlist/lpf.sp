@@ -74,5 +74,7 @@ xwtf t_fb VSS cparasitic c=10f
 xwtq t_q VSS cparasitic c=10f
 xwtn t_int VSS cparasitic c=10f
 xwcr cmr VSS cparasitic c=5f
+xwenb enb VSS cparasitic c=2f
+xwens ens VSS cparasitic c=1f
 
 .ends lpf

@@ -362,7 +362,7 @@ XNSICMRb yiccmr enb nsicmr_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0
 * their inner nodes are pulled low, so each switch is off with about -0.4 V of V_SG.
 XIEN enb cal_en ven VSS sg13g2_inv_1
 XPG1 pcg enb pc VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; passes pc while enabled
-XPG2 pcg cal_en VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the gated cascodes
+XPG2 pcg cal_en VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; parks the gated cascodes; a 1u x 0.5u gate tunnelled 0.19 nA in pd
 
 * POWER-DOWN
 * pd lifts pa and pc to VDD, so every mirror finger sits at V_SG = 0 and every cascode below it is

@@ -2,13 +2,13 @@
 
 * CONTROL DECODE
 * Own inverters, because every control line is low in pd and a kit inverter then leaked about 1 nA
-* at fast through its NMOS. Two short NMOS fingers in series leak 0.07 nA. The hold inverter runs from en,
-* so the hold switches are open while the replica is off. The chopper's direct switches stay closed, because
-* with the pair gates floating the operating point of a bench with the replica off was not found.
+* at fast through its NMOS. Two short NMOS fingers in series leak 0.07 nA. The chopper's direct switches
+* and the hold switches stay closed while the replica is off, because with the pair gates or op and on
+* floating the operating point of a bench with the replica off was not found.
 XICHP chb chop VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, which tunnels 0.03 nA when on in pd
 XICHN chb chop chbs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; series pair of high-V_T fingers
 XICHS chbs chop VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIHDP hb hold en en sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; supplied from en
+XIHDP hb hold VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIHDN hb hold hbs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIHDS hbs hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIENP enb en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; on VDD, small gate, which tunnels 0.03 nA when on
@@ -159,5 +159,16 @@ XCW19 gkp VSS cparasitic c=2f
 XCW20 gkn VSS cparasitic c=2f
 XCW21 bsp VSS cparasitic c=1f
 XCW22 bsn VSS cparasitic c=1f
+XCW23 pbc VSS cparasitic c=1f
+XCW24 nsw VSS cparasitic c=1f
+XCW25 nsw_1 VSS cparasitic c=1f
+XCW26 chb VSS cparasitic c=2f
+XCW27 hb VSS cparasitic c=2f
+XCW28 enb VSS cparasitic c=2f
+XCW29 rsb VSS cparasitic c=2f
+XCW30 chbs VSS cparasitic c=1f
+XCW31 hbs VSS cparasitic c=1f
+XCW32 enbs VSS cparasitic c=1f
+XCW33 rsbs VSS cparasitic c=1f
 
 .ends lpf_replica

@@ -98,5 +98,8 @@ XCW11 gkp VSS cparasitic c=2f
 XCW12 gkn VSS cparasitic c=2f
 XCW13 bsp VSS cparasitic c=1f
 XCW14 bsn VSS cparasitic c=1f
+XCW15 pbc VSS cparasitic c=1f
+XCW16 nsw VSS cparasitic c=1f
+XCW17 nsw_1 VSS cparasitic c=1f
 
 .ends lpf_stage_a

@@ -70,7 +70,7 @@ a("* With cal_en low the gated cascodes see VDD on their gates, the series switc
 a("* their inner nodes are pulled low, so each switch is off with about -0.4 V of V_SG.")
 a("XIEN enb cal_en ven VSS sg13g2_inv_1")
 a(mos("XPG1", "pcg", "enb", "pc", "VDD", "pmos", 1, 0.5, "passes pc while enabled"))
-a(mos("XPG2", "pcg", "cal_en", "VDD", "VDD", "pmos", 1, 0.5, "parks the gated cascodes"))
+a(mos("XPG2", "pcg", "cal_en", "VDD", "VDD", "pmos", 0.15, 0.5, "parks the gated cascodes; a 1u x 0.5u gate tunnelled 0.19 nA in pd"))
 a("")
 a("* POWER-DOWN")
 a("* pd lifts pa and pc to VDD, so every mirror finger sits at V_SG = 0 and every cascode below it is")

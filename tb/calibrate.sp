@@ -99,8 +99,10 @@ xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4 klu
 * The step is held at 0.5 us, because with steps up to 1 us one mismatch sample at slow stopped with
-* 'timestep too small' inside trial 3.
-.tran 1u {t_stop} 0 0.5u uic
+* 'timestep too small' inside trial 3. The run starts from the operating point with the supply at 0 V,
+* which is the rest state, because from uic one mismatch sample at fast stopped at the first time point
+* on a singular matrix at an internal node of a core resistor.
+.tran 1u {t_stop} 0 0.5u
 .control
 save v(vdd) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
 run
