@@ -2,11 +2,11 @@
 
 * BIAS
 * NMOS current per um depends on W in weak inversion (a 2u finger carries half of an 8u one),
-* so every NMOS ratio here is a count of equal fingers or strings.
+* so every NMOS ratio here is a count of equal fingers.
 M XMB1 ib ib nbs VSS n 8 1 ng4 ; self-cascode top, IC 0.003, holds nbs near 2.5 UT
-M XMB2 nbs ib VSS VSS n 2 1 ng4 s18 ; self-cascode bottom, four ctl strings
+M XMB2 nbs ib VSS VSS n 3.2 8 ng4 ; self-cascode bottom, 4 fingers of 0.8u
 M XMB3 pt ib nms VSS n 2 1 ; one finger of XMB1, 5.25 nA
-M XMB4 nms ib VSS VSS n 0.5 1 s18 ; one string of XMB2, same VDS so DIBL cancels
+M XMB4 nms ib VSS VSS n 0.8 8 ; one finger of XMB2, same VDS so DIBL cancels
 M XMB5 pt pt VDD VDD p 10 8 ng5 ; tail diode, 0.5 nA/um, gm/gds 5000
 
 * TAILS
@@ -36,14 +36,12 @@ M XMA11 x outn sn3 sn3 p 2 2 ; as XMA5
 M XMA12 ctl vrn sn3 sn3 p 2 2 ; as XMA6
 
 * OUTPUT
-* ctl carries I_Y - 0.5*I_X, 5.25 nA at balance and up to 21 nA. Its diode is one string of 18
-* fingers of 0.5u x 1u (W/L 1/36), so k such strings on cmc copy k*5.25 nA at balance. Short
-* fingers have a high V_T, so a string leaks about 80 pA at V_GS = 0 at fast against about 1 nA for
-* a 0.8u x 8u finger, and still carries more than 5x that at a tenth of its current (0.5 nA).
-* Longer strings would load cmc, whose gate area sets the replica loop's phase margin.
-M XMO1 x x VSS VSS n 1 1 ng2 s18 ; I_X diode, two strings
-M XMO2 ctl x VSS VSS n 0.5 1 s18 ; half copy of I_X, VDS within a few mV of XMO1
-M XMO3 ctl ctl VSS VSS n 0.5 1 s18 ; ctl diode, one string, IC 0.2
+* ctl carries I_Y - 0.5*I_X, 5.25 nA at balance and up to 21 nA. Its diode is one 0.8u x 8u finger,
+* the sink unit of the stages, so k such fingers on cmc copy k*5.25 nA at balance. Long narrow
+* fingers keep the leakage at V_GS = 0 near 1 nA each at fast, where the NMOS V_T is 0.13 V.
+M XMO1 x x VSS VSS n 1.6 8 ng2 ; I_X diode, two fingers
+M XMO2 ctl x VSS VSS n 0.8 8 ; half copy of I_X, VDS within a few mV of XMO1
+M XMO3 ctl ctl VSS VSS n 0.8 8 ; ctl diode, one finger
 
 * WIRING
 XCW1 pt VSS cparasitic c=3f

@@ -181,3 +181,40 @@ Each group's figure is its own rms contribution with its share of the noise powe
 - The planted cal_en fault stopped the power bench with 'timestep too small' at vcm at tt with the 0.5 us step cap once power-down was merged, so the fault gave no figure and was not caught. At 0.25 us and at 0.1 us the patched copy reads 1.77 uW at tt. The cap was set to 0.25 us, which then stopped 3.2 us into the supply ramp at the crossing of tt transistors with bcs passives at 70 C (first crossings record with power-down); at 0.1 us that crossing reads 1.298 uW and tt 0.99 uW, so the cap is 0.1 us, as before the CI-time changes.
 - The planted w discharge fault gave no figure at slow either, because the wake post stopped when the core never started. The post now gives both wake times as the length of the record after the release, which is longer than either limit, so the row fails with a figure.
 - Without mismatch the calibrated corner at fast moved from 9924.4 to 9890.8 Hz at the same code 25 once power-down was merged, and the model bench's whole-circuit AC at that code agrees (9890.8 Hz). The replica's rows (replica_window, balance, fold_gm, node_cap) did not move, so the unit gm at code 25 moved for filter and replica alike, which shifts the corner inside its code step. Which power-down device in the core or the distribution causes the 0.34 % was not isolated.
+
+## Second fold resize, with fewer fingers
+
+We resized the NMOS side again, this time with as few series fingers as the rule allows. A string's ratio at a tenth of its bias is set by its V_GS there and by the V_T of its fingers, and at equal W/L a string of 1u x 14u fingers leaks about 1.6 times as much as one of 1u x 4u fingers. The sinks had the margin for that, so they moved from fourteen fingers to four at the same W/L and gm/ID (smallest ratio 14.3 before and 10.0 now, fold_rule at fast). The CM-control strings and lpf_cmfb's diodes carry only 5.25 nA a string and stay at eighteen 0.5u x 1u fingers, because every longer finger needs a lower W/L and more total length for the same ratio. The sizes were:
+
+| Devices | First resize | Second resize |
+|---|---|---|
+| Sink units and the sink diode (stages and replica) | 14 x 1u x 4u | 4 x 1u x 14u (W/L 1/56, IC 1.2, gm/ID 18) |
+| CM-control strings, lpf_cmfb x and ctl diodes | 18 x 0.5u x 1u | unchanged |
+| lpf_cmfb self-cascode bottom and its copy | 27 x 0.5u x 1u | 18 x 0.5u x 1u |
+| Booster mirrors, each half | 2 x 8 x 0.5u x 1u | 2 x 4 x 0.5u x 4u (W/L 1/64) |
+| Bleeders | 3 x 7 x 0.3u x 8u | unchanged |
+| MOS instances added to the whole circuit | about 790 | 519 |
+
+Smallest ratio by group at a tenth of the bias (fold_rule, fast, schematic): sinks and bleeders 9.99, CM-control strings 5.59, lpf_cmfb 5.53, booster mirrors 8.74, nc diode 7.12, cascode units and boosted cascodes 0.099. The cascodes kept their sizes.
+
+Output noise from 10 Hz to 10 kHz (noise bench, extracted core), each group's own rms contribution with its share of the noise power:
+
+| Corner | Total | Pairs | PMOS loads | NMOS sinks and cascodes | CM-control | Booster | Flicker share |
+|---|---|---|---|---|---|---|---|
+| tt, present | 98.3 uVrms | 63.3 (42 %) | 50.7 (27 %) | 40.3 (17 %) | 37.8 (15 %) | 6.2 (0.4 %) | 27 % |
+| tt, resized | 94.0 uVrms | 63.3 (45 %) | 51.2 (30 %) | 32.0 (12 %) | 34.4 (13 %) | 3.2 (0.1 %) | 26 % |
+| slow, present | 93.4 uVrms | 60.7 (42 %) | 47.5 (26 %) | 37.7 (16 %) | 36.3 (15 %) | 5.7 (0.4 %) | 27 % |
+| slow, resized | 89.7 uVrms | 60.7 (46 %) | 48.4 (29 %) | 30.7 (12 %) | 32.8 (13 %) | 1.6 (0.0 %) | 27 % |
+| fast, present | 106.6 uVrms | 66.7 (39 %) | 57.5 (29 %) | 45.1 (18 %) | 39.0 (13 %) | 7.1 (0.4 %) | 27 % |
+| fast, resized | 99.6 uVrms | 66.7 (45 %) | 54.5 (30 %) | 33.5 (11 %) | 36.6 (13 %) | 6.6 (0.4 %) | 26 % |
+
+The pairs and the PMOS loads alone give 82.3 uVrms at tt, so the stretch limit of 80 uVrms cannot be met from the NMOS side. The loads have to be lowered in gm/ID, or the fold current cut, for that.
+
+- ac_response at slow with 10 mismatch samples lost its operating point in samples 3, 5 and 7 with the first resize and in samples 5 and 10 with this one. Gmin and source stepping failed, and the transient operating point ended with the bias core in its zero-current state (iref at 0.27 V against 0.64 V, passband gain -107 dB). With cal_en low, lpf_bias_dist gates the replica and its lpf_cmfb, and the inner nodes of their NMOS strings (about 180 here, 270 in the first resize, against about 15 in the present circuit) are then held only by leakage far below 1e-15 S at ss and 0 C. The DC problem is then close to singular, and whether Newton converges turns on small details. The failing samples converged with cal_en high, with either the replica or its lpf_cmfb at the present sizes, and with a 1 GOhm resistor to VSS on any one of the replica lpf_cmfb's nodes x, pt or nbs. The present circuit converged in all 20 samples of two seeds.
+- A shunt on every node is no fix. With `.option rshunt=1e15` sample 3 of the first resize still failed. With 1e14 Ohm samples 5 and 10 converged, but sample 1, which converged without a shunt, failed. With 1e13 Ohm all ten samples converged (passband gain -0.065 to +0.207 dB at slow, -0.056 to +0.184 dB at tt, -0.047 to +0.156 dB at fast, and the AC corner about 0.013 % higher than without the shunt), but with a second seed two of ten samples at slow failed again. More gmin and source steps (itl1=1000, gminsteps=100, srcsteps=100) failed outright, and a 500 us transient operating point with a 10 us supply ramp stopped with 'timestep too small' after 7 min.
+- The start-up bench found a second fault. At slow the unit tail (t_in, stage A's input pair) reached 10 % of its final value only at 271.9 us and 0.1 % at 285.9 us, against 200 and 250 us (32.6 and 158.7 us in the present circuit), while I_ref settled at 16.8 and 154.7 us as before. tt and fast read 47.9 / 169.0 us and 44.2 / 75.6 us. The cause was not traced. The tail's drain follows stage A's folding nodes, which wait for the sinks, and the sinks now need about 0.1 V more gate voltage at slow (0.31 against 0.19 V at 21 nA) on about the same gate area.
+- The fix belongs in the circuit. While cal_en is low, the gated blocks need their string nodes held at a rail, for example NMOS pull-downs on the replica's fold nodes and on x, ctl and pt of the replica's lpf_cmfb, driven by an enable of the opposite sense. The replica has no such signal, and lpf_cmfb has no input for it. With that and the start-up fault, the resize was taken back again, and the stages, lpf_cmfb and the replica keep their present sizes.
+- The calibrate bench at tt, without mismatch, took 224 s with the present sizes and 414 s with this resize (`signoff sim signoff/lpf.toml calibrate --corner tt --samples 0`, wall time, other runs on the machine), and read 10044 and 10040 Hz at code 14. The run time nearly doubled, as with the first resize, although 519 MOS instances were added against about 790. 255 of them are in the three lpf_cmfb.
+- The other benches held with the resize, without mismatch: calibrate 10040, 9997 and 9892 Hz at codes 14, 6 and 25 (tt, slow, fast), THD -61.4, -58.0 and -65.6 dBc, CMFB phase margin 82.0 / 84.3 / 77.0 deg at tt and 79.6 / 82.6 / 73.5 deg at fast (stage A / B / replica), fold_gm within 0.19 %, balance -0.42, -0.56 and -0.16 %, and power 0.990 uW at tt. ac_response met passband_gain at tt and fast in all ten samples (-0.056 to +0.184 dB, -0.047 to +0.157 dB). The model bench at tt put the model 0.29 % above the transistors.
+- The cascodes' room is the booster pair's V_SG less the cascode's V_GS and the pair's saturation voltage, and it does not depend on nbl. At slow (ac_response operating point, sample 1) the pair's source sits at 0.489 V, the folding node at 0.157 V and the cascode gate at 0.311 V, so 0.178 V lie between the pair's source and the cascode gate. Sweeps of single strings with the kit models give about 0.29 V of V_GS at slow, at V_SB = 0, for the geometries tried that carry about five times their V_GS = 0 current at a tenth of 23 nA at fast (four 1u x 4u fingers, ratio 5.0, 0.29 V; four 0.5u x 1u fingers, ratio 4.5, 0.32 V). One 0.5u x 0.13u finger reaches ratio 15 but needs 0.43 V. The present cascode runs at 0.154 V. Even with the cascodes in their own p-well and the body on the source, that leaves about 0.04 V for the pair, below the 4 UT (94 mV at 0 C) it needs.
+- One attempt was simulated on top of the resize: the boosted cascodes and the bias cascode unit as strings of four 1u x 4u fingers in their own p-well (body on the source, six strings for each replica cascode), and the nc diode as ten 0.5u x 16u fingers (W/L 1/320). fold_rule at fast gave 5.06 to 5.35 for the boosted cascodes and 4.15 to 4.25 for the bias cascode units, and fold_gm met its rows at tt (-0.25 / +0.04 %) and fast (-0.45 / +0.06 %). At slow the operating point failed and the replica's unit gm read 6e-6 uS. The booster pair needs a larger V_SG before the cascodes can meet the rule, so no further attempt was made from the NMOS side.
