@@ -210,10 +210,10 @@ Output noise from 10 Hz to 10 kHz (noise bench, extracted core), each group's ow
 
 The pairs and the PMOS loads alone give 82.3 uVrms at tt, so the stretch limit of 80 uVrms cannot be met from the NMOS side. The loads have to be lowered in gm/ID, or the fold current cut, for that.
 
-- ac_response at slow with 10 mismatch samples lost its operating point in samples 3, 5 and 7 with the first resize and in samples 5 and 10 with this one. Gmin and source stepping failed, and the transient operating point ended with the bias core in its zero-current state (iref at 0.27 V against 0.64 V, passband gain -107 dB). With cal_en low, lpf_bias_dist gates the replica and its lpf_cmfb, and the inner nodes of their NMOS strings (about 180 here, 270 in the first resize, against about 15 in the present circuit) are then held only by leakage far below 1e-15 S at ss and 0 C. The DC problem is then close to singular, and whether Newton converges turns on small details. The failing samples converged with cal_en high, with either the replica or its lpf_cmfb at the present sizes, and with a 1 GOhm resistor to VSS on any one of the replica lpf_cmfb's nodes x, pt or nbs. The present circuit converged in all 20 samples of two seeds.
+- ac_response at slow with 10 mismatch samples lost its operating point in samples 3, 5 and 7 with the first resize and in samples 5 and 10 with this one. Gmin and source stepping failed, and the transient operating point ended with the bias core in its zero-current state (iref at 0.27 V against 0.64 V, passband gain -107 dB). With cal_en low, lpf_bias_dist gates the replica and its lpf_cmfb, and the inner nodes of their NMOS strings (about 180 here, 270 in the first resize, against about 15 in the present circuit) are then held only by leakage far below 1e-15 S at ss and 0 C. The DC problem is then close to singular, and whether Newton converges turns on small details. With cal_en high all 20 samples of two seeds converged, and so did the present circuit with cal_en low. The failing samples also converged with either the replica or its lpf_cmfb at the present sizes, or with a 1 GOhm resistor to VSS on any one of the replica lpf_cmfb's nodes x, pt or nbs.
 - A shunt on every node is no fix. With `.option rshunt=1e15` sample 3 of the first resize still failed. With 1e14 Ohm samples 5 and 10 converged, but sample 1, which converged without a shunt, failed. With 1e13 Ohm all ten samples converged (passband gain -0.065 to +0.207 dB at slow, -0.056 to +0.184 dB at tt, -0.047 to +0.156 dB at fast, and the AC corner about 0.013 % higher than without the shunt), but with a second seed two of ten samples at slow failed again. More gmin and source steps (itl1=1000, gminsteps=100, srcsteps=100) failed outright, and a 500 us transient operating point with a 10 us supply ramp stopped with 'timestep too small' after 7 min.
 - The start-up bench found a second fault. At slow the unit tail (t_in, stage A's input pair) reached 10 % of its final value only at 271.9 us and 0.1 % at 285.9 us, against 200 and 250 us (32.6 and 158.7 us in the present circuit), while I_ref settled at 16.8 and 154.7 us as before. tt and fast read 47.9 / 169.0 us and 44.2 / 75.6 us. The cause was not traced. The tail's drain follows stage A's folding nodes, which wait for the sinks, and the sinks now need about 0.1 V more gate voltage at slow (0.31 against 0.19 V at 21 nA) on about the same gate area.
-- The fix belongs in the circuit. While cal_en is low, the gated blocks need their string nodes held at a rail, for example NMOS pull-downs on the replica's fold nodes and on x, ctl and pt of the replica's lpf_cmfb, driven by an enable of the opposite sense. The replica has no such signal, and lpf_cmfb has no input for it. With that and the start-up fault, the resize was taken back again, and the stages, lpf_cmfb and the replica keep their present sizes.
+- Holding only the tops of the gated strings is not enough either. With 1 GOhm to VSS on each string top and fold node of the replica and on x, nbs, nms and pt of its lpf_cmfb, 19 of the 20 samples converged, but sample 8, which converges without them, failed. A fix has to define the inner nodes of the gated strings while cal_en is low, and it needs an enable of the opposite sense in the replica and an input on lpf_cmfb, which neither has. With that and the start-up fault, the resize was taken back again, and the stages, lpf_cmfb and the replica keep their present sizes.
 - The calibrate bench at tt, without mismatch, took 224 s with the present sizes and 414 s with this resize (`signoff sim signoff/lpf.toml calibrate --corner tt --samples 0`, wall time, other runs on the machine), and read 10044 and 10040 Hz at code 14. The run time nearly doubled, as with the first resize, although 519 MOS instances were added against about 790. 255 of them are in the three lpf_cmfb.
 - The other benches held with the resize, without mismatch: calibrate 10040, 9997 and 9892 Hz at codes 14, 6 and 25 (tt, slow, fast), THD -61.4, -58.0 and -65.6 dBc, CMFB phase margin 82.0 / 84.3 / 77.0 deg at tt and 79.6 / 82.6 / 73.5 deg at fast (stage A / B / replica), fold_gm within 0.19 %, balance -0.42, -0.56 and -0.16 %, and power 0.990 uW at tt. ac_response met passband_gain at tt and fast in all ten samples (-0.056 to +0.184 dB, -0.047 to +0.157 dB). The model bench at tt put the model 0.29 % above the transistors.
 - The cascodes' room is the booster pair's V_SG less the cascode's V_GS and the pair's saturation voltage, and it does not depend on nbl. At slow (ac_response operating point, sample 1) the pair's source sits at 0.489 V, the folding node at 0.157 V and the cascode gate at 0.311 V, so 0.178 V lie between the pair's source and the cascode gate. Sweeps of single strings with the kit models give about 0.29 V of V_GS at slow, at V_SB = 0, for the geometries tried that carry about five times their V_GS = 0 current at a tenth of 23 nA at fast (four 1u x 4u fingers, ratio 5.0, 0.29 V; four 0.5u x 1u fingers, ratio 4.5, 0.32 V). One 0.5u x 0.13u finger reaches ratio 15 but needs 0.43 V. The present cascode runs at 0.154 V. Even with the cascodes in their own p-well and the body on the source, that leaves about 0.04 V for the pair, below the 4 UT (94 mV at 0 C) it needs.
