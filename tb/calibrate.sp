@@ -13,8 +13,10 @@
 .param code=0
 
 * SUPPLY
-* The DC value serves the AC run's operating point only.
-vsup VDD 0 dc {vdd} pwl(0 0 10u {vdd})
+* The DC value serves the AC run's operating point only. The ramp starts at 10 mV, because from exactly
+* 0 V one mismatch sample at fast stopped at the first time point on a singular matrix at an internal node
+* of a core resistor, and so did the operating point at 0 V in place of uic.
+vsup VDD 0 dc {vdd} pwl(0 10m 10u {vdd})
 vgnd VSS 0 0
 
 * BENCH REFERENCES
@@ -87,6 +89,8 @@ rhcc l_cc VSS 1
 rhsm l_sm VSS 1
 rhpd l_pd VSS 1
 .endif
+* The transient starts from uic, so the nodeset acts on the AC run alone, as in idle.inc.
+.nodeset v(xdut.iref)=0.64 v(xdut.xcore.p)=0.66 v(xdut.xcore.g)=0.21
 
 * DEVICE UNDER TEST
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
@@ -99,10 +103,8 @@ xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4 klu
 * The step is held at 0.5 us, because with steps up to 1 us one mismatch sample at slow stopped with
-* 'timestep too small' inside trial 3. The run starts from the operating point with the supply at 0 V,
-* which is the rest state, because from uic one mismatch sample at fast stopped at the first time point
-* on a singular matrix at an internal node of a core resistor.
-.tran 1u {t_stop} 0 0.5u
+* 'timestep too small' inside trial 3.
+.tran 1u {t_stop} 0 0.5u uic
 .control
 save v(vdd) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
 run

@@ -40,6 +40,10 @@ rinn inn_drv inn 10k
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
 + trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample pd comp lpf
 xcompload comp_next comp VDD VSS sg13g2_inv_1
+* The bias core has a second operating point at zero current. The nodeset starts the DC iteration near the
+* running one, because with the calibration path off the iteration failed in some mismatch samples at slow
+* and the transient fallback then settled at zero current.
+.nodeset v(xdut.iref)=0.64 v(xdut.xcore.p)=0.66 v(xdut.xcore.g)=0.21
 
 * NEXT STAGE
 xloadp outp VSS cap_cmim w=11.5u l=11.5u

@@ -229,10 +229,12 @@ The supply current in pd was 41.6 nA at fast against 10 nA. We split it with an 
 - The pull-ups of the load, array and cascode gate lines are 0.15u x 0.5u. Such a PMOS leaks 67 pA at V_GS = 0 and 0.6 V at fast, about as much as the 0.5u x 1u before, and its gate passes 19 pA instead of 0.19 nA when on.
 - pd_current's logic levels and the kit gate on comp run from a supply of their own at the same level, because they belong to the logic. vsup then carries the current of lpf alone. The logic supply gives 1.7 nA at fast, most of it the gate current of the vdl buffers' inputs held high while vdl is down.
 
-Supply current in pd after the change (development runs of pd_current, extracted core): 0.73, 0.30 and 9.52 nA at tt, slow and fast. At fast the pd buffer takes 3.5 nA, the core 1.4 nA, lpf_bias_dist 1.4 nA, the replica with its inverters 1.7 nA, each stage 0.45 nA, the vdl switch 0.3 nA and each lpf_cmfb 0.06 nA.
+Supply current in pd after the change (development runs of pd_current, extracted core): 0.67, 0.26 and 9.47 nA at tt, slow and fast. At fast the pd buffer takes 3.5 nA, the core 1.4 nA, lpf_bias_dist 1.2 nA, the replica with its inverters 1.9 nA, each stage 0.45 nA, the vdl switch 0.3 nA, the inverter of en for the replica's lpf_cmfb 0.1 nA and each lpf_cmfb 0.06 nA.
 
 - A header with the wells left on VDD let pt fall with the header's output, and the tails' gates then passed 1 nA from their wells (gate current of 320 um2 at 1.3 V). The wells follow the header now.
 - Pulling pc to VDD in pd, in place of the switch at XMB8, left 0.47 nA a stage through the NMOS leg and 0.19 nA through the pull-up's gate. With pb at VDD and the switch open, the PMOS gates on pc and nbl draw only their tunnelling current.
-- Running the replica's chop and hold inverters from en opened the chopper's direct switches while the replica was off. The pair gates then floated, and ac_response at slow found no operating point (gmin and source stepping failed, and the transient fallback gave a gain of -116 dB at 100 Hz). The chop inverter is on VDD again, and only the hold inverter runs from en.
+- Running the replica's chop and hold inverters from en opened the chopper's direct switches and the hold switches while the replica was off. The pair gates, op and on then floated, and ac_response at slow found no operating point (gmin and source stepping failed, and the transient fallback gave a gain of -116 dB at 100 Hz). Both inverters are on VDD, so those switches stay closed while the replica is off. That costs about 0.2 nA at fast.
+- The new nodes between the series switches had no wiring load, and calibrate with mismatch stopped at the first time point of one sample at fast ('timestep too small', singular matrix at an internal node of a core resistor). A 1 fF wiring load on every new node, as every other node of the blocks has, cleared that sample, but another sample at fast then stopped the same way. Neither rshunt nor a larger gmin helped. Starting from the operating point at 0 V in place of uic ran that sample through, but the operating point at 0 V itself failed at tt without mismatch (gmin and source stepping failed, so the log carried a transient fallback). The supply ramp of calibrate now starts at 10 mV, which ran the failing sample through from uic.
+- With the calibration path off, the DC operating point of ac_response failed in one or two of ten mismatch samples at slow, and the transient fallback settled with the bias core at its zero-current operating point. The AC run of calibrate had the same fault in two of four slow samples. The benches that solve the whole circuit's operating point (idle.inc, and calibrate's AC run) now give the bias core a nodeset near its running point. With it all ten slow samples of ac_response converged without gmin stepping.
 - The held outputs still draw 34 nA from vcm at fast (2.8 nA at tt), through the NMOS sinks and CM fingers of the folds at V_GS = 0. That current belongs to the fold sizes, which the fold resize for the divided currents changes.
 
