@@ -204,6 +204,11 @@ xcmb VDD VSS outp outn vcm vcm cmb ib_cmb pd lpf_cmfb
 xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
 xcmr VDD VSS capp capn refp refn cmr ib_cmr pd lpf_cmfb
 
+* The bias core has a second operating point at zero current. At slow and 0 C one code's first point, which
+* follows a jump of code and drive, fell back to gmin stepping and settled there with the default 50 Newton
+* iterations a point. A nodeset instead held every sweep at 27 C for several times as long.
+.option itl2=500
+
 .control
 * stage B's pair over its range, calibration path off
 dc vdif -{sweep} {sweep} {sweep_step} vcode 0 31 1

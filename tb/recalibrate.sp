@@ -95,7 +95,9 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear klu
-.tran 1u {t_stop}
+* The step is held at 0.5 us as in calibrate, because with a free step the run stopped with 'timestep too
+* small' inside the first search at slow.
+.tran 1u {t_stop} 0 0.5u
 .control
 save v(rst_n) v(done) v(cal_en) v(cal_rst) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.capp) v(xdut.capn)
 run

@@ -237,4 +237,4 @@ Supply current in pd after the change (development runs of pd_current, extracted
 - The new nodes between the series switches had no wiring load, and calibrate with mismatch stopped at the first time point of one sample at fast ('timestep too small', singular matrix at an internal node of a core resistor). A 1 fF wiring load on every new node, as every other node of the blocks has, cleared that sample, but another sample at fast then stopped the same way. Neither rshunt nor a larger gmin helped. Starting from the operating point at 0 V in place of uic ran that sample through, but the operating point at 0 V itself failed at tt without mismatch (gmin and source stepping failed, so the log carried a transient fallback). The supply ramp of calibrate now starts at 10 mV, which ran the failing sample through from uic.
 - With the calibration path off, the DC operating point of ac_response failed in one or two of ten mismatch samples at slow, and the transient fallback settled with the bias core at its zero-current operating point. The AC run of calibrate had the same fault in two of four slow samples. The benches that solve the whole circuit's operating point (idle.inc, and calibrate's AC run) now give the bias core a nodeset near its running point. With it all ten slow samples of ac_response converged without gmin stepping.
 - The held outputs still draw 34 nA from vcm at fast (2.8 nA at tt), through the NMOS sinks and CM fingers of the folds at V_GS = 0. That current belongs to the fold sizes, which the fold resize for the divided currents changes.
-
+- In the first sign-off run after these changes (`make test` on 96d023a) two benches gave no figure at slow. The model bench's nested DC sweep put the first point of code 20 at 0 C at the bias core's zero-current operating point (gmin stepping after 50 Newton iterations), so the tanh fit failed. The blocks deck now allows 500 iterations a point (itl2), which kept every point at the running operating point at 0 and 27 C, at the cost of a longer 0 C run (9 min against 2 min on this machine). A nodeset in that deck held every sweep at 27 C for several times as long and was dropped. recalibrate stopped with 'timestep too small' at 413.6 us at slow with a free step; it now holds the step at 0.5 us as calibrate does, and reads +0.003 % at slow.
