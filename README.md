@@ -14,37 +14,37 @@ lpf is a second-order Butterworth low-pass with a 10 kHz corner for the biopoten
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` inside `.ci/run` on a clean clone of commit b6d7fb8, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. That run ended SIGNOFF OPEN, because the supply current in pd misses its own row at fast and stands in signoff/pending; every row of the specification is met. The Source column says what was simulated. "Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic (signoff labels such a run 'schematic', because some block is a schematic). "Model" means the Verilog-A model with parameters from block runs with the extracted core, made in the same bench. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
+Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` inside `make test` on commit 96d023a, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. That run gave no figure for two benches at slow, the model bench (one DC sweep point at the bias core's zero-current operating point) and recalibrate (its time step), whose benches were then mended without a change to the circuit (design notes). Their slow figures come from `signoff sim signoff/lpf.toml BENCH --corner slow` on d893471, marked (2). Every other row of the specification is met. The Source column says what was simulated. "Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic (signoff labels such a run 'schematic', because some block is a schematic). "Model" means the Verilog-A model with parameters from block runs with the extracted core, made in the same bench. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
 | Corner after calibration | 9.4 to 10.6 kHz | 10044 Hz (code 14) | 10003 Hz (code 6) | 9891 Hz (code 25) | calibrate | extracted core |
-| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9948 to 10228 Hz | 9882 to 10211 Hz | 9817 to 10047 Hz | calibrate | extracted core |
-| Model corner at the model's calibrated code | | 10060 Hz (code 14) | 10012 Hz (code 6) | 9915 Hz (code 25) | model | model |
-| AC corner of the whole circuit at that code | | 10044 Hz | 10003 Hz | 9891 Hz | model | extracted core |
-| Model corner against the transistors | at most 3 % | +0.16 % | +0.09 % | +0.24 % | model | model, extracted core |
-| Corner drift from 0 to 70 C, code found at 27 C (stretch) | at most 6 % | 0.51 % | 0.44 % | 0.91 % | model | model |
-| Corner before calibration, code 10000 | (recorded) | 9643 Hz model, 9628 Hz transistors | 8014 Hz model, 8000 Hz transistors | 11734 Hz model, 11707 Hz transistors | model | model, extracted core |
-| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9319 to 9826 Hz | 7710 to 8188 Hz | 11406 to 11881 Hz | ac_response | extracted core |
-| Final corner error over the trim range (quantization.csv) | (recorded) | -1.33 to +1.51 % | -1.11 to +1.70 % | -1.62 to +1.26 % | model | model |
-| Step corner against AC corner, code 01110 | +-0.3 % | -0.040 % | -0.057 % | -0.020 % | corner_match | extracted core |
+| Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9898 to 10026 Hz | 9837 to 9976 Hz | 9777 to 10046 Hz | calibrate | extracted core |
+| Model corner at the model's calibrated code | | 10060 Hz (code 14) | 10012 Hz (code 6) (2) | 9914 Hz (code 25) | model | model |
+| AC corner of the whole circuit at that code | | 10044 Hz | 10003 Hz (2) | 9890 Hz | model | extracted core |
+| Model corner against the transistors | at most 3 % | +0.15 % | +0.09 % (2) | +0.24 % | model | model, extracted core |
+| Corner drift from 0 to 70 C, code found at 27 C (stretch) | at most 6 % | 0.50 % | 0.41 % (2) | 0.91 % | model | model |
+| Corner before calibration, code 10000 | (recorded) | 9643 Hz model, 9628 Hz transistors | 8008 Hz model, 8001 Hz transistors (2) | 11734 Hz model, 11707 Hz transistors | model | model, extracted core |
+| Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9313 to 9861 Hz | 7705 to 8218 Hz | 11397 to 11916 Hz | ac_response | extracted core |
+| Final corner error over the trim range (quantization.csv) | (recorded) | -1.33 to +1.51 % | -1.11 to +1.70 % (2) | -1.62 to +1.26 % | model | model |
+| Step corner against AC corner, code 01110 | +-0.3 % | -0.039 % | -0.054 % | -0.022 % | corner_match | extracted core |
 | Cycles from rst_n release to done | at most 400 | 397.5 | 397.5 | 397.5 | calibrate | extracted core |
 | Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.15 % | 0.13 % | 0.18 % | calibrate | extracted core |
-| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.003 % | | recalibrate | extracted core |
-| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.056 to +0.199 dB | -0.064 to +0.224 dB | -0.048 to +0.171 dB | ac_response | extracted core |
+| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.003 % (2) | | recalibrate | extracted core |
+| Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.060 to +0.189 dB | -0.069 to +0.214 dB | -0.049 to +0.160 dB | ac_response | extracted core |
 | THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.4 dBc | -58.0 dBc | -65.6 dBc | thd | extracted core |
 | Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.15 % | | | supply_shift | extracted core |
-| Bias within 10 % after a 10 us ramp | at most 200 us | 39.9 us | 32.6 us | 44.2 us | startup | extracted core |
-| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 94.9 us | 158.7 us | 75.7 us | startup | extracted core |
+| Bias within 10 % after a 10 us ramp | at most 200 us | 40.2 us | 32.2 us | 44.3 us | startup | extracted core |
+| Bias within 0.1 %, sets t_ready = 250 us | at most 250 us | 95.2 us | 158.8 us | 75.8 us | startup | extracted core |
 | Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 0.99 uW | | | power | extracted core |
-| Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 14) | 0.89 uW (code 6) | 1.39 uW (code 25) | power | extracted core |
+| Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 14) | 0.89 uW (code 6) | 1.37 uW (code 25) | power | extracted core |
 | CMFB phase margin, stage A / B / replica | at least 60 deg | 86.5 / 87.5 / 79.6 | 87.4 / 88.1 / 83.4 | 86.4 / 87.5 / 77.9 | cmfb_loop | extracted core |
-| Supply current in pd, from power-up | at most 10 nA (own row) | 2.4 nA | 0.5 nA | 41.6 nA, not met | pd_current | extracted core |
-| Bias within 10 % / 0.1 % after a 100 us pd | 200 us / 250 us (own rows) | 48.7 / 87.3 us | 21.7 / 187.9 us | 60.5 / 81.6 us | pd_wake | extracted core |
-| Bias within 10 % / 0.1 % after a long pd, w preset at VDD | 200 us / 250 us (own rows) | 49.8 / 88.3 us | 24.0 / 186.2 us | 60.5 / 81.7 us | pd_wake_long | extracted core |
-| Corner after the wake against before pd, code 01110 kept | +-0.3 % (own row) | +0.0007 % | -0.0001 % | +0.0011 % | pd_wake | extracted core |
+| Supply current in pd, from power-up | at most 10 nA (own row) | 0.67 nA | 0.26 nA | 9.47 nA | pd_current | extracted core |
+| Bias within 10 % / 0.1 % after a 100 us pd | 200 us / 250 us (own rows) | 48.8 / 87.3 us | 21.7 / 187.8 us | 60.5 / 81.7 us | pd_wake | extracted core |
+| Bias within 10 % / 0.1 % after a long pd, w preset at VDD | 200 us / 250 us (own rows) | 49.9 / 88.4 us | 24.0 / 186.1 us | 60.5 / 81.6 us | pd_wake_long | extracted core |
+| Corner after the wake against before pd, code 01110 kept | +-0.3 % (own row) | +0.0001 % | -0.0021 % | -0.0022 % | pd_wake | extracted core |
 | Replica C_cal difference lost over the window, no step | +-0.3 % | 0.054 % | 0.027 % | 0.225 % | replica_window | extracted core |
-| C_cal step at the chop, no step | +-0.12 mV | -0.002 mV | -0.002 mV | -0.003 mV | replica_window | extracted core |
+| C_cal step at the chop, no step | +-0.12 mV | -0.002 mV | -0.002 mV | -0.004 mV | replica_window | extracted core |
 | Stage A / B gm per unit pair against the replica's | +-0.5 % | 0.14 / 0.01 % | 0.14 / 0.01 % | 0.20 / 0.07 % | fold_gm | extracted core |
 | 10 mV trial against the small-signal discharge, less the compression | +-0.6 % | -0.40 % | -0.55 % | -0.12 % | balance | extracted core |
 | C_cal node against C2 node | +-0.5 % | +0.01 % | +0.06 % | -0.06 % | node_cap | extracted core |
@@ -55,13 +55,14 @@ Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` i
 | Reset test, unknown output bits | 0 | 0 | | | logic_reset | RTL |
 | Routed lpf_cal: DRC violations / worst setup / worst hold slack at slow and fast, 5 % derate | 0 / at least 0 / at least 0 | 0 / 798.8 ns / 0.094 ns | | | logic_flow | OpenROAD flow |
 
-(1) `signoff sim signoff/lpf.toml power --corner C --at code=N` on b6d7fb8, one run a corner.
+(1) `signoff sim signoff/lpf.toml power --corner C --at code=N` on 96d023a, one run a corner.
+(2) `signoff sim signoff/lpf.toml BENCH --corner slow` on d893471, after the bench was mended.
 
 The planted faults are each caught in the same run: cal_en tied high (supply_power, 1.77 uW at tt), one finger missing from the damping tail string (model_agreement, 9.4 to 9.6 % against 3 %), the comparator's sense inverted in lpf_cal (logic_bench, 28 of 28 tests fail), the core's w discharge switch left out of the netlist and the layout (pd_wake_long_settle, the core stays off at slow), and, in the core's own configuration, the isolated cascodes' wells strapped to their drains (LVS).
 
 The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` in the same `.ci/run`: KLayout DRC without a violation, netgen LVS of Magic's extraction with 158 devices and 9 ports matched, and core_startup at 24.0, 23.5 and 23.0 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) found no LU.b and no wide-metal spacing violation on the redrawn core (development run).
 
-The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt and slow and 1.1 % low at fast, where the corner at code 25 moved 0.34 % lower, for filter and replica alike, when power-down was added (design notes). Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.25 %, and the logic passes its bench, reset test and flow. The power-down wakes within 0.1 % before ready rises at every corner and keeps the corner within 0.002 %. Not met: the supply current in pd at fast (41.6 nA against 10 nA), the noise stretch row, and the fold rule of the ECG mode (stretch until that mode is added). The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 178c4fa, 16 samples a corner with seed 2, extracted core) puts all 48 calibrated samples within 9619 to 10120 Hz, with sigma 99, 124 and 116 Hz at tt, slow and fast. In the crossings record (doc/records/crossings.md, `make crossings` on 3649d72, extracted core) every bench runs at all six crossings, every row is met, the calibrated corner lies from 9866 to 10020 Hz and the supply power is at most 1.30 uW (tt transistors, bcs passives, 70 C). signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
+The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt and slow and 1.1 % low at fast, where the corner at code 25 moved 0.34 % lower, for filter and replica alike, when power-down was added (design notes). Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.25 %, and the logic passes its bench, reset test and flow. The power-down draws at most 9.5 nA from the supply (fast), wakes within 0.1 % before ready rises at every corner and keeps the corner within 0.003 %. Not met: the noise stretch row, and the fold rule of the ECG mode (stretch until that mode is added; two resizes were taken back, design notes). The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on 178c4fa, 16 samples a corner with seed 2, extracted core) puts all 48 calibrated samples within 9619 to 10120 Hz, with sigma 99, 124 and 116 Hz at tt, slow and fast. In the crossings record (doc/records/crossings.md, `make crossings` on 3649d72, extracted core) every bench runs at all six crossings, every row is met, the calibrated corner lies from 9866 to 10020 Hz and the supply power is at most 1.30 uW (tt transistors, bcs passives, 70 C). signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
 
 ## Running it
 
@@ -76,14 +77,14 @@ make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/l
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. signoff/lpf_bias_core.toml ends SIGNOFF PASS, and signoff/lpf.toml ends SIGNOFF OPEN while the supply current in pd at fast stands there. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of b6d7fb8 with an empty HOME took 22.9 min on 8 cores (make test 1367 s, the spec runs of lpf.toml 1010 s and its faults 355 s), within the specification's aim of 30 minutes. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations are expected to end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of b6d7fb8 with an empty HOME took 22.9 min on 8 cores (make test 1367 s, the spec runs of lpf.toml 1010 s and its faults 355 s), within the specification's aim of 30 minutes. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Design
 
 - **Bias.** lpf_bias_core is a Vittoz reference with a unit and a 4x isolated NMOS (W/L 4/32 per unit), each body tied to its own source, so I_ref = n UT ln4 / R. NMOS cascodes and a level-shifting follower hold M1 at 8.5 UT or more, a cascoded PMOS mirror forces equal branches, and a start-up leg injects current only while the loop is off. R is 36 + code units of rppd (w 0.5 um, l 88.7 um), about 2.35 MOhm at code 16 with R_lsb = 45.2 kOhm. lpf_bias_dist copies I_ref into one array of cascoded PMOS tails (17 fingers of 3u x 1.6u per unit tail, t_q at 17:12) driven by a diode at 8 I_ref, and gates the replica's currents with cal_en.
 - **Filter.** Each stage is a fully differential folded cascode with PMOS input pairs of 10u x 4u at 21 nA per device (unit gm 0.63 uS), wells tied to the common source. Stage A sums the input, feedback and damping pairs (damping tail at sqrt 2), stage B has one pair. Input and output common mode is vcm = 0.35 V. Each stage's common mode is held by an lpf_cmfb amplifier, three offset PMOS pairs per side so that its sense stays linear over +-150 mV.
 - **Calibration.** lpf_replica is six unit pairs on a six-fold copy of stage B's fold, with NMOS switches that precharge C_cal, chop the step and the outputs at cycle 32 and hold the result. While cal_en is low, lpf_bias_dist gates the replica's tail and bias currents and the replica parks its load gate at VDD. lpf_comp samples C_cal only in the compare phase. lpf_cal runs 64 integrate and 2 compare cycles per bit from the reset code 10000, after 4, 22, 16, 12 and 12 settle cycles for the five trials. The first trial keeps the reset code, so its settle cycles went to the 8 and 4 LSB steps, whose bias chain needs about 20 us. done is asserted 396 cycles plus two cycles of reset synchronisation after rst_n.
-- **Power-down.** pd stops every current of lpf, the core included. In the core it pulls the mirror and cascode gates to VDD, opens the NMOS legs below them with series switches, discharges the start-up sense node w and opens each start-up injector with its own series switch, so the start-up leg is silent in pd and armed at release. lpf_bias_dist pulls its gate lines to VDD and opens its NMOS copies, and each stage parks its load gate line at VDD and holds its outputs (v1 and the filter outputs) at vcm through NMOS switches, whose counterparts sit on C_cal's nodes for the node match. The kit cells except pd's own buffer, and lpf_comp, run from a supply that a PMOS switch opens in pd, because each cell leaks 1 to 3.6 nA at fast.
+- **Power-down.** pd stops every current of lpf, the core included. In the core it pulls the mirror and cascode gates to VDD, opens the NMOS legs below them with series switches, discharges the start-up sense node w and opens each start-up injector with its own series switch, so the start-up leg is silent in pd and armed at release. lpf_bias_dist pulls its gate lines to VDD and opens its NMOS copies. Each stage and the replica park the load gate line at VDD and open their pc and NMOS bias legs with series switches, each lpf_cmfb takes its tails and their wells off VDD with a header, and each stage holds its outputs (v1 and the filter outputs) at vcm through NMOS switches, whose counterparts sit on C_cal's nodes for the node match. The kit cells except pd's own buffer, and lpf_comp, run from a supply that a PMOS switch opens in pd, because each cell leaks 1 to 3.6 nA at fast, and the replica's control inverters are own devices with two short NMOS fingers in series. At fast pd's buffer takes 3.5 of the 9.5 nA. The held outputs draw 34 nA from vcm at fast (2.8 nA at tt) through the folds' NMOS sinks at V_GS = 0.
 - **Model.** model/lpf_biquad.va is the Tow-Thomas of the signal path as four tanh transconductors (gm vl tanh(v / vl)) on the two integrating nodes, with each node's capacitance and output conductance. The model bench (lpf/model.py, a command bench of signoff) simulates lpf_bias_core, lpf_bias_dist, both stages with their CMFB and the replica through signoff's header and netlist at the corner being judged, at 0, 27 and 70 C. Nested DC sweeps give, for every code 0 to 31, stage B's unit gm and tanh range, both stages' output conductance and the replica's current at the 10 mV step; AC admittance at 1 to 3 MHz gives the v1, output and C_cal node capacitances. It searches the code as the logic would (the largest code whose replica discharges C_cal by 236.4 mV in 64 us), runs the compiled model at every code and temperature, and runs the whole transistor circuit in AC at the found code and at code 16. It prints the model's corner against the transistors', the drift from 0 to 70 C at the code found at 27 C, the corner at code 16, and the range of the final error over the trim range (quantization.csv in its run folder).
 - **Logic verification.** tb/logic/test_lpf_cal.py is a self-checking cocotb bench of lpf_cal on Icarus, with a comparator that answers from the ideal trim law R = (36 + code) R_lsb. Its 28 tests cover target codes 0 and 31, targets 0.05 % either side of every bit boundary at both ends of the range, a recalibration by a 250 us rst_n pulse, rst_n inside trial 3, the cycles to done, the held code after done, every trial's phase timing, pd after done (the code is kept and ready rises exactly 250 cycles after pd falls), pd_req inside trial 3 (the search stops, waits for the wake count and starts again from 10000) and rst_n during pd. tb/lpf_cal_reset.sv resets lpf_cal with its inputs at X and then known, and counts unknown output bits. flow/ takes lpf_cal through the stock OpenROAD-flow-scripts flow on ihp-sg13g2 at 1 MHz with a 5 % derate, at the slow and fast Liberty corners.
 

@@ -95,14 +95,15 @@ A new search after a power-down is needed only when the temperature has moved by
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Supply current in pd | 2.4 nA | 0.5 nA | 41.6 nA | at most 10 nA (not met at fast) | extracted core (pd_current) |
-| Bias within 10 % after a 100 us pd | 48.7 us | 21.7 us | 60.5 us | at most 200 us | extracted core (pd_wake) |
-| Bias within 0.1 % after a 100 us pd | 87.3 us | 187.9 us | 81.6 us | before ready, 250 us | extracted core (pd_wake) |
-| Bias within 10 % after a long pd | 49.8 us | 24.0 us | 60.5 us | at most 200 us | extracted core (pd_wake_long) |
-| Bias within 0.1 % after a long pd | 88.3 us | 186.2 us | 81.7 us | before ready, 250 us | extracted core (pd_wake_long) |
-| Corner after the wake against before pd, code kept | +0.0007 % | -0.0001 % | +0.0011 % | within 0.3 % | extracted core (pd_wake) |
+| Supply current in pd | 0.67 nA | 0.26 nA | 9.47 nA | at most 10 nA | extracted core (pd_current) |
+| Current from vcm in pd (held outputs) | 2.8 nA | 0.3 nA | 34.1 nA | | extracted core (pd_current) |
+| Bias within 10 % after a 100 us pd | 48.8 us | 21.7 us | 60.5 us | at most 200 us | extracted core (pd_wake) |
+| Bias within 0.1 % after a 100 us pd | 87.3 us | 187.8 us | 81.7 us | before ready, 250 us | extracted core (pd_wake) |
+| Bias within 10 % after a long pd | 49.9 us | 24.0 us | 60.5 us | at most 200 us | extracted core (pd_wake_long) |
+| Bias within 0.1 % after a long pd | 88.4 us | 186.1 us | 81.6 us | before ready, 250 us | extracted core (pd_wake_long) |
+| Corner after the wake against before pd, code kept | +0.0001 % | -0.0021 % | -0.0022 % | within 0.3 % | extracted core (pd_wake) |
 
-The figures come from the sign-off run of `.ci/run` on b6d7fb8. A long pd is simulated from the rest state with the core's start-up sense node preset at VDD, as it is after seconds in pd. The corner is read from a 2 mV step at code 01110 before pd and after ready, and that read lies within 0.06 % of the AC corner (review_step_ac_corner). At fast the supply current in pd is set by the NMOS bias legs of both stages and of the three lpf_cmfb, which leak at V_GS = 0 through their PMOS diodes (about 24 nA together), by pd's own buffer (3.9 nA) and by the replica's kit cells (about 3 nA).
+The figures come from `signoff run signoff/lpf.toml` inside `make test` on 96d023a. A long pd is simulated from the rest state with the core's start-up sense node preset at VDD, as it is after seconds in pd. The corner is read from a 2 mV step at code 01110 before pd and after ready, and that read lies within 0.06 % of the AC corner (review_step_ac_corner). At fast pd's own kit buffer takes 3.5 nA of the supply current in pd, the core 1.4 nA, lpf_bias_dist 1.2 nA, the replica 1.9 nA, each stage 0.45 nA and each lpf_cmfb 0.06 nA (block ammeters in a development copy of pd_current). The bench drives pd, the kept code and the gate on comp from a logic supply of its own, which gives 1.4 nA at fast, mostly gate current of the gated buffers' inputs. The held outputs draw the NMOS sinks' leakage from vcm.
 
 ## Electrical characteristics
 
@@ -146,15 +147,15 @@ The transistor corners after trim come from the calibrate bench, where the whole
 | Calibration, rst_n release to done | each corner | | 397.5 | | cycles | at most 400 | extracted core, sign-off run (calibrate) |
 | Minimum rst_n pulse for a new calibration | from the rest state | 250 | | | us | | extracted core, sign-off run (recalibrate) |
 | CMFB phase margin | three loops, each corner | 77.9 | | 88.1 | deg | at least 60 | extracted core, sign-off run (cmfb_loop) |
-| Supply current in pd | each corner | 0.5 (slow) | 2.4 (tt) | 41.6 (fast) | nA | at most 10 (own row, not met at fast) | extracted core, sign-off run (pd_current) |
-| Wake from pd, bias within 0.1 % | short and long pd, each corner | 81.6 | | 187.9 | us | before ready, 250 us | extracted core, sign-off run (pd_wake, pd_wake_long) |
+| Supply current in pd | each corner | 0.26 (slow) | 0.67 (tt) | 9.47 (fast) | nA | at most 10 (own row) | extracted core, `make test` on 96d023a (pd_current) |
+| Wake from pd, bias within 0.1 % | short and long pd, each corner | 81.6 | | 187.8 | us | before ready, 250 us | extracted core, `make test` on 96d023a (pd_wake, pd_wake_long) |
 
 The calibrate bench releases rst_n half a clock period before a rising edge, so it counts 397.5 periods to done. With a 250 us rst_n pulse from the rest state, trial 1 of the new search differs from a warm repeat by +0.003 % in charge at slow (recalibrate, limit +-0.2 %). The drawn core alone starts in 24.0, 23.5 and 23.0 us at tt, slow and fast (core_startup of `signoff run signoff/lpf_bias_core.toml` in the same `.ci/run`, extracted core). The final corner error over the trim range is the model's corner at each code times the gm scale of a part that keeps that code, for every scale that keeps a code from 0 to 31, so it contains the quantization and each corner's own offset. The logic passes its cocotb bench (28 tests), its Icarus reset test (no unknown output bit) and the OpenROAD flow at 1 MHz with a 5 % derate (no DRC violation, worst setup slack 798.8 ns and worst hold slack 0.094 ns over the slow and fast Liberty corners), all in the sign-off run.
 
 We note the following limitations:
 - Supply power at fast with the calibrated code (1.39 uW) is above 1.3 uW. The specification states that row at tt only.
 - The output noise estimate misses the stretch limit of 80 uVrms at every corner.
-- The supply current in pd misses 10 nA at fast (41.6 nA).
+- The held outputs draw 34 nA from vcm in pd at fast.
 - Without mismatch the calibrated corner at fast lies 1.1 % below 10 kHz, against +-1 % at tt and slow. It moved 0.34 % lower at the same code when power-down was added, for filter and replica alike.
 - In the crossings record (doc/records/crossings.md, `make crossings` on 3649d72) every row is met at the six crossings. The supply power reaches 1.30 uW at tt transistors, bcs passives, 1.2 V, 70 C, at code 16, and the calibrated corner lies from 9866 to 10020 Hz.
 
