@@ -77,7 +77,7 @@ make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/l
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations are expected to end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of b6d7fb8 with an empty HOME took 22.9 min on 8 cores (make test 1367 s, the spec runs of lpf.toml 1010 s and its faults 355 s), within the specification's aim of 30 minutes. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of b6fbc2a with an empty HOME took 31.4 min on 8 cores (make test 1878 s, the spec runs of lpf.toml 1200 s and its faults 676 s), above the aim of 30 minutes, so CI time stands in signoff/pending again; both configurations ended SIGNOFF PASS. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Design
 
