@@ -1,6 +1,7 @@
 * calibrate: supply ramp and trim search by the logic through d_cosim, then AC at the code it found
 .include ../netlist/lpf_biquad.sp
 .include ../netlist/lpf.sp
+.include dut.inc
 
 .param vdd=1.2
 .param vcm_level=0.35
@@ -72,11 +73,11 @@ rsm l_sm cal_sample 1k
 * In the AC run the logic lines are held at the code found and the calibration controls low, as the
 * logic leaves them after done.
 .if (ac_hold == 1)
-vh4 h4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vh3 h3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vh2 h2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vh1 h1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vh0 h0 0 {vdd * (code - 2 * floor(code / 2))}
+vh4 h4 0 {vdd * code_bit(code, 16)}
+vh3 h3 0 {vdd * code_bit(code, 8)}
+vh2 h2 0 {vdd * code_bit(code, 4)}
+vh1 h1 0 {vdd * code_bit(code, 2)}
+vh0 h0 0 {vdd * code_bit(code, 1)}
 rh4 h4 l_t4 1
 rh3 h3 l_t3 1
 rh2 h2 l_t2 1
@@ -89,8 +90,6 @@ rhcc l_cc VSS 1
 rhsm l_sm VSS 1
 rhpd l_pd VSS 1
 .endif
-* The transient starts from uic, so the nodeset acts on the AC run alone, as in idle.inc.
-.nodeset v(xdut.iref)=0.64 v(xdut.xcore.p)=0.66 v(xdut.xcore.g)=0.21
 
 * DEVICE UNDER TEST
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn

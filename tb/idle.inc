@@ -14,12 +14,13 @@ rrefp refp_drv refp 1k
 rrefn refn_drv refn 1k
 
 * LOGIC LEVELS
+.include dut.inc
 .param code=16
-vt4 t4_drv 0 {vdd * supply_scale * (floor(code / 16) - 2 * floor(code / 32))}
-vt3 t3_drv 0 {vdd * supply_scale * (floor(code / 8) - 2 * floor(code / 16))}
-vt2 t2_drv 0 {vdd * supply_scale * (floor(code / 4) - 2 * floor(code / 8))}
-vt1 t1_drv 0 {vdd * supply_scale * (floor(code / 2) - 2 * floor(code / 4))}
-vt0 t0_drv 0 {vdd * supply_scale * (code - 2 * floor(code / 2))}
+vt4 t4_drv 0 {vdd * supply_scale * code_bit(code, 16)}
+vt3 t3_drv 0 {vdd * supply_scale * code_bit(code, 8)}
+vt2 t2_drv 0 {vdd * supply_scale * code_bit(code, 4)}
+vt1 t1_drv 0 {vdd * supply_scale * code_bit(code, 2)}
+vt0 t0_drv 0 {vdd * supply_scale * code_bit(code, 1)}
 rt4 t4_drv trim4 1k
 rt3 t3_drv trim3 1k
 rt2 t2_drv trim2 1k
@@ -40,10 +41,6 @@ rinn inn_drv inn 10k
 xdut VDD VSS inp inn outp outn vcm stepp stepn refp refn
 + trim0 trim1 trim2 trim3 trim4 cal_en cal_rst chop comp_clk cal_sample pd comp lpf
 xcompload comp_next comp VDD VSS sg13g2_inv_1
-* The bias core has a second operating point at zero current. The nodeset starts the DC iteration near the
-* running one, because with the calibration path off the iteration failed in some mismatch samples at slow
-* and the transient fallback then settled at zero current.
-.nodeset v(xdut.iref)=0.64 v(xdut.xcore.p)=0.66 v(xdut.xcore.g)=0.21
 
 * NEXT STAGE
 xloadp outp VSS cap_cmim w=11.5u l=11.5u
