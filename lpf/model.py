@@ -5,6 +5,7 @@ import dataclasses
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -209,20 +210,37 @@ xcmr VDD VSS capp capn refp refn cmr ib_cmr pd lpf_cmfb
 * iterations a point. A nodeset instead held every sweep at 27 C for several times as long.
 .option itl2=500
 
+{control}
+.end
+"""
+
+
+# Each sweep runs as its own deck, so that the three run side by side. Every DC sweep starts from its own
+# operating point at code 0, so the split gives the points of one deck with the three sweeps in turn.
+SWEEPS = {
+    "sweep": """\
 .control
 * stage B's pair over its range, calibration path off
 dc vdif -{sweep} {sweep} {sweep_step} vcode 0 31 1
 write sweep.raw v(code) i(voutb_p) i(voutb_n)
+.endc
+""",
+    "out": """\
+.control
 * output conductances
 dc vodif -{drive} {drive} {drive} vcode 0 31 1
 write out.raw v(code) i(vouta_p) i(vouta_n) i(voutb_p) i(voutb_n)
+.endc
+""",
+    "replica": """\
+.control
 * the replica at the calibration step, calibration path on
 alter venable dc=1
 dc vrdif -{step} {step} {step} vcode 0 31 1
 write replica.raw v(code) i(vrep_p) i(vrep_n)
 .endc
-.end
-"""
+""",
+}
 
 
 NODES = """\
@@ -281,10 +299,10 @@ def _deck(title, header, netlist, body):
     return f"* {title}\n{header}\n.include {netlist}\n.option method=gear\n{body}"
 
 
-def blocks_deck(header, netlist, temp):
-    body = BLOCKS.replace("{sweep}", f"{SWEEP_V:g}").replace("{sweep_step}", f"{SWEEP_STEP_V:g}")
+def blocks_deck(header, netlist, temp, sweep):
+    body = BLOCKS.replace("{control}", SWEEPS[sweep]).replace("{sweep}", f"{SWEEP_V:g}").replace("{sweep_step}", f"{SWEEP_STEP_V:g}")
     body = body.replace("{drive}", f"{OUTPUT_DRIVE_V:g}").replace("{step}", f"{STEP_V:g}")
-    return _deck(f"model blocks at {temp} C", _header(header, temp), netlist, body)
+    return _deck(f"model blocks at {temp} C, {sweep}", _header(header, temp), netlist, body)
 
 
 def nodes_deck(header, netlist, temp):
@@ -432,13 +450,19 @@ def _run(deck, folder, name, minutes=20):
 def run(header, netlist, folder, corner_temp):
     folder = Path(folder)
     temps = sorted(set(TEMPERATURES) | {corner_temp})
+    # the coldest runs first, because they take the most Newton iterations a point
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        block_jobs = {temp: pool.submit(_run, blocks_deck(header, netlist, temp), folder / f"blocks_{temp:g}", "blocks")
-                      for temp in temps}
+        sweep_jobs = {(temp, sweep): pool.submit(_run, blocks_deck(header, netlist, temp, sweep),
+                                                 folder / f"blocks_{temp:g}" / sweep, sweep)
+                      for temp in temps for sweep in SWEEPS}
         node_jobs = {temp: pool.submit(_run, nodes_deck(header, netlist, temp), folder / f"nodes_{temp:g}", "nodes")
                      for temp in temps}
-        blocks = {temp: read_nodes(node_jobs[temp].result(), read_blocks(block_jobs[temp].result(), temp))
-                  for temp in temps}
+        blocks = {}
+        for temp in temps:
+            for sweep in SWEEPS:
+                done = sweep_jobs[temp, sweep].result()
+                shutil.copy(done / f"{sweep}.raw", done.parent / f"{sweep}.raw")
+            blocks[temp] = read_nodes(node_jobs[temp].result(), read_blocks(folder / f"blocks_{temp:g}", temp))
 
     here = blocks[corner_temp]
     code = calibrated_code(here)
