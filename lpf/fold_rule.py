@@ -18,7 +18,7 @@ INSTANCES = [
     ("xrep", "lpf_replica", "rep"),
     ("xcmr", "lpf_cmfb", "cmr"),
 ]
-SWITCH_GATES = {"chb", "chop", "hb", "hold", "cal_rst", "rsb", "en", "enb", "pd", "pdb", "vdc"}
+SWITCH_GATES = {"chb", "chop", "hb", "hold", "cal_rst", "rsb", "en", "pd", "pdb"}
 
 
 def subcircuit(name):

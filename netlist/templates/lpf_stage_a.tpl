@@ -1,22 +1,26 @@
 .subckt lpf_stage_a VDD VSS in_p in_n fb_p fb_n q_p q_n t_in t_fb t_q outp outn cmc ib_a vcm pd
 
 * BIAS
-M XMB1 ib_a ib_a VSS VSS n 1 14 s4 ; sink unit diode, 21 nA, four 1u x 14u fingers in series (W/L 1/56), IC 1.2, gm/ID 18 against 28 at IC 0.1; 56 um2 for the offset
-M XMB2 pc nc nbl VSS n 1 4 s4 ; cascode unit, four 1u x 4u fingers as XMK1, 9 times its V_GS = 0 current at a tenth of 23 nA at fast
-M XMB3 nbl ib_a nsw VSS n 1 14 s4 ; sink unit, same drain voltage as the output sinks
+M XMB1 ib_a ib_a VSS VSS n 4 16 ; sink unit diode, 21 nA, IC 0.10; 64 um2 so that the sinks, the largest offset source, match to 0.5 mV
+M XMB2 pc nc nbl VSS n 8 4 ; cascode unit, IC 0.01
+M XMB3 nbl ib_a nsw VSS n 4 16 ; sink unit, same drain voltage as the output sinks
 * The bleeder keeps the PMOS stack conducting while nc is still low, so the bias cannot rest at
-* zero. It adds about 2 nA to every PMOS load, which the sinks below are sized for. Its narrow
-* long fingers take a tenth of a sink unit's current at the sink diode's V_GS.
-M XMB4 pc ib_a nsu1 VSS n 0.3 8 s7 ; start-up bleeder, three strings of seven 0.3u x 8u fingers, W/L 1/560
-M XMB5 nsu1 ib_a nsu2 VSS n 0.3 8 s7 ; bleeder
-M XMB6 nsu2 ib_a nsw VSS n 0.3 8 s7 ; bleeder
+* zero. It adds about 2 nA to every PMOS load, which the sinks below are sized for.
+M XMB4 pc ib_a nsu1 VSS n 0.5 8 ; start-up bleeder, three series fingers
+M XMB5 nsu1 ib_a nsu2 VSS n 0.5 8 ; bleeder
+M XMB6 nsu2 ib_a nsw VSS n 0.5 8 ; bleeder
 M XMB7 pb pb VDD VDD p 2 8 ; PMOS load unit, diode, IC 0.4
 M XMB8 pc pc pbc VDD p 8 1 ; PMOS cascode unit, diode on XMB7, so the loads keep V_SD = V_SG
 M XMB9 ncl pb VDD VDD p 2 8 ; PMOS load unit, 23 nA into the nc stack
 M XMB10 nc pc ncl VDD p 8 1 ; PMOS cascode unit
-* A weak diode of eleven 0.3u x 8u fingers in series sets nc 0.14 to 0.15 V above the cascode
-* unit's own V_GS at every corner, which puts the folding nodes there, whatever the NMOS V_T.
-M XMN1 nc nc VSS VSS n 0.3 8 s11 ; weak diode, W/L 1/293
+* Five series fingers of 0.5u x 1u form one weak diode far below the cascode unit in
+* strength. nc then sits far enough above the cascode's own V_GS to hold the folding nodes
+* near 0.15 V at every corner, whatever the NMOS V_T.
+M XMN1 nc nc ns1 VSS n 0.5 1 ; weak diode, segment 1
+M XMN2 ns1 nc ns2 VSS n 0.5 1 ; weak diode, segment 2
+M XMN3 ns2 nc ns3 VSS n 0.5 1 ; weak diode, segment 3
+M XMN4 ns3 nc ns4 VSS n 0.5 1 ; weak diode, segment 4
+M XMN5 ns4 nc VSS VSS n 0.5 1 ; weak diode, segment 5
 
 * INPUT PAIRS
 * in_p and the negative inputs fb_n, q_n feed the fold under outn, so outp rises with in_p.
@@ -32,14 +36,14 @@ M XMQ2 fn q_n t_q t_q p 14.14 4 ng2 ; as XMQ1
 * gm lost into this node, which carries three pairs, near stage B's. Three load units a side gave
 * the same loss without the booster, but their larger fold currents raised the output offset
 * to 16 mV in one mismatch sample, and the gm_fb pair's compression then lifted the DC gain 0.5 dB.
-* The sink is three fixed units (63 nA) plus five CM strings on cmc, which copy about 29 nA at
+* The sink is three fixed units (63 nA) plus five fingers on cmc, which copy about 29 nA at
 * balance against the 32 nA needed.
-M XMS1 fp ib_a VSS VSS n 3 14 ng3 s4 ; three sink units, sigma(dI) 0.8 % of 63 nA
-M XMS2 fn ib_a VSS VSS n 3 14 ng3 s4 ; three sink units
-M XMC1 fp cmc VSS VSS n 2.5 1 ng5 s18 ; CM control, five strings like the lpf_cmfb ctl diode
-M XMC2 fn cmc VSS VSS n 2.5 1 ng5 s18 ; CM control
-M XMK1 outp gkp fp VSS n 1 4 s4 ; NMOS cascode unit, four 1u x 4u fingers, V_GS 0.31 V at slow
-M XMK2 outn gkn fn VSS n 1 4 s4 ; NMOS cascode unit
+M XMS1 fp ib_a VSS VSS n 12 16 ng3 ; three sink units, sigma(dI) 0.8 % of 63 nA
+M XMS2 fn ib_a VSS VSS n 12 16 ng3 ; three sink units
+M XMC1 fp cmc VSS VSS n 4 8 ng5 ; CM control, five 0.8u x 8u fingers like the lpf_cmfb ctl diode
+M XMC2 fn cmc VSS VSS n 4 8 ng5 ; CM control
+M XMK1 outp gkp fp VSS n 8 4 ; NMOS cascode unit
+M XMK2 outn gkn fn VSS n 8 4 ; NMOS cascode unit
 
 * CASCODE BOOST
 * A PMOS-input amplifier on each side drives the NMOS cascode gate and holds the folding node at
@@ -47,19 +51,19 @@ M XMK2 outn gkn fn VSS n 1 4 s4 ; NMOS cascode unit
 * into the folding node and the NMOS side's output conductance. With the cascode gates on nc the
 * replica's C_cal difference decayed 2.2 % (tt) to 3.7 % (fast) in a 64 us window with no step.
 M XBT1 bsp pb VDD VDD p 2 8 ; booster tail, one PMOS load unit, 23 nA
-M XBA1 gkp fp bsp bsp p 1 32 ; booster pair, 11.5 nA a device, W/L 1/32 for 0.47 V of V_SG at slow, 0.18 V above the cascode's V_GS
-M XBA2 bdp nbl bsp bsp p 1 32 ; as XBA1
-M XBM1 bdp bdp bm1 VSS n 0.5 4 s4 ; mirror diode, upper of two strings of four 0.5u x 4u fingers (W/L 1/64 in all)
-M XBM2 bm1 bdp VSS VSS n 0.5 4 s4 ; mirror diode, lower string
-M XBM3 gkp bdp bm2 VSS n 0.5 4 s4 ; mirror output, two strings for gm/gds
-M XBM4 bm2 bdp VSS VSS n 0.5 4 s4 ; mirror output, lower string
+M XBA1 gkp fp bsp bsp p 8 8 ; booster pair, 11.5 nA a device, IC 0.05, long for gm/gds
+M XBA2 bdp nbl bsp bsp p 8 8 ; as XBA1
+M XBM1 bdp bdp bm1 VSS n 2 8 ; mirror diode, upper of two series sink units
+M XBM2 bm1 bdp VSS VSS n 2 8 ; mirror diode, lower finger
+M XBM3 gkp bdp bm2 VSS n 2 8 ; mirror output, two series fingers for gm/gds
+M XBM4 bm2 bdp VSS VSS n 2 8 ; mirror output, lower finger
 M XBT2 bsn pb VDD VDD p 2 8 ; booster tail of the other side
-M XBA3 gkn fn bsn bsn p 1 32 ; as XBA1
-M XBA4 bdn nbl bsn bsn p 1 32 ; as XBA1
-M XBM5 bdn bdn bm3 VSS n 0.5 4 s4 ; as XBM1
-M XBM6 bm3 bdn VSS VSS n 0.5 4 s4 ; as XBM2
-M XBM7 gkn bdn bm4 VSS n 0.5 4 s4 ; as XBM3
-M XBM8 bm4 bdn VSS VSS n 0.5 4 s4 ; as XBM4
+M XBA3 gkn fn bsn bsn p 8 8 ; as XBA1
+M XBA4 bdn nbl bsn bsn p 8 8 ; as XBA1
+M XBM5 bdn bdn bm3 VSS n 2 8 ; as XBM1
+M XBM6 bm3 bdn VSS VSS n 2 8 ; as XBM2
+M XBM7 gkn bdn bm4 VSS n 2 8 ; as XBM3
+M XBM8 bm4 bdn VSS VSS n 2 8 ; as XBM4
 
 * LOADS
 M XML1 lp pb VDD VDD p 2 8 ; PMOS load unit, 23 nA

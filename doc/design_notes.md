@@ -238,3 +238,72 @@ Supply current in pd after the change (development runs of pd_current, extracted
 - With the calibration path off, the DC operating point of ac_response failed in one or two of ten mismatch samples at slow, and the transient fallback settled with the bias core at its zero-current operating point. The AC run of calibrate had the same fault in two of four slow samples. The benches that solve the whole circuit's operating point (idle.inc, and calibrate's AC run) now give the bias core a nodeset near its running point. With it all ten slow samples of ac_response converged without gmin stepping.
 - The held outputs still draw 34 nA from vcm at fast (2.8 nA at tt), through the NMOS sinks and CM fingers of the folds at V_GS = 0. That current belongs to the fold sizes, which the fold resize for the divided currents changes.
 - In the first sign-off run after these changes (`make test` on 96d023a) two benches gave no figure at slow. The model bench's nested DC sweep put the first point of code 20 at 0 C at the bias core's zero-current operating point (gmin stepping after 50 Newton iterations), so the tanh fit failed. The blocks deck now allows 500 iterations a point (itl2), which kept every point at the running operating point at 0 and 27 C, at the cost of a longer 0 C run (9 min against 2 min on this machine). A nodeset in that deck held every sweep at 27 C for several times as long and was dropped. recalibrate stopped with 'timestep too small' at 413.6 us at slow with a free step; it now holds the step at 0.5 us as calibrate does, and reads +0.003 % at slow.
+
+## Third fold resize
+
+We resized the NMOS side a third time, now with the cascodes inside the fold rule. The sinks, CM-control strings, lpf_cmfb strings, booster mirrors and bleeders took the sizes of the second resize on the present templates, with the power-down switches kept. The cascodes became strings of short fingers, and the booster pair got the room for their larger V_GS from a lower W/L. The gated replica and its lpf_cmfb got a defined off state. The resize met the fold rule at fast, kept the supply current in pd under its present figure, and every one of the 30 ac_response samples found its operating point. The start-up bench at slow, the THD bench and the balance bench at slow failed, so the resize was taken back and the stages, lpf_cmfb and the replica keep their present sizes.
+
+| Devices | Present | Third resize |
+|---|---|---|
+| Sink units and sink diodes, stages | 4u x 16u | 4 x 1u x 14u (W/L 1/56, IC 1.2) |
+| Sink units and sink diode, replica | 2u x 8u, nine units a side | 4 x 1u x 14u, ten units a side |
+| CM-control (stage A, stage B, replica a side) | 5, 4 and 12 fingers of 0.8u x 8u | 5, 4 and 8 strings of 18 x 0.5u x 1u |
+| lpf_cmfb self-cascode bottom, x and ctl diodes | 0.8u x 8u fingers | strings of 18 x 0.5u x 1u |
+| Booster mirrors, each half | 2 x 2u x 8u | 2 strings of 4 x 0.5u x 4u |
+| Bleeders | 3 x 0.5u x 8u | 3 strings of 7 x 0.3u x 8u |
+| Boosted cascodes XMK (replica) | 8u x 4u (2 x 8u x 4u) | 4 x 1u x 4u (six such strings in parallel) |
+| Cascode unit XMB2 | 8u x 4u | 4 x 1u x 4u |
+| nc diode | 5 x 0.5u x 1u | 11 x 0.3u x 8u (W/L 1/293) |
+| Booster pair | 8u x 8u, IC 0.05 | 1u x 32u, IC 1.6, well on its source |
+| MOS instances of lpf_stage_a, lpf_stage_b, lpf_cmfb, lpf_replica | 53, 49, 27, 89 | 156, 152, 119, 205 |
+
+The sizes came from sweeps of single strings with the kit models, each at its own current (23 nA for a cascode) and, for a cascode, with its source at 0.15 V as on a folding node:
+
+- A cascode of four 1u x 4u fingers carries 9.2 times its own V_GS = 0 current at a tenth of 23 nA at fast and needs 0.308 V of V_GS at slow, against 0.159 V for the present 8u x 4u. Four 1u x 1u fingers (5.3 times, 0.308 V) and four 2u x 4u fingers (4.6 times, 0.275 V) leave less margin on the ratio for about the same V_GS. Strings in parallel lower V_GS but also the ratio, because each string then carries less current.
+- At 11.5 nA the present 8u x 8u pair has 0.345 V of V_SG at slow with its well on its source and 0.425 V with its well on VDD. A 1u x 32u pair gives 0.468, 0.407 and 0.356 V at slow, tt and fast with its well on its source. In the whole circuit at slow its V_SD was then 0.16 to 0.17 V (operating point of the fold_gm deck, booster source 0.585 V, cascode gates 0.414 to 0.425 V, folding nodes 0.134 V).
+- The nc diode must stay about 0.15 V above the cascode unit's V_GS at every corner. Strings of 0.3u x 8u fingers track the new cascode unit within a few mV (0.140, 0.140 and 0.147 V for ten fingers at slow, tt and fast), while 0.5u x 16u fingers drift by 30 mV from slow to fast. With eleven fingers the folding nodes sat at 0.134 V at slow and 0.178 V at fast (0.161 and 0.142 V before).
+
+While en was low, the replica's NMOS gate lines (ib_rep, nc, bdp, bdn, gkp, gkn and cmc, which is also ctl of its lpf_cmfb) were tied to refn through 0.15u x 0.13u switches on enb, and NMOS switches on en opened the tops of the sink diode, the nc diode and the four mirror strings. In lpf_cmfb, pd tied ib and x to ctl and opened the tops of its three diode strings and of the ctl copy, with the switch gates on vdc, which a pull-down held low in pd. Every finger of a gated string was then on at refn's 0.33 V while no current flowed, because refn fed only gates.
+
+| Figure (bench, corners) | Limit | Present | Third resize |
+|---|---|---|---|
+| Smallest ratio at a tenth of the bias: sinks and bleeders, CM-control, cascodes, nc diode, booster mirrors, lpf_cmfb (fold_rule, fast) | 5 | 1.51, 1.00, 0.21, 13.3, 2.52, 1.00 | 10.15, 6.17, 5.94, 37.2, 8.59, 5.71 |
+| Supply current in pd (pd_current, fast) | 10 nA | 9.47 nA | 9.44 nA |
+| Passband gain, 10 samples (ac_response, slow / tt / fast) | +-0.3 dB | not rerun | -0.065 to +0.203 / -0.057 to +0.180 / -0.048 to +0.152 dB |
+| Start-up to 10 % and to 0.1 % (startup, slow) | 200 / 250 us | 32.6 / 158.7 us (earlier run) | 352.7 / 371.9 us |
+| THD (thd, tt / slow / fast) | -45 dBc | -61.37 / -58.03 / -65.60 dBc | no figure |
+| Output noise (noise, tt / slow / fast) | 80 uVrms, stretch | 98.2 / 93.3 / 106.5 uVrms | 94.3 / 89.9 / 99.9 uVrms |
+| Stage A gm against the replica (fold_gm, tt / slow / fast) | +-0.5 % | 0.143 / 0.143 / 0.201 % | 0.144 / 0.159 / 0.123 % |
+| Stage B gm against the replica (fold_gm, tt / slow / fast) | +-0.5 % | 0.013 / 0.008 / 0.066 % | 0.012 / 0.007 / 0.041 % |
+| CMFB phase margin, stage A / B / replica (cmfb_loop, tt) | 60 deg | 86.5 / 87.5 / 79.5 deg | 81.7 / 84.1 / 76.4 deg |
+| CMFB phase margin, stage A / B / replica (cmfb_loop, slow) | 60 deg | 87.4 / 88.0 / 83.3 deg | 83.5 / 85.3 / 79.9 deg |
+| CMFB phase margin, stage A / B / replica (cmfb_loop, fast) | 60 deg | 86.4 / 87.5 / 77.9 deg | 79.0 / 82.3 / 72.0 deg |
+| Balance error (balance, tt / slow / fast) | +-0.6 % | -0.396 / -0.550 / -0.122 % | -0.426 / -21.9 / -0.173 % |
+| Calibrated corner, code, cycles, charge error (calibrate, tt, no mismatch) | 9.4 to 10.6 kHz, 400, 0.2 % | 10044 Hz, 14, 397.5, 0.150 % | 10122 Hz, 14, 397.5, 0.149 % |
+| Wall time of that calibrate run, other runs on the machine | | 5.5 min | 16.0 min |
+| Supply power (power, tt) | 1.3 uW | 0.99 uW (earlier run) | 0.984 uW |
+
+Output noise from 10 Hz to 10 kHz, each group's own rms contribution with its share of the noise power (noise bench, split by `python3 -m lpf.noise_split`, whose sink group holds the cascodes XMK):
+
+| Corner | Total | Pairs | PMOS loads | NMOS sinks and cascodes | CM-control | Booster | Flicker share |
+|---|---|---|---|---|---|---|---|
+| tt, present | 98.2 uVrms | 63.3 (41 %) | 50.6 (27 %) | 40.3 (17 %) | 37.7 (15 %) | 6.2 (0.4 %) | 27 % |
+| tt, resized | 94.3 uVrms | 63.4 (45 %) | 51.1 (29 %) | 32.1 (12 %) | 34.5 (13 %) | 6.1 (0.4 %) | 26 % |
+| slow, present | 93.3 uVrms | 60.7 (42 %) | 47.4 (26 %) | 37.7 (16 %) | 36.3 (15 %) | 5.7 (0.4 %) | 27 % |
+| slow, resized | 89.9 uVrms | 60.8 (46 %) | 48.1 (29 %) | 30.8 (12 %) | 33.0 (13 %) | 5.6 (0.4 %) | 27 % |
+| fast, present | 106.5 uVrms | 66.7 (39 %) | 57.4 (29 %) | 45.1 (18 %) | 39.0 (13 %) | 7.1 (0.4 %) | 27 % |
+| fast, resized | 99.9 uVrms | 66.8 (45 %) | 54.9 (30 %) | 33.5 (11 %) | 36.5 (13 %) | 6.2 (0.4 %) | 26 % |
+
+The figures of the present sizes were run on the same day, except where marked. The noise falls by 3.4 to 6.7 uVrms, from the sinks, cascodes and CM-control strings, while the pairs and loads alone still give 81 uVrms at tt.
+
+Failures met on the way, and the three that stopped the resize:
+
+- With the sizes ported alone, ac_response at slow lost its operating point in samples 1, 2 and 3 of the first five, as in both earlier resizes.
+- NMOS followers on enb that lifted the replica's gate lines, with the diode and mirror strings returned to the switched node nsw, brought nine of ten slow samples through, but sample 4 fell back to the transient operating point and settled with the bias core at zero current (-146.5 dB). The lines reached only 0.69 to 0.80 V and nsw floated up to 0.61 V behind its open switch, so with the body effect the fingers above it were off again. That form drew 1.37 uA in pd at fast.
+- PMOS pull-ups to VDD in their place drew 4.94 uA in pd at fast. It is gate current of NMOS held at VDD over channels at 0 V, 2.7 uA of it into ib_rep, whose replica sinks and diode carry about 1200 um2 of gate. The lines must sit near the bias levels, which is why they were then tied to refn, with the diodes opened at their tops so that the strings' nodes do not float up.
+- With the ties to refn all ten slow samples converged by gmin stepping (-0.065 to +0.203 dB), but pd_current read 10.28 nA at fast. The booster pairs' wells on VDD (2u x 16u pairs then) took about 0.2 nA, and an own inverter of pd in lpf_cmfb with 0.3 um wide ties took 0.21 nA per lpf_cmfb, mostly gate current of the NMOS that pd holds on. The 1u x 32u pair gives the same V_SG with its well on its source, and the lpf_cmfb switches then took their gate from vdc. pd_current read 9.44 nA at fast.
+- Start-up at slow reached 10 % only at 352.7 us and 0.1 % at 371.9 us. A development copy of the start-up bench with stage A's nodes saved shows the cause. From 60 to 350 us stage A's folding nodes sit at the input pairs' common source (about 1.0 V), so the pairs are in triode and the unit tail delivers 29.4 nA instead of 33.0 nA. The fixed sinks (63 nA) are below the pairs' current into each folding node (72 nA), and the CM-control strings stay off while the CMFB sees v1 below vcm. With its gate at 1.0 V the booster pair is off, its output sits at 0 V, and the cascodes stay off, so v1 charges from the PMOS loads alone (0.05 V at 60 us, 0.34 V at 350 us). Once v1 nears vcm, cma rises, the CM strings pull the folding nodes down and the booster takes over (t_in at 0.68 V by 450 us). The 0.47 V of V_SG that the new pair needs for the cascodes' room leaves it no input range above about 0.45 V of folding node at slow. The second resize showed a late tail too (285.9 us) with the present cascodes and booster. A fix needs the folding nodes held inside the booster's input range during start-up, for example by a fixed sink larger than the pairs' current or by a start-up path that lifts the cascode gates while the folding nodes are high. Neither was tried.
+- The THD bench gave no figure. At tt and slow ngspice ran into signoff's 30 min limit for the bench (2.1 to 2.7 min with the present sizes), and at fast it stopped with 'timestep too small' at the first time point (singular matrix at an inner node of a core resistor, node vcm), the fault that the 10 mV supply start cleared in calibrate. The cause was not traced. The calibrate run at tt took 2.9 times as long as with the present sizes (table), with 598 MOS instances added.
+- The balance bench at slow read -21.9 % against 0.6 %. Its first trial, the 10 mV step at 300 us after the supply ramp, discharged C_cal by 150.0 mV against 193.5 mV of small-signal discharge, and the two halves moved unevenly (capn up 43 mV, capp down 5 mV in the first 30 us), so the replica's common mode moved with the trial. The small-step trials at 400 and 500 us gave 193.5 mV, as with the present sizes (193.3 mV). The cause was not traced. The late start-up at slow above may reach into the first window.
+- The calibrated corner at tt moved from 10044 to 10122 Hz (+0.78 %) at the same code 14. replica_window and corner_match were not run, so the share of the replica's output conductance in that shift is not known.
+- fold_rule's cascode group also matches lpf_cmfb's XMB2, so its minimum (5.71) is that of the lpf_cmfb self-cascode bottom. The cascodes themselves read 5.94 to 6.08 (XMB2) and 7.67 to 7.93 (XMK).
