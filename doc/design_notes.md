@@ -261,7 +261,7 @@ The sizes came from sweeps of single strings with the kit models, each at its ow
 
 - A cascode of four 1u x 4u fingers carries 9.2 times its own V_GS = 0 current at a tenth of 23 nA at fast and needs 0.308 V of V_GS at slow, against 0.159 V for the present 8u x 4u. Four 1u x 1u fingers (5.3 times, 0.308 V) and four 2u x 4u fingers (4.6 times, 0.275 V) leave less margin on the ratio for about the same V_GS. Strings in parallel lower V_GS but also the ratio, because each string then carries less current.
 - At 11.5 nA the present 8u x 8u pair has 0.345 V of V_SG at slow with its well on its source and 0.425 V with its well on VDD. A 1u x 32u pair gives 0.468, 0.407 and 0.356 V at slow, tt and fast with its well on its source. In the whole circuit at slow its V_SD was then 0.16 to 0.17 V (operating point of the fold_gm deck, booster source 0.585 V, cascode gates 0.414 to 0.425 V, folding nodes 0.134 V).
-- The nc diode must stay about 0.15 V above the cascode unit's V_GS at every corner. Strings of 0.3u x 8u fingers track the new cascode unit within a few mV (0.140, 0.140 and 0.147 V for ten fingers at slow, tt and fast), while 0.5u x 16u fingers drift by 30 mV from slow to fast. With eleven fingers the folding nodes sat at 0.134 V at slow and 0.178 V at fast (0.161 and 0.142 V before).
+- The nc diode must stay about 0.15 V above the cascode unit's V_GS at every corner. A string of ten 0.3u x 8u fingers needs 0.140, 0.140 and 0.147 V more V_GS than the new cascode unit at slow, tt and fast, while strings of 0.5u x 16u fingers drift by about 30 mV from slow to fast. With eleven fingers the folding nodes sat at 0.134 V at slow and 0.178 V at fast (0.161 and 0.142 V before).
 
 While en was low, the replica's NMOS gate lines (ib_rep, nc, bdp, bdn, gkp, gkn and cmc, which is also ctl of its lpf_cmfb) were tied to refn through 0.15u x 0.13u switches on enb, and NMOS switches on en opened the tops of the sink diode, the nc diode and the four mirror strings. In lpf_cmfb, pd tied ib and x to ctl and opened the tops of its three diode strings and of the ctl copy, with the switch gates on vdc, which a pull-down held low in pd. Every finger of a gated string was then on at refn's 0.33 V while no current flowed, because refn fed only gates.
 
@@ -303,7 +303,7 @@ Failures met on the way, and the three that stopped the resize:
 - PMOS pull-ups to VDD in their place drew 4.94 uA in pd at fast. It is gate current of NMOS held at VDD over channels at 0 V, 2.7 uA of it into ib_rep, whose replica sinks and diode carry about 1200 um2 of gate. The lines must sit near the bias levels, which is why they were then tied to refn, with the diodes opened at their tops so that the strings' nodes do not float up.
 - With the ties to refn all ten slow samples converged by gmin stepping (-0.065 to +0.203 dB), but pd_current read 10.28 nA at fast. The booster pairs' wells on VDD (2u x 16u pairs then) took about 0.2 nA, and an own inverter of pd in lpf_cmfb with 0.3 um wide ties took 0.21 nA per lpf_cmfb, mostly gate current of the NMOS that pd holds on. The 1u x 32u pair gives the same V_SG with its well on its source, and the lpf_cmfb switches then took their gate from vdc. pd_current read 9.44 nA at fast.
 - Start-up at slow reached 10 % only at 352.7 us and 0.1 % at 371.9 us. A development copy of the start-up bench with stage A's nodes saved shows the cause. From 60 to 350 us stage A's folding nodes sit at the input pairs' common source (about 1.0 V), so the pairs are in triode and the unit tail delivers 29.4 nA instead of 33.0 nA. The fixed sinks (63 nA) are below the pairs' current into each folding node (72 nA), and the CM-control strings stay off while the CMFB sees v1 below vcm. With its gate at 1.0 V the booster pair is off, its output sits at 0 V, and the cascodes stay off, so v1 charges from the PMOS loads alone (0.05 V at 60 us, 0.34 V at 350 us). Once v1 nears vcm, cma rises, the CM strings pull the folding nodes down and the booster takes over (t_in at 0.68 V by 450 us). The 0.47 V of V_SG that the new pair needs for the cascodes' room leaves it no input range above about 0.45 V of folding node at slow. The second resize showed a late tail too (285.9 us) with the present cascodes and booster. A fix needs the folding nodes held inside the booster's input range during start-up, for example by a fixed sink larger than the pairs' current or by a start-up path that lifts the cascode gates while the folding nodes are high. Neither was tried.
-- The THD bench gave no figure. At tt and slow ngspice ran into signoff's 30 min limit for the bench (2.1 to 2.7 min with the present sizes), and at fast it stopped with 'timestep too small' at the first time point (singular matrix at an inner node of a core resistor, node vcm), the fault that the 10 mV supply start cleared in calibrate. The cause was not traced. The calibrate run at tt took 2.9 times as long as with the present sizes (table), with 598 MOS instances added.
+- The THD bench gave no figure. At tt and slow ngspice ran into signoff's 30 min limit for the bench (2.1 to 2.7 min with the present sizes), and at fast it stopped with 'timestep too small' at the first time point (singular matrix at an inner node of a core resistor, node vcm), the fault that the 10 mV supply start cleared in calibrate. Development runs of the THD deck with the blocks mixed place the two faults. With the present stages and the resized replica and lpf_cmfb the run at tt took 2.5 min, and at fast it stopped at the first time point as above. With the resized stages and the present replica and lpf_cmfb the runs at tt and fast passed the first time point but had not finished after 25 min. So the slow transient comes with the stages' strings, cascodes or booster, and the first-point stop with the replica's or lpf_cmfb's; neither was traced further. The calibrate run at tt took 2.9 times as long as with the present sizes (table), with 598 MOS instances added.
 - The balance bench at slow read -21.9 % against 0.6 %. Its first trial, the 10 mV step at 300 us after the supply ramp, discharged C_cal by 150.0 mV against 193.5 mV of small-signal discharge, and the two halves moved unevenly (capn up 43 mV, capp down 5 mV in the first 30 us), so the replica's common mode moved with the trial. The small-step trials at 400 and 500 us gave 193.5 mV, as with the present sizes (193.3 mV). The cause was not traced. The late start-up at slow above may reach into the first window.
 - The calibrated corner at tt moved from 10044 to 10122 Hz (+0.78 %) at the same code 14. replica_window and corner_match were not run, so the share of the replica's output conductance in that shift is not known.
 - fold_rule's cascode group also matches lpf_cmfb's XMB2, so its minimum (5.71) is that of the lpf_cmfb self-cascode bottom. The cascodes themselves read 5.94 to 6.08 (XMB2) and 7.67 to 7.93 (XMK).
