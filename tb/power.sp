@@ -8,15 +8,15 @@
 .param vcm_level=0.35
 .param ref_level=0.2364
 
-* the supply ramps from zero, so the circuit reaches its state as at power-up and no operating point is solved
-vsup VDD 0 pwl(0 0 10u {vdd})
+* The supply ramps as at power-up, so no operating point is solved. It starts at 10 mV, because from 0 V
+* the run stopped with 'timestep too small' at vcm 3.3 us into the ramp at tt transistors, bcs passives and 70 C.
+vsup VDD 0 pwl(0 10m 10u {vdd})
 vinp inp_drv 0 {vcm_level}
 vinn inn_drv 0 {vcm_level}
 
 .option method=gear reltol=1e-4
 * The step is held at 0.1 us. With the planted cal_en fault the free step and a 0.5 us cap stopped with
-* 'timestep too small' at vcm about 34 us into the run at tt, and 0.25 us stopped 3.2 us into the ramp at tt
-* transistors, bcs passives and 70 C.
+* 'timestep too small' at vcm about 34 us into the run at tt.
 .tran 1u 400u 0 0.1u uic
 .meas tran supply_current avg i(vsup) from=300u to=400u
 .meas tran power_uw param='-supply_current * vdd * 1e6'

@@ -104,6 +104,7 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 
 - In the crossings record (`make crossings` on 3bea6f0) every bench ran at every crossing, and every row met except supply_power at ff transistors, bcs passives, 1.08 V and 70 C: 48.98 uW. A development copy of that run with a zero-volt source in each block's supply showed 30.3 uA in lpf_comp and 13.9 uA in the buffer that drives comp from the comparator's q, against 0.45 uA for the filter and 0.57 uA for the distribution. The comparator's output latch (two cross-coupled sg13g2_nor2_1, both inputs low while the comparator is idle) came out of the supply ramp at its balance point and stayed there through the run, so both its gates and the buffer conduct. The latch has no defined power-up state; in a part, noise would tip it in nanoseconds, but the design should not rely on that. The fix, a defined state of the latch while the comparator is idle, changes the comparator and its timing against lpf_cal, and is listed, not built.
 - The first `make monte-carlo` ran all 48 calibrate samples and then wrote a record in which every sample had failed, because lpf/records.py looked for folders numbered 1 to 16, while signoff numbers the samples from the seed on (20001 to 20016 with seed 2). The script now finds the sample folders by name, with a pytest case, and `--read-only` writes the record again from the finished runs, which the record says.
+- The crossings record after the pd leakage cut found the power bench stopping again with 'timestep too small' at vcm, 3.3 us into its supply ramp at tt transistors, bcs passives and 70 C, with the 0.1 us step cap that had cleared the same stop before. Its ramp now starts at 10 mV, as calibrate's does. That crossing then reads 1.292 uW, tt 0.990 uW, and the planted cal_en fault 1.765 uW at tt.
 
 ## Model, logic and the comparator's idle state
 
