@@ -106,12 +106,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - After a power-down the core would not restart at slow. Its start-up sense node w sits at VDD while the core runs, and in pd its only pull-down is pA of leakage into the sense capacitor, so on release the injectors see V_SG of 0 or less.
      - serious
      - lpf_bias_core takes pd. In pd an NMOS discharges w and a series switch opens each injector, the mirror and cascode gates are pulled to VDD and series switches open the NMOS legs below them. The core was redrawn and signed off again in its own configuration.
-     - Benches pd_wake (100 us pd) and pd_wake_long (rest state with w preset at VDD), rows pd_wake_settle and pd_wake_long_settle (at most 200 us to 10 %) and pd_wake_ready and pd_wake_long_ready (0.1 % before ready, 250 us): 48.7 / 21.7 / 60.5 us and 87.3 / 187.9 / 81.6 us after the short pd, 49.8 / 24.0 / 60.5 us and 88.3 / 186.2 / 81.7 us after the long one, at tt, slow and fast (extracted core, `.ci/run` on b6d7fb8). The planted fault w_discharge_missing leaves the discharge switch out of the netlist and the layout, and the core then stays off at slow. Row pd_supply_current (at most 10 nA): 2.4 and 0.5 nA at tt and slow, 41.6 nA at fast, which is open (signoff/pending). The drawn core passes DRC, LVS (158 devices, 9 ports) and core_startup.
+     - Benches pd_wake (100 us pd) and pd_wake_long (rest state with w preset at VDD), rows pd_wake_settle and pd_wake_long_settle (at most 200 us to 10 %) and pd_wake_ready and pd_wake_long_ready (0.1 % before ready, 250 us): 48.7 / 21.7 / 60.5 us and 87.3 / 187.9 / 81.6 us after the short pd, 49.8 / 24.0 / 60.5 us and 88.3 / 186.2 / 81.7 us after the long one, at tt, slow and fast (extracted core, `.ci/run` on b6d7fb8). The planted fault w_discharge_missing leaves the discharge switch out of the netlist and the layout, and the core then stays off at slow. Row pd_supply_current (at most 10 nA): 2.4, 0.5 and 41.6 nA at tt, slow and fast on b6d7fb8, and 0.67, 0.26 and 9.47 nA (`make test` on 96d023a) after the stages' and lpf_cmfb's bias legs got series switches and a header and the replica's inverters became own devices. The drawn core passes DRC, LVS (158 devices, 9 ports) and core_startup.
    * - E2
      - The NMOS side of the folds and of lpf_cmfb cannot carry divided currents: at a tenth of today's currents the CMFB ctl diode and the CM fingers would carry about their own V_GS = 0 current at ff, 70 C.
      - serious
      - Every NMOS that carries a divided current must carry at least five times its own V_GS = 0 current at ff, 70 C, so the folds' and lpf_cmfb's NMOS devices are resized before the ECG mode is added.
-     - Bench fold_rule runs both folds, their lpf_cmfb and the replica's fold at a tenth of their bias and compares every NMOS string with a copy of itself at V_GS = 0. Stretch row review_fold_leakage_ratio (at least 5, fast): 0.21, set by the NMOS cascodes, with the ctl diode and the CM fingers at 1.0 (`.ci/run` on b6d7fb8). A resize into strings of short fingers met the rule for every string but the cascodes and lowered the noise to 95.0 / 91.0 / 100.2 uVrms, but left two of ten slow mismatch samples of ac_response without an operating point, and was taken back (design notes). Open, listed in signoff/pending.
+     - Bench fold_rule runs both folds, their lpf_cmfb and the replica's fold at a tenth of their bias and compares every NMOS string with a copy of itself at V_GS = 0. Stretch row review_fold_leakage_ratio (at least 5, fast): 0.21, set by the NMOS cascodes, with the ctl diode and the CM fingers at 1.0 (`.ci/run` on b6d7fb8). Three resizes were made and taken back (design notes). The first two, strings of short fingers, met the rule for every string but the cascodes and lowered the noise to 95.0 / 91.0 / 100.2 and 94.0 / 89.7 / 99.6 uVrms, but left two or three of ten slow mismatch samples of ac_response without an operating point. The third also put the cascodes inside the rule, with 1u x 32u booster pairs for their room and a defined off state for the gated replica and lpf_cmfb, and met it with 5.7 or more for every string, with every ac_response sample converged and 9.44 nA in pd at fast, but at slow the unit tail settled to 0.1 % only at 371.9 us, because stage A's folding nodes sat above the booster pair's input range through start-up, balance read -21.9 % and THD gave no figure. Open after three attempts, listed in signoff/pending.
    * - E4
      - A ready count taken from the 10 kHz wake alone would be too short for the slower ECG mode.
      - moderate
