@@ -120,6 +120,9 @@ reset
 
 * ngspice's default reltol, because with 1e-4 the operating point does not converge at slow
 option reltol=1e-3
+* Every node shunted with 1e15 Ohm, as in the noise bench, because at slow one mismatch sample's operating point
+* fell back to a transient that settled at the bias core's zero current. It is set after the reset, which drops it.
+option rshunt=1e15
 save v(inp) v(inn) v(outp) v(outn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(cal_en)
 op
 write calibrate_op.raw v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(cal_en)

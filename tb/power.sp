@@ -8,8 +8,7 @@
 .param vcm_level=0.35
 .param ref_level=0.2364
 
-* The supply ramps as at power-up, so no operating point is solved. It starts at 10 mV, because from 0 V
-* the run stopped with 'timestep too small' at vcm 3.3 us into the ramp at tt transistors, bcs passives and 70 C.
+* The supply ramps as at power-up, so no operating point is solved. It starts at 10 mV, as calibrate's does.
 vsup VDD 0 pwl(0 10m 10u {vdd})
 vinp inp_drv 0 {vcm_level}
 vinn inn_drv 0 {vcm_level}

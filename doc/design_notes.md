@@ -104,7 +104,8 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 
 - In the crossings record (`make crossings` on 3bea6f0) every bench ran at every crossing, and every row met except supply_power at ff transistors, bcs passives, 1.08 V and 70 C: 48.98 uW. A development copy of that run with a zero-volt source in each block's supply showed 30.3 uA in lpf_comp and 13.9 uA in the buffer that drives comp from the comparator's q, against 0.45 uA for the filter and 0.57 uA for the distribution. The comparator's output latch (two cross-coupled sg13g2_nor2_1, both inputs low while the comparator is idle) came out of the supply ramp at its balance point and stayed there through the run, so both its gates and the buffer conduct. The latch has no defined power-up state; in a part, noise would tip it in nanoseconds, but the design should not rely on that. The fix, a defined state of the latch while the comparator is idle, changes the comparator and its timing against lpf_cal, and is listed, not built.
 - The first `make monte-carlo` ran all 48 calibrate samples and then wrote a record in which every sample had failed, because lpf/records.py looked for folders numbered 1 to 16, while signoff numbers the samples from the seed on (20001 to 20016 with seed 2). The script now finds the sample folders by name, with a pytest case, and `--read-only` writes the record again from the finished runs, which the record says.
-- The crossings record after the pd leakage cut found the power bench stopping again with 'timestep too small' at vcm, 3.3 us into its supply ramp at tt transistors, bcs passives and 70 C, with the 0.1 us step cap that had cleared the same stop before. Its ramp now starts at 10 mV, as calibrate's does. That crossing then reads 1.292 uW, tt 0.990 uW, and the planted cal_en fault 1.765 uW at tt.
+- A development run of the crossings after the pd leakage cut found the power bench stopping again with 'timestep too small' at vcm, 3.3 us into its supply ramp at tt transistors, bcs passives and 70 C, with the 0.1 us step cap that had cleared the same stop before. With the ramp starting at 10 mV, as calibrate's does, that crossing reads 1.292 uW, tt 0.990 uW, and the planted cal_en fault 1.765 uW at tt. The crossings record made after that change (`make crossings` on a5cb5d5) then stopped the same way at tt transistors, wcs passives and 0 C, 3.8 us into the ramp, so the start of the ramp only moved the stop. The cause was not traced. supply_power is signed off at tt, where the bench runs, and the row is missing its figure at that crossing in the record.
+- In the Monte Carlo record on a3489d3 the AC run of calibrate's slow sample 20006 found its operating point only through the transient fallback, which settled at the bias core's zero current (gain 2e-8), and the post refused it. With one run without a value, signoff left the per-sample rows of corner_calibrated out of values.csv, so that record names no netlist in its last column. Gmin and source stepping had failed on singular matrices at PSP noise nodes. calibrate's AC run now shunts every node with 1e15 Ohm, as the noise bench does, set after its reset because the reset drops an option given before it. The same AC run of that sample with the shunt converged and read about 9667 Hz at code 6 (development run, the transient not repeated), and the tt corner without mismatch moved from 10044.835 to 10044.821 Hz.
 
 ## Model, logic and the comparator's idle state
 
