@@ -103,7 +103,7 @@ def read_monte_carlo(path):
     except OSError as error:
         raise PlotInputError(f"{path}: {error.strerror}") from None
 
-    samples, columns = [], None
+    samples, columns, failed = [], None, 0
     for line in lines:
         if not line.startswith("|"):
             columns = None
@@ -115,6 +115,9 @@ def read_monte_carlo(path):
         if set("".join(cells)) <= set("-: ") or "Sample" not in columns or "Corner (Hz)" not in columns:
             continue
         corner = cells[columns.index("Corner")]
+        if cells[-1].startswith("failed:") and corner in CORNERS:
+            failed += 1
+            continue
         try:
             frequency = float(cells[columns.index("Corner (Hz)")])
         except (ValueError, IndexError):
@@ -123,9 +126,9 @@ def read_monte_carlo(path):
             raise PlotInputError(f"{path}: garbled sample line {line!r}")
         samples.append((corner, frequency))
 
-    if len(samples) != MONTE_CARLO_SAMPLES:
-        raise PlotInputError(f"{path}: {len(samples)} samples in the table, expected {MONTE_CARLO_SAMPLES}")
-    return samples
+    if len(samples) + failed != MONTE_CARLO_SAMPLES:
+        raise PlotInputError(f"{path}: {len(samples) + failed} samples in the table, expected {MONTE_CARLO_SAMPLES}")
+    return samples, failed
 
 
 # PLOTS
@@ -178,8 +181,8 @@ def plot_corner_code(tables, out):
     _save(figure, out)
 
 
-def plot_monte_carlo(samples, out):
-    """samples: (corner, corner in Hz) pairs."""
+def plot_monte_carlo(samples, failed, out):
+    """samples: (corner, corner in Hz) pairs; failed: samples of the record without a figure."""
     figure, axes = _figure()
     bins = np.arange(9300, 10701, 50)
     stacked = [[frequency for name, frequency in samples if name == corner] for corner in CORNERS]
@@ -190,7 +193,8 @@ def plot_monte_carlo(samples, out):
     axes.set_xlim(bins[0], bins[-1])
     axes.set_xlabel("Calibrated -3 dB corner (Hz), limits 9400 and 10600 Hz")
     axes.set_ylabel("Samples")
-    axes.set_title(f"Calibrated corner over {len(samples)} mismatch samples, extracted core, schematic blocks", fontsize=10)
+    missing = f" ({failed} without a figure)" if failed else ""
+    axes.set_title(f"Calibrated corner, {len(samples)} mismatch samples{missing}, extracted core", fontsize=10)
     axes.legend(fontsize=8, loc="upper left")
     _save(figure, out)
 
@@ -227,7 +231,7 @@ def main(argv=None):
                       for corner in CORNERS}
             plot_corner_code(tables, arguments.out)
         else:
-            plot_monte_carlo(read_monte_carlo(arguments.record), arguments.out)
+            plot_monte_carlo(*read_monte_carlo(arguments.record), arguments.out)
     except (PlotInputError, raw.RawError, measure.MeasureError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

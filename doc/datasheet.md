@@ -157,7 +157,7 @@ We note the following limitations:
 - The output noise estimate misses the stretch limit of 80 uVrms at every corner.
 - The held outputs draw 34 nA from vcm in pd at fast.
 - Without mismatch the calibrated corner at fast lies 1.1 % below 10 kHz, against +-1 % at tt and slow. It moved 0.34 % lower at the same code when power-down was added, for filter and replica alike.
-- In the crossings record (doc/records/crossings.md, `make crossings` on 3649d72) every row is met at the six crossings. The supply power reaches 1.30 uW at tt transistors, bcs passives, 1.2 V, 70 C, at code 16, and the calibrated corner lies from 9866 to 10020 Hz.
+- In the crossings record (doc/records/crossings.md, `make crossings` on a5cb5d5) every row is met at the six crossings but supply_power at tt transistors, wcs passives and 0 C, where the power bench stopped 3.8 us into its supply ramp and gave no figure (design notes). The supply power reaches 1.29 uW at tt transistors, bcs passives, 1.2 V, 70 C, at code 16, and the calibrated corner lies from 9865 to 10021 Hz.
 
 ## Curves
 
@@ -169,6 +169,6 @@ The corner against the trim code at each corner comes from the model, from the m
 
 ![Corner against trim code](plots/corner_code.png)
 
-The calibrated corner over the 48 samples of the Monte Carlo record (`make monte-carlo` on 178c4fa) lies within 9619 to 10120 Hz, with sigma 99, 124 and 116 Hz at tt, slow and fast. The plot was made by `python3 doc/plots.py monte_carlo doc/records/monte_carlo.md`.
+The calibrated corner over the Monte Carlo record (`make monte-carlo` on a3489d3) lies within 9622 to 10204 Hz for 47 of its 48 samples, with sigma 132, 105 and 125 Hz at tt, slow and fast. Slow sample 20006 gave no figure, because its AC run's operating point fell back to the bias core's zero current before calibrate's AC run got its node shunt (design notes). The plot was made by `python3 doc/plots.py monte_carlo doc/records/monte_carlo.md`.
 
 ![Calibrated corner over mismatch samples](plots/monte_carlo.png)
