@@ -121,4 +121,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The CI budget did not add up: lpf.toml alone took 37 minutes, and every drawn block and mode adds to it.
      - moderate
      - The calibrate bench reads its corner by AC at the code that the search found, in the same ngspice run, and ends 8.5 us after done. Its clock starts 20 cycles before rst_n is released, and it and recalibrate solve with KLU and step up to 1 us. Step caps that no longer served were lifted, and each bench saves only the nodes it reads. The core's configuration runs beside lpf.toml.
-     - `.ci/run` on a clean clone of b6d7fb8 with an empty HOME: 1375 s (22.9 min) wall on 8 cores (spec runs of lpf.toml 1010 s, its faults 355 s, each calibrate run 213 to 303 s), against 41.6 min on d3c5cb1 (spec runs 2235 s, faults 237 s, about 455 s a calibrate run). The AC read gives 10050.2, 10009.7 and 9924.4 Hz at tt, slow and fast against 10045.9, 10003.8 and 9921.7 Hz from the step (codes 14, 6 and 25), within 0.007 % of the step-to-AC difference of review_step_ac_corner.
+     - `.ci/run` on a clean clone of f1366cc with an empty HOME: 2430 s (40.5 min) on the 8 cores of the machine at hand (spec runs of lpf.toml 1800 s, its faults 617 s), after the model bench's sweeps were split into decks of their own; open, listed in signoff/pending. On b6d7fb8, before the pd leakage cut and on an earlier machine: 1375 s (22.9 min) wall on 8 cores (spec runs of lpf.toml 1010 s, its faults 355 s, each calibrate run 213 to 303 s), against 41.6 min on d3c5cb1 (spec runs 2235 s, faults 237 s, about 455 s a calibrate run). The AC read gives 10050.2, 10009.7 and 9924.4 Hz at tt, slow and fast against 10045.9, 10003.8 and 9921.7 Hz from the step (codes 14, 6 and 25), within 0.007 % of the step-to-AC difference of review_step_ac_corner.

@@ -14,23 +14,23 @@ lpf is a second-order Butterworth low-pass with a 10 kHz corner for the biopoten
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` inside `make test` on commit 96d023a, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. That run gave no figure for two benches at slow, the model bench (one DC sweep point at the bias core's zero-current operating point) and recalibrate (its time step), whose benches were then mended without a change to the circuit (design notes). Their slow figures come from `signoff sim signoff/lpf.toml BENCH --corner slow` on d893471, marked (2). Every other row of the specification is met. The Source column says what was simulated. "Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic (signoff labels such a run 'schematic', because some block is a schematic). "Model" means the Verilog-A model with parameters from block runs with the extracted core, made in the same bench. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
+Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` inside `make test` of `.ci/run` on a clean clone of commit f1366cc, at the corners tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 0 C) and fast (ff, bcs passives, 1.32 V, 70 C), unless the row names another run. Every other row of the specification is met. The Source column says what was simulated. "Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic (signoff labels such a run 'schematic', because some block is a schematic). "Model" means the Verilog-A model with parameters from block runs with the extracted core, made in the same bench. Rows that the specification states with mismatch give the range over the run's fixed-seed samples, and the others are without mismatch.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
 | Corner after calibration | 9.4 to 10.6 kHz | 10044 Hz (code 14) | 10003 Hz (code 6) | 9891 Hz (code 25) | calibrate | extracted core |
 | Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9898 to 10026 Hz | 9837 to 9976 Hz | 9777 to 10046 Hz | calibrate | extracted core |
-| Model corner at the model's calibrated code | | 10060 Hz (code 14) | 10012 Hz (code 6) (2) | 9914 Hz (code 25) | model | model |
-| AC corner of the whole circuit at that code | | 10044 Hz | 10003 Hz (2) | 9890 Hz | model | extracted core |
-| Model corner against the transistors | at most 3 % | +0.15 % | +0.09 % (2) | +0.24 % | model | model, extracted core |
-| Corner drift from 0 to 70 C, code found at 27 C (stretch) | at most 6 % | 0.50 % | 0.41 % (2) | 0.91 % | model | model |
-| Corner before calibration, code 10000 | (recorded) | 9643 Hz model, 9628 Hz transistors | 8008 Hz model, 8001 Hz transistors (2) | 11734 Hz model, 11707 Hz transistors | model | model, extracted core |
+| Model corner at the model's calibrated code | | 10060 Hz (code 14) | 10012 Hz (code 6) | 9914 Hz (code 25) | model | model |
+| AC corner of the whole circuit at that code | | 10044 Hz | 10003 Hz | 9890 Hz | model | extracted core |
+| Model corner against the transistors | at most 3 % | +0.15 % | +0.09 % | +0.24 % | model | model, extracted core |
+| Corner drift from 0 to 70 C, code found at 27 C (stretch) | at most 6 % | 0.50 % | 0.41 % | 0.91 % | model | model |
+| Corner before calibration, code 10000 | (recorded) | 9643 Hz model, 9628 Hz transistors | 8008 Hz model, 8001 Hz transistors | 11734 Hz model, 11707 Hz transistors | model | model, extracted core |
 | Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9313 to 9861 Hz | 7705 to 8218 Hz | 11397 to 11916 Hz | ac_response | extracted core |
-| Final corner error over the trim range (quantization.csv) | (recorded) | -1.33 to +1.51 % | -1.11 to +1.70 % (2) | -1.62 to +1.26 % | model | model |
+| Final corner error over the trim range (quantization.csv) | (recorded) | -1.33 to +1.51 % | -1.11 to +1.70 % | -1.62 to +1.26 % | model | model |
 | Step corner against AC corner, code 01110 | +-0.3 % | -0.039 % | -0.054 % | -0.022 % | corner_match | extracted core |
 | Cycles from rst_n release to done | at most 400 | 397.5 | 397.5 | 397.5 | calibrate | extracted core |
 | Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.15 % | 0.13 % | 0.18 % | calibrate | extracted core |
-| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.003 % (2) | | recalibrate | extracted core |
+| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.003 % | | recalibrate | extracted core |
 | Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.060 to +0.189 dB | -0.069 to +0.214 dB | -0.049 to +0.160 dB | ac_response | extracted core |
 | THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.4 dBc | -58.0 dBc | -65.6 dBc | thd | extracted core |
 | Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.15 % | | | supply_shift | extracted core |
@@ -56,7 +56,6 @@ Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` i
 | Routed lpf_cal: DRC violations / worst setup / worst hold slack at slow and fast, 5 % derate | 0 / at least 0 / at least 0 | 0 / 798.8 ns / 0.094 ns | | | logic_flow | OpenROAD flow |
 
 (1) `signoff sim signoff/lpf.toml power --corner C --at code=N` on 96d023a, one run a corner.
-(2) `signoff sim signoff/lpf.toml BENCH --corner slow` on d893471, after the bench was mended.
 
 The planted faults are each caught in the same run: cal_en tied high (supply_power, 1.77 uW at tt), one finger missing from the damping tail string (model_agreement, 9.4 to 9.6 % against 3 %), the comparator's sense inverted in lpf_cal (logic_bench, 28 of 28 tests fail), the core's w discharge switch left out of the netlist and the layout (pd_wake_long_settle, the core stays off at slow), and, in the core's own configuration, the isolated cascodes' wells strapped to their drains (LVS).
 
@@ -77,7 +76,7 @@ make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/l
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of b6fbc2a with an empty HOME took 31.4 min on 8 cores (make test 1878 s, the spec runs of lpf.toml 1200 s and its faults 676 s), above the aim of 30 minutes, so CI time stands in signoff/pending again; both configurations ended SIGNOFF PASS. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of f1366cc with an empty HOME took 40.5 min on the 8 cores of the machine at hand (make test 2420 s, the spec runs of lpf.toml 1800 s and its faults 617 s), and both configurations ended SIGNOFF PASS. The same command took 31.4 min on b6fbc2a on an earlier machine, so CI time stands in signoff/pending. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Design
 

@@ -103,57 +103,57 @@ A new search after a power-down is needed only when the temperature has moved by
 | Bias within 0.1 % after a long pd | 88.4 us | 186.1 us | 81.6 us | before ready, 250 us | extracted core (pd_wake_long) |
 | Corner after the wake against before pd, code kept | +0.0001 % | -0.0021 % | -0.0022 % | within 0.3 % | extracted core (pd_wake) |
 
-The figures come from `signoff run signoff/lpf.toml` inside `make test` on 96d023a. A long pd is simulated from the rest state with the core's start-up sense node preset at VDD, as it is after seconds in pd. The corner is read from a 2 mV step at code 01110 before pd and after ready, and that read lies within 0.06 % of the AC corner (review_step_ac_corner). At fast pd's own kit buffer takes 3.5 nA of the supply current in pd, the core 1.4 nA, lpf_bias_dist 1.2 nA, the replica 1.9 nA, each stage 0.45 nA and each lpf_cmfb 0.06 nA (block ammeters in a development copy of pd_current). The bench drives pd, the kept code and the gate on comp from a logic supply of its own, which gives 1.4 nA at fast, mostly gate current of the gated buffers' inputs. The held outputs draw the NMOS sinks' leakage from vcm.
+The figures come from `signoff run signoff/lpf.toml` inside `.ci/run` on a clean clone of f1366cc. A long pd is simulated from the rest state with the core's start-up sense node preset at VDD, as it is after seconds in pd. The corner is read from a 2 mV step at code 01110 before pd and after ready, and that read lies within 0.06 % of the AC corner (review_step_ac_corner). At fast pd's own kit buffer takes 3.5 nA of the supply current in pd, the core 1.4 nA, lpf_bias_dist 1.2 nA, the replica 1.9 nA, each stage 0.45 nA and each lpf_cmfb 0.06 nA (block ammeters in a development copy of pd_current). The bench drives pd, the kept code and the gate on comp from a logic supply of its own, which gives 1.4 nA at fast, mostly gate current of the gated buffers' inputs. The held outputs draw the NMOS sinks' leakage from vcm.
 
 ## Electrical characteristics
 
-"Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic. "Model" means the Verilog-A model (model/lpf_biquad.va), whose parameters the model bench fits from block runs with the extracted core at the same corner. "Sign-off run" is `signoff run signoff/lpf.toml` inside `.ci/run` on a clean clone of commit b6d7fb8, which ended SIGNOFF OPEN only because the supply current in pd misses its own row at fast, and the bench that gives the figure is named in parentheses. "Monte Carlo record" is doc/records/monte_carlo.md (`make monte-carlo` on 178c4fa, 16 mismatch samples a corner with seed 2). Rows without a sample count are without mismatch. Where a row gives a minimum and a maximum over corners, the typical value is the tt figure. Corner errors are against 10 kHz.
+"Extracted core" means that lpf_bias_core is simulated from its extracted layout and every other block from its schematic. "Model" means the Verilog-A model (model/lpf_biquad.va), whose parameters the model bench fits from block runs with the extracted core at the same corner. "Sign-off run" is `signoff run signoff/lpf.toml` inside `.ci/run` on a clean clone of commit f1366cc, which ended SIGNOFF PASS, and the bench that gives the figure is named in parentheses. "Monte Carlo record" is doc/records/monte_carlo.md (`make monte-carlo` on a3489d3, 16 mismatch samples a corner with seed 2, of which slow sample 20006 gave no figure). Rows without a sample count are without mismatch. Where a row gives a minimum and a maximum over corners, the typical value is the tt figure. Corner errors are against 10 kHz.
 
 ### Corner before and after trim
 
 | Corner | Code | Transistors | Error | Model | Error | Model against transistors |
 |---|---|---|---|---|---|---|
-| tt, after trim | 14 | 10044 Hz | +0.44 % | 10060 Hz | +0.60 % | +0.16 % |
+| tt, after trim | 14 | 10044 Hz | +0.44 % | 10060 Hz | +0.60 % | +0.15 % |
 | slow, after trim | 6 | 10003 Hz | +0.03 % | 10012 Hz | +0.12 % | +0.09 % |
-| fast, after trim | 25 | 9891 Hz | -1.09 % | 9915 Hz | -0.85 % | +0.24 % |
+| fast, after trim | 25 | 9891 Hz | -1.09 % | 9914 Hz | -0.86 % | +0.24 % |
 | tt, before trim | 16 | 9628 Hz | -3.72 % | 9643 Hz | -3.57 % | +0.16 % |
-| slow, before trim | 16 | 8000 Hz | -20.00 % | 8014 Hz | -19.86 % | +0.17 % |
+| slow, before trim | 16 | 8001 Hz | -19.99 % | 8008 Hz | -19.92 % | +0.10 % |
 | fast, before trim | 16 | 11707 Hz | +17.07 % | 11734 Hz | +17.34 % | +0.23 % |
 
-The transistor corners after trim come from the calibrate bench, where the whole circuit finds its own code with lpf_cal and the same ngspice run then reads the AC corner at that code (sign-off run, extracted core). Every other figure of this table comes from the model bench of the same run: the model's search finds the same codes, and the bench compares the model's -3 dB corner with the whole circuit's AC corner at that code and at code 16 (extracted core), which agrees with the calibrate bench within 0.01 Hz. model_agreement allows 3 %.
+The transistor corners after trim come from the calibrate bench, where the whole circuit finds its own code with lpf_cal and the same ngspice run then reads the AC corner at that code (sign-off run, extracted core). Every other figure of this table comes from the model bench of the same run: the model's search finds the same codes, and the bench compares the model's -3 dB corner with the whole circuit's AC corner at that code and at code 16 (extracted core), which agrees with the calibrate bench within 0.3 Hz (10044.2, 10003.0 and 9890.2 Hz against 10044.0, 10002.8 and 9890.5 Hz). model_agreement allows 3 %.
 
 ### Electrical table
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Corner after trim | tt, 16 samples | 9728 | 10044 | 10078 | Hz | 9400 to 10600 | extracted core, typ from the sign-off run (calibrate), min and max from the Monte Carlo record |
-| Corner after trim | slow, 16 samples | 9660 | 10003 | 10120 | Hz | 9400 to 10600 | as above |
-| Corner after trim | fast, 16 samples | 9619 | 9891 | 10078 | Hz | 9400 to 10600 | as above |
-| Corner after trim | 4 samples a corner | 9817 | | 10228 | Hz | 9400 to 10600 | extracted core, sign-off run (calibrate) |
-| Corner before trim | tt, code 16, 10 samples | 9319 | 9628 | 9826 | Hz | | extracted core, sign-off run (ac_response; typ without mismatch from the model bench's whole-circuit AC) |
-| Corner before trim | slow, code 16, 10 samples | 7710 | 8000 | 8188 | Hz | | as above |
-| Corner before trim | fast, code 16, 10 samples | 11406 | 11707 | 11881 | Hz | | as above |
+| Corner after trim | tt, 16 samples | 9687 | 10044 | 10085 | Hz | 9400 to 10600 | extracted core, typ from the sign-off run (calibrate), min and max from the Monte Carlo record |
+| Corner after trim | slow, 15 samples | 9789 | 10003 | 10204 | Hz | 9400 to 10600 | as above |
+| Corner after trim | fast, 16 samples | 9622 | 9891 | 10080 | Hz | 9400 to 10600 | as above |
+| Corner after trim | 4 samples a corner | 9778 | | 10046 | Hz | 9400 to 10600 | extracted core, sign-off run (calibrate) |
+| Corner before trim | tt, code 16, 10 samples | 9313 | 9628 | 9861 | Hz | | extracted core, sign-off run (ac_response; typ without mismatch from the model bench's whole-circuit AC) |
+| Corner before trim | slow, code 16, 10 samples | 7705 | 8001 | 8218 | Hz | | as above |
+| Corner before trim | fast, code 16, 10 samples | 11397 | 11707 | 11916 | Hz | | as above |
 | Final corner error over the trim range | a part whose gm is scaled, each corner | -1.62 | | +1.70 | % | | model, sign-off run (model, quantization.csv) |
-| Corner drift, 0 to 70 C | code found at 27 C, each corner | 0.44 | 0.51 | 0.91 | % | at most 6 (stretch) | model, sign-off run (model) |
-| Passband gain at 100 Hz | code 16, 10 samples a corner | -0.064 | | +0.224 | dB | 0 +- 0.3 | extracted core, sign-off run (ac_response) |
+| Corner drift, 0 to 70 C | code found at 27 C, each corner | 0.41 | 0.51 | 0.91 | % | at most 6 (stretch) | model, sign-off run (model) |
+| Passband gain at 100 Hz | code 16, 10 samples a corner | -0.069 | | +0.214 | dB | 0 +- 0.3 | extracted core, sign-off run (ac_response) |
 | Corner shift over 1.08 to 1.32 V | tt, code 16 frozen | | 0.15 | | % | at most 3 | extracted core, sign-off run (supply_shift) |
 | Supply power, calibration path off | tt, code 16 | | 0.99 | | uW | at most 1.3 | extracted core, sign-off run (power) |
-| Supply power, calibration path off | calibrated code | 0.89 (slow) | 1.03 (tt) | 1.39 (fast) | uW | | extracted core, `signoff sim signoff/lpf.toml power --corner C --at code=N` on b6d7fb8, one run a corner |
+| Supply power, calibration path off | calibrated code | 0.89 (slow) | 1.03 (tt) | 1.37 (fast) | uW | | extracted core, `signoff sim signoff/lpf.toml power --corner C --at code=N` on 96d023a, one run a corner |
 | THD | 20 mVpp differential, 1 kHz, code 16 | -65.6 | -61.4 | -58.0 | dBc | at most -45 | extracted core, sign-off run (thd) |
-| Output noise, 10 Hz to 10 kHz, estimate from .noise | code 16 | 93.4 | 98.3 | 106.6 | uVrms | at most 80 (stretch) | extracted core, sign-off run (noise) |
-| Start-up, bias within 10 % | 10 us supply ramp | 32.6 | 39.9 | 44.2 | us | at most 200 | extracted core, sign-off run (startup) |
-| Start-up, bias within 0.1 % | 10 us supply ramp | 75.7 | 94.9 | 158.7 | us | at most 250 | extracted core, sign-off run (startup) |
+| Output noise, 10 Hz to 10 kHz, estimate from .noise | code 16 | 93.3 | 98.2 | 106.5 | uVrms | at most 80 (stretch) | extracted core, sign-off run (noise) |
+| Start-up, bias within 10 % | 10 us supply ramp | 32.2 | 40.2 | 44.3 | us | at most 200 | extracted core, sign-off run (startup) |
+| Start-up, bias within 0.1 % | 10 us supply ramp | 75.8 | 95.2 | 158.8 | us | at most 250 | extracted core, sign-off run (startup) |
 | t_ready, supply good to rst_n release | | 250 | | | us | | set from the slow start-up above |
 | Calibration, rst_n release to done | each corner | | 397.5 | | cycles | at most 400 | extracted core, sign-off run (calibrate) |
 | Minimum rst_n pulse for a new calibration | from the rest state | 250 | | | us | | extracted core, sign-off run (recalibrate) |
-| CMFB phase margin | three loops, each corner | 77.9 | | 88.1 | deg | at least 60 | extracted core, sign-off run (cmfb_loop) |
-| Supply current in pd | each corner | 0.26 (slow) | 0.67 (tt) | 9.47 (fast) | nA | at most 10 (own row) | extracted core, `make test` on 96d023a (pd_current) |
-| Wake from pd, bias within 0.1 % | short and long pd, each corner | 81.6 | | 187.8 | us | before ready, 250 us | extracted core, `make test` on 96d023a (pd_wake, pd_wake_long) |
+| CMFB phase margin | three loops, each corner | 77.9 | | 88.0 | deg | at least 60 | extracted core, sign-off run (cmfb_loop) |
+| Supply current in pd | each corner | 0.26 (slow) | 0.67 (tt) | 9.47 (fast) | nA | at most 10 (own row) | extracted core, sign-off run (pd_current) |
+| Wake from pd, bias within 0.1 % | short and long pd, each corner | 81.6 | | 187.8 | us | before ready, 250 us | extracted core, sign-off run (pd_wake, pd_wake_long) |
 
 The calibrate bench releases rst_n half a clock period before a rising edge, so it counts 397.5 periods to done. With a 250 us rst_n pulse from the rest state, trial 1 of the new search differs from a warm repeat by +0.003 % in charge at slow (recalibrate, limit +-0.2 %). The drawn core alone starts in 24.0, 23.5 and 23.0 us at tt, slow and fast (core_startup of `signoff run signoff/lpf_bias_core.toml` in the same `.ci/run`, extracted core). The final corner error over the trim range is the model's corner at each code times the gm scale of a part that keeps that code, for every scale that keeps a code from 0 to 31, so it contains the quantization and each corner's own offset. The logic passes its cocotb bench (28 tests), its Icarus reset test (no unknown output bit) and the OpenROAD flow at 1 MHz with a 5 % derate (no DRC violation, worst setup slack 798.8 ns and worst hold slack 0.094 ns over the slow and fast Liberty corners), all in the sign-off run.
 
 We note the following limitations:
-- Supply power at fast with the calibrated code (1.39 uW) is above 1.3 uW. The specification states that row at tt only.
+- Supply power at fast with the calibrated code (1.37 uW) is above 1.3 uW. The specification states that row at tt only.
 - The output noise estimate misses the stretch limit of 80 uVrms at every corner.
 - The held outputs draw 34 nA from vcm in pd at fast.
 - Without mismatch the calibrated corner at fast lies 1.1 % below 10 kHz, against +-1 % at tt and slow. It moved 0.34 % lower at the same code when power-down was added, for filter and replica alike.
