@@ -125,7 +125,7 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - The calibrate, recalibrate and THD benches now solve with KLU in place of Sparse. Their runs took 12 % (calibrate, tt), 20 % (recalibrate, slow) and 30 % (THD, tt) less time. The calibrate figures moved by less than 0.002 % at tt, slow and fast, recalibrate's by 0.00001 % at slow, and THD by 0.006 dB at tt (slow and fast read -58.04 and -65.62 dBc, against -58.0 and -65.6 dBc in the last sign-off run). replica_window and balance gave the same figures with KLU but no clear gain on the shared machine, so they keep Sparse. The noise bench keeps Sparse too, because KLU breaks .noise. The model bench keeps it as well: with KLU its nested DC sweeps gave a unit gm 0.06 % lower at tt (corner error 0.097 against 0.156 %), and the block run at 0 C took 107 s against 32 s.
 - replica_window and balance stepped at most 0.1 us through their 300 us supply ramp and settling. With 0.5 us replica_window stopped with 'timestep too small' at t4, 29 us into the run at tt, so both now take at most 0.25 us, which runs at tt, slow and fast. The decay moved by 0.0002 % or less, the balance error by 0.0004 % or less, and the chop step by 0.28 uV at tt (-1.55 to -1.83 uV, against a bound of 120 uV), which is the numerical floor of that figure.
 - supply_shift wrote every node of the circuit, 10 MB a run, because ngspice drops the save list at a reset. It now saves its four nodes after each reset.
-- With power-down in, the model bench became the longest run of the faults group (the damping fault runs it at every corner) and a long one of the spec group. At slow it took 13.9 min on this machine, most of it the 0 C block run, in which each DC point took about 36 Newton iterations and 5 to 15 code steps fell back to gmin stepping, each of up to 500 iterations a step since itl2 was raised. Driving the trim lines without the kit buffers gave fewer gmin steps but more iterations in all (57262 against 47055 for the 0 C pair sweep), and the core alone takes about 5 iterations a point, so the cost is spread over the whole deck. The three sweeps of each temperature now run as decks of their own, coldest first, three at a time. Each DC sweep starts from its own operating point at code 0, so the split wrote the same points bit for bit, and the bench took 10.4 min at slow.
+- With power-down in, the model bench became the longest run of the faults group (the damping fault runs it at every corner) and a long one of the spec group. At slow it took 13.9 min on this machine, most of it the 0 C block run. There the pair sweep of 1312 points took 47055 Newton iterations (36 a point) with five fallbacks to gmin stepping, and the output-conductance sweep 25257 iterations for 96 points, 13725 with the default itl2 of 50 instead of 500. Driving the trim lines without the kit buffers gave one fallback instead of five but 57262 iterations, so the buffers are not the cost. The three sweeps of each temperature now run as decks of their own, coldest first, three at a time. Each DC sweep starts from its own operating point at code 0, so the split wrote the same points bit for bit at slow, and the bench took 10.4 min there.
 
 ## Power-down
 
