@@ -15,7 +15,8 @@ vinn inn_drv 0 {vcm_level}
 
 .option method=gear reltol=1e-4
 * The step is held at 0.1 us. With the planted cal_en fault the free step and a 0.5 us cap stopped with
-* 'timestep too small' at vcm about 34 us into the run at tt.
+* 'timestep too small' at vcm about 34 us into the run at tt, and 0.25 us stopped 3.2 us into the ramp at tt
+* transistors, bcs passives and 70 C.
 .tran 1u 400u 0 0.1u uic
 .meas tran supply_current avg i(vsup) from=300u to=400u
 .meas tran power_uw param='-supply_current * vdd * 1e6'
