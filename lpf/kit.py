@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 
@@ -26,7 +27,10 @@ def model_lines(process="tt", res="typ", cap="typ"):
 
 
 def run(deck_text, folder, name="run", minutes=10):
-    """Write the deck into folder, run ngspice in batch mode there, and return the log text."""
+    """Write the deck into folder, run ngspice in batch mode there, and return the log text.
+
+    The run's own CPU time (user and system seconds) is left in NAME.cpu beside its log.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
@@ -35,10 +39,24 @@ def run(deck_text, folder, name="run", minutes=10):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=minutes * 60)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or "Error" in log and "fatal" in log.lower():
-        raise RuntimeError(f"ngspice failed on {deck}, see {folder / (name + '.log')}")
+    log_path = folder / f"{name}.log"
+    deadline = time.monotonic() + minutes * 60
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        # wait4 rather than wait, so that this run's own CPU time is known while other runs go on
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise subprocess.TimeoutExpired(process.args, minutes * 60)
+            time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / f"{name}.cpu").write_text(f"{usage.ru_utime:.3f} {usage.ru_stime:.3f}\n")
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0 or "Error" in log and "fatal" in log.lower():
+        raise RuntimeError(f"ngspice failed on {deck}, see {log_path}")
     return log

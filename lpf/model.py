@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lpf import kit, measure, post, raw
+from lpf import cost, kit, measure, post, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = tuple(range(32))
@@ -223,6 +223,7 @@ SWEEPS = {
 * stage B's pair over its range, calibration path off
 dc vdif -{sweep} {sweep} {sweep_step} vcode 0 31 1
 write sweep.raw v(code) i(voutb_p) i(voutb_n)
+rusage all >> rusage.txt
 .endc
 """,
     "out": """\
@@ -230,6 +231,7 @@ write sweep.raw v(code) i(voutb_p) i(voutb_n)
 * output conductances
 dc vodif -{drive} {drive} {drive} vcode 0 31 1
 write out.raw v(code) i(vouta_p) i(vouta_n) i(voutb_p) i(voutb_n)
+rusage all >> rusage.txt
 .endc
 """,
     "replica": """\
@@ -238,6 +240,7 @@ write out.raw v(code) i(vouta_p) i(vouta_n) i(voutb_p) i(voutb_n)
 alter venable dc=1
 dc vrdif -{step} {step} {step} vcode 0 31 1
 write replica.raw v(code) i(vrep_p) i(vrep_n)
+rusage all >> rusage.txt
 .endc
 """,
 }
@@ -262,16 +265,19 @@ alterparam drive_c1=1
 reset
 run
 write c1.raw v(v1p)
+rusage all >> rusage.txt
 alterparam drive_c1=0
 alterparam drive_c2=1
 reset
 run
 write c2.raw v(outp)
+rusage all >> rusage.txt
 alterparam drive_c2=0
 alterparam drive_ccal=1
 reset
 run
 write ccal.raw v(capp)
+rusage all >> rusage.txt
 .endc
 .end
 """
@@ -313,7 +319,8 @@ def nodes_deck(header, netlist, temp):
 def whole_deck(header, netlist, codes):
     # ngspice drops the save list at a reset, so it is given after each one.
     nodes = "v(inp) v(inn) v(outp) v(outn)"
-    runs = "".join(f"alterparam code={code}\nreset\nsave {nodes}\nrun\nwrite whole_{code}.raw {nodes}\n" for code in codes)
+    runs = "".join(f"alterparam code={code}\nreset\nsave {nodes}\nrun\nwrite whole_{code}.raw {nodes}\n"
+                   "rusage all >> rusage.txt\n" for code in codes)
     return _deck("whole circuit at the model's codes", header, netlist, WHOLE.format(root=ROOT, runs=runs))
 
 
@@ -403,7 +410,7 @@ def model_deck(osdi, cases):
         lines.append(f"n{name} inp inn o{name}p o{name}n m{name}")
         lines.append(f".model m{name} lpf_biquad gm={blocks.gm[code]:.9e} vl={blocks.vl[code]:.9e} "
                      f"c1={blocks.c1:.9e} c2={blocks.c2:.9e} g1={blocks.g1[code]:.9e} g2={blocks.g2[code]:.9e}")
-    lines += [".ac dec 200 10 100k", ".control", f"pre_osdi {osdi}", "run", "write model.raw", ".endc", ".end"]
+    lines += [".ac dec 200 10 100k", ".control", f"pre_osdi {osdi}", "run", "write model.raw", "rusage all >> rusage.txt", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -514,6 +521,7 @@ def run(header, netlist, folder, corner_temp):
         "ccal_pf": here.c_cal * 1e12,
         "g1_ns": here.g1[code] * 1e9,
         "g2_ns": here.g2[code] * 1e9,
+        "newton_iterations": cost.run_cost(folder)["iterations"],
     }
     return figures
 
@@ -522,7 +530,7 @@ def main():
     try:
         header, netlist, folder, temp = _environment()
         figures = run(header, netlist, folder, temp)
-    except (ModelError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
+    except (ModelError, RuntimeError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, raw
+from . import cost, measure, raw
 
 CLOCK_PERIOD = 1e-6
 READY = 250 * CLOCK_PERIOD  # the logic raises ready this long after pd falls
@@ -55,8 +55,10 @@ def calibrate(folder):
     response = measure.corner_from_ac(*differential_ac(ac, "v(outp)", "v(outn)"))
     if response.dc_gain <= 0:
         raise measure.MeasureError(f"the AC output is inverted (gain {response.dc_gain:.3g})")
+    transient = cost.read_usage(folder / "rusage.txt")[0]
     return {"f3db_hz": response.f3db_hz, "dc_gain": response.dc_gain, "code": code,
-            "cycles": (finished - released) / CLOCK_PERIOD} | _trial_errors(plot, released, half)
+            "cycles": (finished - released) / CLOCK_PERIOD} | _trial_errors(plot, released, half) | {
+            "time_points": int(transient["time_points"]), "newton_iterations": int(transient["iterations"])}
 
 
 def _held_code(point, half):
@@ -405,7 +407,7 @@ def main(argv=None):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = BENCHES[argv[0]](folder)
-    except (raw.RawError, measure.MeasureError, KeyError) as error:
+    except (raw.RawError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"post {argv[0]} failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -17,5 +17,6 @@ vinn inn_drv 0 dc {vcm_level} ac -0.5
 save v(inp) v(inn) v(outp) v(outn)
 run
 write ac.raw
+rusage all >> rusage.txt
 .endc
 .end

@@ -99,5 +99,6 @@ xc2n outn VSS cap_cmim w=81u l=81u
 save v(capp) v(capn) v(rst) v(ch) v(smp)
 run
 write balance.raw v(capp) v(capn) v(rst) v(ch) v(smp)
+rusage all >> rusage.txt
 .endc
 .end

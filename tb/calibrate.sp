@@ -116,6 +116,7 @@ let half = v(vdd)[last] / 2
 let found = 16 * (v(trim4)[last] gt half) + 8 * (v(trim3)[last] gt half) + 4 * (v(trim2)[last] gt half) + 2 * (v(trim1)[last] gt half) + (v(trim0)[last] gt half)
 alterparam code=$&found
 alterparam ac_hold=1
+rusage all >> rusage.txt
 reset
 
 * ngspice's default reltol, because with 1e-4 the operating point does not converge at slow
@@ -128,5 +129,6 @@ op
 write calibrate_op.raw v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(cal_en)
 ac dec 100 10 100k
 write calibrate_ac.raw v(inp) v(inn) v(outp) v(outn)
+rusage all >> rusage.txt
 .endc
 .end

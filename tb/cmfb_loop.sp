@@ -20,28 +20,34 @@ run
 write stage_a_v.raw v(x_stage_a) v(y_stage_a)
 alterparam inject_stage_a_v=0
 alterparam inject_stage_a_i=1
+rusage all >> rusage.txt
 reset
 run
 write stage_a_i.raw i(vprobe_stage_a)
 alterparam inject_stage_a_i=0
 alterparam inject_stage_b_v=1
+rusage all >> rusage.txt
 reset
 run
 write stage_b_v.raw v(x_stage_b) v(y_stage_b)
 alterparam inject_stage_b_v=0
 alterparam inject_stage_b_i=1
+rusage all >> rusage.txt
 reset
 run
 write stage_b_i.raw i(vprobe_stage_b)
 alterparam inject_stage_b_i=0
 alterparam inject_replica_v=1
+rusage all >> rusage.txt
 reset
 run
 write replica_v.raw v(x_replica) v(y_replica)
 alterparam inject_replica_v=0
 alterparam inject_replica_i=1
+rusage all >> rusage.txt
 reset
 run
 write replica_i.raw i(vprobe_replica)
+rusage all >> rusage.txt
 .endc
 .end

@@ -42,6 +42,7 @@ let iref_na = i(viref)*1e9
 echo "m1_vds_ut = $&m1_vds_ut"
 echo "vr_ut_ln4 = $&vr_ut_ln4"
 echo "iref_na = $&iref_na"
+rusage all >> rusage.txt
 .endc
 
 .end

@@ -52,5 +52,6 @@ else
   echo "settle_us = $&settle_us"
   echo "iref_na = $&iref_na"
 end
+rusage all >> rusage.txt
 .endc
 .end

@@ -25,5 +25,6 @@ write corner_ac.raw
 * converge at slow.
 tran 0.2u 420u
 write corner_step.raw
+rusage all >> rusage.txt
 .endc
 .end

@@ -73,24 +73,28 @@ let gm_in = real(i(vouta_p) - i(vouta_n))
 set gm_in = "$&gm_in"
 alterparam drive_in=0
 alterparam drive_fb=1
+rusage all >> rusage.txt
 reset
 run
 let gm_fb = real(i(vouta_n) - i(vouta_p))
 set gm_fb = "$&gm_fb"
 alterparam drive_fb=0
 alterparam drive_q=1
+rusage all >> rusage.txt
 reset
 run
 let gm_q = real(i(vouta_n) - i(vouta_p))
 set gm_q = "$&gm_q"
 alterparam drive_q=0
 alterparam drive_int=1
+rusage all >> rusage.txt
 reset
 run
 let gm_int = real(i(voutb_p) - i(voutb_n))
 set gm_int = "$&gm_int"
 alterparam drive_int=0
 alterparam drive_rep=1
+rusage all >> rusage.txt
 reset
 run
 let gm_rep = real(i(vrep_n) - i(vrep_p))
@@ -115,5 +119,6 @@ echo "stage_a_fb_pct = $&fb_pct"
 echo "stage_a_q_pct = $&q_pct"
 echo "stage_a_pct = $&stage_a_pct"
 echo "stage_b_pct = $&int_pct"
+rusage all >> rusage.txt
 .endc
 .end

@@ -389,5 +389,6 @@ let r_cmr_xmo2 = abs(@n.xcmr.xmo2.nsg13_lv_nmos[ids]) / abs(@n.xzcmr_xmo2_0.nsg1
 let r_cmr_xmo3 = abs(@n.xcmr.xmo3.nsg13_lv_nmos[ids]) / abs(@n.xzcmr_xmo3_0.nsg13_lv_nmos[ids])
 write fold_rule.raw r_a_xmb1 r_a_xmb2 r_a_xmb3 r_a_xmb6 r_a_xmn5 r_a_xms1 r_a_xms2 r_a_xmc1 r_a_xmc2 r_a_xmk1 r_a_xmk2 r_a_xbm2 r_a_xbm4 r_a_xbm6 r_a_xbm8 r_b_xmb1 r_b_xmb2 r_b_xmb3 r_b_xmb6 r_b_xmn5 r_b_xms1 r_b_xms2 r_b_xmc1 r_b_xmc2 r_b_xmk1 r_b_xmk2 r_b_xbm2 r_b_xbm4 r_b_xbm6 r_b_xbm8 r_cma_xmb2 r_cma_xmb4 r_cma_xmo1 r_cma_xmo2 r_cma_xmo3 r_cmb_xmb2 r_cmb_xmb4 r_cmb_xmo1 r_cmb_xmo2 r_cmb_xmo3 r_rep_xmb1 r_rep_xmb2 r_rep_xmb3 r_rep_xmb6 r_rep_xmn5 r_rep_xms1 r_rep_xms2 r_rep_xmc1 r_rep_xmc2 r_rep_xmk1 r_rep_xmk2 r_rep_xbm2 r_rep_xbm4 r_rep_xbm6 r_rep_xbm8 r_cmr_xmb2 r_cmr_xmb4 r_cmr_xmo1 r_cmr_xmo2 r_cmr_xmo3
 * END OF RATIOS
+rusage all >> rusage.txt
 .endc
 .end

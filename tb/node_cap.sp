@@ -23,9 +23,11 @@ let probe = v(outp)
 write c2.raw probe
 alterparam drive_c2=0
 alterparam drive_ccal=1
+rusage all >> rusage.txt
 reset
 run
 let probe = v(capp)
 write ccal.raw probe
+rusage all >> rusage.txt
 .endc
 .end

@@ -22,5 +22,6 @@ run
 setplot noise2
 let noise_uvrms = onoise_total * 1e6
 print noise_uvrms
+rusage all >> rusage.txt
 .endc
 .end

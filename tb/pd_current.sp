@@ -74,5 +74,6 @@ else
   echo "vcm_current_na = $&vcm_current_na"
   echo "logic_current_na = $&logic_current_na"
 end
+rusage all >> rusage.txt
 .endc
 .end

@@ -68,5 +68,6 @@ save v(pd) v(inp) v(inn) v(outp) v(outn) @n.xdut.xdist.xpcin.nsg13_lv_pmos[ids]
 run
 let tail = abs(@n.xdut.xdist.xpcin.nsg13_lv_pmos[ids])
 write pd_wake.raw v(pd) v(inp) v(inn) v(outp) v(outn) tail
+rusage all >> rusage.txt
 .endc
 .end

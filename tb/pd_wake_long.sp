@@ -62,5 +62,6 @@ save v(pd) v(xdut.xcore.w) @n.xdut.xdist.xpcin.nsg13_lv_pmos[ids]
 run
 let tail = abs(@n.xdut.xdist.xpcin.nsg13_lv_pmos[ids])
 write pd_wake_long.raw v(pd) v(xdut.xcore.w) tail
+rusage all >> rusage.txt
 .endc
 .end

@@ -18,6 +18,14 @@ vinn inn_drv 0 {vcm_level}
 * 'timestep too small' at vcm about 34 us into the run at tt, and 0.25 us stopped 3.2 us into the ramp at tt
 * transistors, bcs passives and 70 C.
 .tran 1u 400u 0 0.1u uic
-.meas tran supply_current avg i(vsup) from=300u to=400u
-.meas tran power_uw param='-supply_current * vdd * 1e6'
+.control
+* The mean is taken in the control block, because a .meas line beside it makes batch mode run the transient twice.
+save i(vsup) v(VDD)
+run
+meas tran supply_current avg i(vsup) from=300u to=400u
+meas tran supply_level avg v(VDD) from=300u to=400u
+let power_uw = -supply_current * supply_level * 1e6
+echo "power_uw = $&power_uw"
+rusage all >> rusage.txt
+.endc
 .end

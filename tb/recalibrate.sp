@@ -102,5 +102,6 @@ xloadn outn VSS cap_cmim w=11.5u l=11.5u
 save v(rst_n) v(done) v(cal_en) v(cal_rst) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.capp) v(xdut.capn)
 run
 write recalibrate.raw v(rst_n) v(done) v(cal_en) v(cal_rst) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.capp) v(xdut.capn)
+rusage all >> rusage.txt
 .endc
 .end

@@ -90,9 +90,11 @@ save v(capp) v(capn) v(rst) v(ch) v(smp)
 run
 write decay.raw v(capp) v(capn) v(rst) v(ch) v(smp)
 alterparam chop_on=1
+rusage all >> rusage.txt
 reset
 save v(capp) v(capn) v(rst) v(ch) v(smp)
 run
 write chop.raw v(capp) v(capn) v(rst) v(ch) v(smp)
+rusage all >> rusage.txt
 .endc
 .end

@@ -57,5 +57,6 @@ let iref = abs(@n.xdut.xdist.xnc0.nsg13_lv_nmos[ids])
 let tail = abs(@n.xdut.xdist.xpcin.nsg13_lv_pmos[ids])
 let replica = abs(@n.xdut.xdist.xpsr.nsg13_lv_pmos[ids])
 write startup.raw iref tail replica
+rusage all >> rusage.txt
 .endc
 .end

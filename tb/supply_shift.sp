@@ -21,14 +21,17 @@ save v(inp) v(inn) v(outp) v(outn)
 run
 write ac_low.raw v(inp) v(inn) v(outp) v(outn)
 alterparam supply_scale=1.0
+rusage all >> rusage.txt
 reset
 save v(inp) v(inn) v(outp) v(outn)
 run
 write ac_mid.raw v(inp) v(inn) v(outp) v(outn)
 alterparam supply_scale=1.1
+rusage all >> rusage.txt
 reset
 save v(inp) v(inn) v(outp) v(outn)
 run
 write ac_high.raw v(inp) v(inn) v(outp) v(outn)
+rusage all >> rusage.txt
 .endc
 .end

@@ -19,5 +19,6 @@ vinn inn_drv 0 sin({vcm_level} -5m 1k)
 save v(outp) v(outn)
 run
 write thd.raw
+rusage all >> rusage.txt
 .endc
 .end

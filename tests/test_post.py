@@ -1,8 +1,11 @@
 """Edge finding of the post scripts, on short synthetic logic lines."""
 
+import shutil
+
 import numpy as np
 import pytest
 
+from conftest import CASES
 from lpf import measure, post, raw
 
 TIME = np.arange(8) * 1e-6
@@ -137,6 +140,7 @@ def _calibration_files(folder, corner=10046.0, held=14, cal_en=0.0, end=656e-6, 
               np.column_stack([frequency, 0.35 + 0.5 + 0j * frequency, 0.35 - 0.5 + 0j * frequency,
                                0.35 + response / 2, 0.35 - response / 2]))
     (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    shutil.copy(CASES / "rusage_two_blocks.txt", folder / "rusage.txt")
 
 
 def test_calibration_reads_the_ac_corner_at_the_found_code(tmp_path, monkeypatch):
@@ -147,6 +151,7 @@ def test_calibration_reads_the_ac_corner_at_the_found_code(tmp_path, monkeypatch
     assert figures["code"] == 14
     assert figures["cycles"] == pytest.approx(397.5, abs=0.05)
     assert figures["charge_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["time_points"] == 50992 and figures["newton_iterations"] == 101985
 
 
 @pytest.mark.parametrize("change", [{"held": 15}, {"cal_en": 1.2}, {"cal_en": 0.6}, {"end": 650e-6}, {"gain": -1.0}])
