@@ -1,6 +1,7 @@
 """Solver cost of a sign-off run: each bench's CPU time, time points and Newton iterations, and each group's share."""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ GROUPS = (
     ("model", ("model",), 25),
     ("power-down", ("pd_current", "pd_wake", "pd_wake_long"), 12),
 )
-OTHER = ("every other bench and fault, pytest and the build", 38)
+OTHER = ("every other bench and fault, pytest and signoff itself", 38)
 BUDGET_MINUTES = 120
 
 FIELDS = {
@@ -45,37 +46,60 @@ def read_usage(path):
 
 
 def run_cost(folder):
-    """CPU seconds and counts of one run folder, from its rusage files and the .cpu files of decks run by hand.
-
-    A deck that signoff runs is timed by ngspice's own analysis time, which leaves out reading the netlist.
-    A deck run through lpf.kit carries its whole process time in NAME.cpu, which then stands instead.
-    """
-    cost = {"cpu_s": 0.0, "iterations": 0, "time_points": 0, "rejected": 0, "counted": False}
-    analysis = 0.0
+    """Solver counts of one run folder, summed over the rusage files of every deck it ran."""
+    cost = {"iterations": 0, "time_points": 0, "rejected": 0, "counted": False}
     for usage in sorted(Path(folder).rglob("rusage.txt")):
         for block in read_usage(usage):
-            analysis += block["analysis_s"]
             for key in ("iterations", "time_points", "rejected"):
                 cost[key] += int(block[key])
         cost["counted"] = True
-    timed = sorted(Path(folder).rglob("*.cpu"))
-    if timed:
-        cost["cpu_s"] = sum(sum(float(part) for part in path.read_text().split()) for path in timed)
-    else:
-        cost["cpu_s"] = analysis
     return cost
 
 
-def bench_runs(root):
-    """{bench: [(label, cost)]} over every spec folder under root, the main run's and each fault's."""
+def _run_of(folder, root):
+    """The run folder (.../spec/BENCH/RUN) that holds folder, relative to root, or None."""
+    try:
+        parts = Path(folder).resolve().relative_to(Path(root).resolve()).parts
+    except ValueError:
+        return None
+    for index in range(len(parts) - 2):
+        if parts[index] == "spec":
+            return Path(*parts[:index + 3])
+    return None
+
+
+def watched_cpu(watch, root):
+    """{run folder relative to root: CPU seconds} from lpf.cpu_watch's record of every ngspice process."""
+    cpu = {}
+    for process in json.loads(Path(watch).read_text()):
+        run = _run_of(process["folder"], root)
+        if run is not None:
+            cpu[run] = cpu.get(run, 0.0) + process["cpu_s"]
+    return cpu
+
+
+def bench_runs(root, watch=None):
+    """{bench: [(label, cost)]} over every spec folder under root, the main run's and each fault's.
+
+    A run's CPU seconds come from the watch record where one is given, and otherwise from the .cpu files
+    that lpf.kit leaves beside the decks it runs; a run with neither has none.
+    """
+    cpu = watched_cpu(watch, root) if watch else {}
     benches = {}
     for spec in sorted(Path(root).rglob("spec")):
         if not spec.is_dir():
             continue
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
             for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-                label = str(run.relative_to(root))
-                benches.setdefault(bench.name, []).append((label, run_cost(run)))
+                label = run.relative_to(root)
+                cost = run_cost(run)
+                if watch:
+                    cost["cpu_s"] = cpu.get(label, 0.0)
+                else:
+                    timed = sorted(run.rglob("*.cpu"))
+                    cost["cpu_s"] = (sum(sum(float(part) for part in path.read_text().split()) for path in timed)
+                                     if timed else None)
+                benches.setdefault(bench.name, []).append((str(label), cost))
     return benches
 
 
@@ -86,55 +110,66 @@ def group_of(bench):
     return OTHER[0]
 
 
-def report(root, total_cpu_s=None):
-    benches = bench_runs(root)
-    lines = [f"Solver cost of the runs under {root}",
+def _seconds(value):
+    return "" if value is None else f"{value:.0f}"
+
+
+def report(root, watch=None, total_cpu_s=None):
+    benches = bench_runs(root, watch)
+    source = "CPU seconds of every ngspice process, sampled by lpf.cpu_watch" if watch else \
+        "CPU seconds only where lpf.kit timed its own decks"
+    lines = [f"Solver cost of the runs under {root} ({source})",
              f"{'bench':<16}{'runs':>6}{'CPU s':>10}{'longest s':>11}{'time points':>13}{'iterations':>12}"]
     groups = {name: 0.0 for name, _, _ in GROUPS}
     groups[OTHER[0]] = 0.0
     uncounted = []
-    for bench, runs in sorted(benches.items(), key=lambda item: -sum(cost["cpu_s"] for _, cost in item[1])):
-        cpu = sum(cost["cpu_s"] for _, cost in runs)
-        longest = max(cost["cpu_s"] for _, cost in runs)
+
+    def spent(runs):
+        return sum(cost["cpu_s"] or 0.0 for _, cost in runs)
+
+    for bench, runs in sorted(benches.items(), key=lambda item: (-spent(item[1]), -sum(c["iterations"] for _, c in item[1]))):
+        timed = [cost["cpu_s"] for _, cost in runs if cost["cpu_s"] is not None]
+        cpu = sum(timed) if timed else None
+        longest = max(timed) if timed else None
         points = sum(cost["time_points"] for _, cost in runs)
         iterations = sum(cost["iterations"] for _, cost in runs)
         uncounted += [label for label, cost in runs if not cost["counted"]]
-        groups[group_of(bench)] += cpu
-        lines.append(f"{bench:<16}{len(runs):>6}{cpu:>10.0f}{longest:>11.0f}{points:>13}{iterations:>12}")
+        groups[group_of(bench)] += cpu or 0.0
+        lines.append(f"{bench:<16}{len(runs):>6}{_seconds(cpu):>10}{_seconds(longest):>11}{points:>13}{iterations:>12}")
     if uncounted:
-        lines.append(f"Runs without solver counts ({len(uncounted)}), so not in the sums: " + ", ".join(uncounted))
+        lines.append(f"Runs that left no ngspice counts ({len(uncounted)}): " + ", ".join(uncounted))
+    if not watch:
+        return "\n".join(lines)
 
-    lines.append("")
-    lines.append(f"{'group':<52}{'CPU min':>9}{'allocation':>12}")
+    lines += ["", f"{'group':<52}{'CPU min':>9}{'allocation':>12}"]
     for name, _, allocation in GROUPS:
         lines.append(f"{name:<52}{groups[name] / 60:>9.1f}{allocation:>12}")
-    if total_cpu_s is not None:
+    if total_cpu_s is None:
+        lines.append(f"{'other ngspice runs':<52}{groups[OTHER[0]] / 60:>9.1f}{OTHER[1]:>12}")
+    else:
+        # the rest of make test: its other benches, the faults' and logic runs, pytest and signoff itself
         other = total_cpu_s - sum(groups[name] for name, _, _ in GROUPS)
         lines.append(f"{OTHER[0]:<52}{other / 60:>9.1f}{OTHER[1]:>12}")
         verdict = "within" if total_cpu_s / 60 <= BUDGET_MINUTES else "over"
         lines.append(f"{'make test':<52}{total_cpu_s / 60:>9.1f}{BUDGET_MINUTES:>12}  ({verdict} the budget)")
-    else:
-        lines.append(f"{'other benches (ngspice only)':<52}{groups[OTHER[0]] / 60:>9.1f}{OTHER[1]:>12}")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("root", nargs="+", help="signoff output folders, such as build/signoff/lpf")
+    parser.add_argument("root", help="a signoff output folder, such as build/signoff/lpf")
+    parser.add_argument("--watch", help="the record of lpf.cpu_watch taken over the same runs")
     parser.add_argument("--make-test-cpu", type=float, help="CPU seconds of the whole make test")
     args = parser.parse_args(argv)
-    status = 0
-    for root in args.root:
-        if not Path(root).is_dir():
-            print(f"cost: no folder {root}", file=sys.stderr)
-            status = 1
-            continue
-        try:
-            print(report(root, args.make_test_cpu if root == args.root[0] else None))
-        except ValueError as error:
-            print(f"cost: {error}", file=sys.stderr)
-            status = 1
-    return status
+    if not Path(args.root).is_dir():
+        print(f"cost: no folder {args.root}", file=sys.stderr)
+        return 1
+    try:
+        print(report(args.root, args.watch, args.make_test_cpu))
+    except (ValueError, OSError, KeyError) as error:
+        print(f"cost: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
