@@ -14,7 +14,8 @@ vinp inp_drv 0 sin({vcm_level} 5m 1k)
 vinn inn_drv 0 sin({vcm_level} -5m 1k)
 
 .option method=gear reltol=1e-5 klu
-.tran 1u 6m 0 1u uic
+* the post reads the last four periods, after 1 ms of settling
+.tran 1u 5m 0 1u uic
 .control
 save v(outp) v(outn)
 run
