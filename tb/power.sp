@@ -2,6 +2,7 @@
 .include ../netlist/lpf_biquad.sp
 .include ../netlist/lpf.sp
 .include idle.inc
+.param reference_start=0
 
 .param vdd=1.2
 .param supply_scale=1
@@ -9,9 +10,12 @@
 .param ref_level=0.2364
 
 * The supply ramps as at power-up, so no operating point is solved. It starts at 10 mV, as calibrate's does.
+* The references, logic levels and inputs rise with the supply, as on the chip. Held at their levels from
+* t = 0 against a supply of a few millivolts, vcm's RC edge cut the first steps to about a nanosecond, and at
+* tt transistors, wcs passives and 0 C the run once stopped with 'timestep too small' at vcm 3.8 us into the ramp.
 vsup VDD 0 pwl(0 10m 10u {vdd})
-vinp inp_drv 0 {vcm_level}
-vinn inn_drv 0 {vcm_level}
+vinp inp_drv 0 pwl(0 0 10u {vcm_level})
+vinn inn_drv 0 pwl(0 0 10u {vcm_level})
 
 .option method=gear reltol=1e-4
 * The step is held at 0.1 us. With the planted cal_en fault the free step and a 0.5 us cap stopped with

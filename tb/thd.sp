@@ -2,6 +2,7 @@
 .include ../netlist/lpf_biquad.sp
 .include ../netlist/lpf.sp
 .include idle.inc
+.param reference_start=0
 
 .param vdd=1.2
 .param supply_scale=1
@@ -10,8 +11,10 @@
 
 * The supply ramps from zero with uic, because the operating point failed at slow.
 vsup VDD 0 pwl(0 0 10u {vdd})
-vinp inp_drv 0 sin({vcm_level} 5m 1k)
-vinn inn_drv 0 sin({vcm_level} -5m 1k)
+* The references and the input's common mode rise with the supply, as on the chip.
+vin_cm in_cm 0 pwl(0 0 10u {vcm_level})
+vinp inp_drv in_cm sin(0 5m 1k)
+vinn inn_drv in_cm sin(0 -5m 1k)
 
 .option method=gear reltol=1e-5 klu
 * the post reads the last four periods, after 1 ms of settling
