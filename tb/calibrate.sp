@@ -12,6 +12,9 @@
 * set for the AC run by the control block
 .param ac_hold=0
 .param code=0
+* largest time step, below the co-simulation's output delay
+.param step_cap=0.4u
+.param cosim_delay={step_cap + 10n}
 
 * SUPPLY
 * The DC value serves the AC run's operating point only. The ramp starts at 10 mV, because from exactly
@@ -41,19 +44,34 @@ rinp inp_drv inp 10k
 rinn inn_drv inn 10k
 
 * CLOCK AND RESET
-* The clock starts 20 cycles before rst_n is released, because lpf_cal sits in its asynchronous reset
-* until then and edges there only cost time steps.
-vclk clk 0 pulse(0 {vdd} {t_ready - 19.5u} 5n 5n 495n 1u)
+* The 1 MHz clock is made inside the co-simulation, because lpf has no clock pin and every edge of an
+* analog clock is a breakpoint that the solver steps around.
 vrstn rst_n 0 pwl(0 0 {t_ready} 0 {t_ready + 5n} {vdd})
 
 * CALIBRATION LOGIC
 * The AC run goes without the co-simulation, which cannot be started twice in one ngspice run.
 .if (ac_hold == 0)
 vpdreq pd_req 0 0
-aclkin [rst_n clk comp pd_req] [d_rst_n d_clk d_comp d_pd_req] logic_in
+alogicin [rst_n comp pd_req] [d_rst_n d_comp d_pd_req] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
-alogic [d_rst_n d_clk d_comp d_pd_req] [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done d_pd d_ready] lpf_cal_model
-.model lpf_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/lpf_cal_cosim.vvp"]
+* d_cosim passes an output change on directly only if it came within its delay before the end of the
+* solver's step. Otherwise it cuts the step back, and a step that the solver then shortens or rejects
+* sends the logic back in time, so the delay is longer than the largest step.
+* The logic's clock rises 95.5 ns into each microsecond, and its lines start to switch one delay later,
+* 5.5 ns after the half microsecond, where the analog clock's edges had them. The delay must stay below
+* half a period, so that the lines still follow the first clock edge after the release of rst_n half a
+* period after it. The logic samples comp 0.59 us after comp_clk rises on the lines, and before it falls.
+alogic [d_rst_n d_comp d_pd_req] [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done d_pd d_ready d_mark]
++ lpf_cal_model
+.model lpf_cal_model d_cosim simulation="ivlng" delay={cosim_delay}
++ sim_args=["$ROOT/build/lpf_cal_cosim.vvp" "+clock_phase_ns=95.5"]
+* The mark toggles whenever the lines change and reaches its own bridge 50 ps after them, so the solver's
+* first step into a switching of the lines is at most 50 ps. Without it the step there came from the long
+* step before, and the run stopped with 'timestep too small' as trim3 rose at tt.
+amarkdelay d_mark d_mark_late mark_delay
+.model mark_delay d_buffer rise_delay=50p fall_delay=50p
+amark [d_mark_late] [mark] logic_out
+rmark mark 0 1meg
 alogicout [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done d_pd d_ready]
 + [l_t4 l_t3 l_t2 l_t1 l_t0 l_en l_rs l_ch l_cc l_sm done l_pd ready] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
@@ -101,9 +119,9 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4 klu
-* The step is held at 0.5 us, because with steps up to 1 us one mismatch sample at slow stopped with
-* 'timestep too small' inside trial 3.
-.tran 1u {t_stop} 0 0.5u uic
+* The step is held below the co-simulation's delay. With steps up to 1 us one mismatch sample at slow had
+* also stopped with 'timestep too small' inside trial 3.
+.tran 1u {t_stop} 0 {step_cap} uic
 .control
 save v(vdd) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
 run

@@ -13,6 +13,9 @@
 * the warm repeat's pulse starts 10 us after done, which comes 2 synchroniser and 398 search cycles after release
 .param t_again={t_wake + t_pulse + 410u}
 .param t_stop={t_again + t_pulse + 80u}
+* largest time step, below the co-simulation's output delay
+.param step_cap=0.4u
+.param cosim_delay={step_cap + 10n}
 
 * SUPPLY
 * The rest state is the operating point with the replica off. It converges at slow only with
@@ -40,19 +43,24 @@ rinn inn_drv inn 10k
 * CLOCK AND RESET
 * The logic sits in reset from power-up, so the part sees an rst_n pulse from t_wake to
 * t_wake + t_pulse, and a second one from t_again.
-* The clock runs from 20 cycles before each release up to the next pulse, because lpf_cal sits in its
-* asynchronous reset while rst_n is low and edges there only cost time steps.
-vclk clk clk_again pulse(0 {vdd} {t_wake + t_pulse - 19.5u} 5n 5n 495n 1u {floor((t_again - t_wake - t_pulse) / 1u + 20.5)})
-vclk_again clk_again 0 pulse(0 {vdd} {t_again + t_pulse - 19.5u} 5n 5n 495n 1u)
+* The 1 MHz clock is made inside the co-simulation, as in the calibrate bench. The logic's reset reaches
+* its lines one co-simulation delay after rst_n falls, so rst_n falls that much ahead of t_again.
 vrstn rst_n 0 pwl(0 0 {t_wake + t_pulse} 0 {t_wake + t_pulse + 5n} {vdd}
-+ {t_again} {vdd} {t_again + 5n} 0 {t_again + t_pulse} 0 {t_again + t_pulse + 5n} {vdd})
++ {t_again - cosim_delay} {vdd} {t_again - cosim_delay + 5n} 0 {t_again + t_pulse} 0 {t_again + t_pulse + 5n} {vdd})
 
 * CALIBRATION LOGIC
 vpdreq pd_req 0 0
-aclkin [rst_n clk comp pd_req] [d_rst_n d_clk d_comp d_pd_req] logic_in
+alogicin [rst_n comp pd_req] [d_rst_n d_comp d_pd_req] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
-alogic [d_rst_n d_clk d_comp d_pd_req] [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done d_pd d_ready] lpf_cal_model
-.model lpf_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/lpf_cal_cosim.vvp"]
+* The delay, the clock's phase and the mark are those of the calibrate bench, for the same reasons.
+alogic [d_rst_n d_comp d_pd_req] [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done d_pd d_ready d_mark]
++ lpf_cal_model
+.model lpf_cal_model d_cosim simulation="ivlng" delay={cosim_delay}
++ sim_args=["$ROOT/build/lpf_cal_cosim.vvp" "+clock_phase_ns=95.5"]
+amarkdelay d_mark d_mark_late mark_delay
+.model mark_delay d_buffer rise_delay=50p fall_delay=50p
+amark [d_mark_late] [mark] logic_out
+rmark mark 0 1meg
 alogicout [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done d_pd d_ready]
 + [l_t4 l_t3 l_t2 l_t1 l_t0 l_en l_rs l_ch l_cc l_sm done l_pd ready] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
@@ -95,9 +103,9 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear klu
-* The step is held at 0.5 us as in calibrate, because with a free step the run stopped with 'timestep too
-* small' inside the first search at slow.
-.tran 1u {t_stop} 0 0.5u
+* The step is held below the co-simulation's delay. With a free step the run had also stopped with
+* 'timestep too small' inside the first search at slow.
+.tran 1u {t_stop} 0 {step_cap}
 .control
 save v(rst_n) v(done) v(cal_en) v(cal_rst) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.capp) v(xdut.capn)
 run
