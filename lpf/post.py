@@ -13,6 +13,8 @@ CLOCK_PERIOD = 1e-6
 READY = 250 * CLOCK_PERIOD  # the logic raises ready this long after pd falls
 STEP_MIN = 1e-3  # smallest differential input step that a step post accepts
 LOOPS = ("stage_a", "stage_b", "replica")
+# d_cosim's and the Icarus shim's messages for a logic run out of step with the analog solver
+OUT_OF_STEP = ("time reversal", "impossible delay", "event is in the past", "output in the past", "behind vtime")
 
 
 def _supply():
@@ -39,6 +41,7 @@ def calibrate(folder):
     The deck reads the code off the trim lines as the transient ends and holds the lines at it for
     the AC run. The held code must equal the one on the trim lines 5 cycles after done.
     """
+    _logic_in_step(folder)
     plot = raw.read_one(folder / "calibrate.raw", "Transient")
     time, half = plot.scale, _supply() / 2
     released = _rising(time, plot["v(rst_n)"], half)
@@ -114,6 +117,7 @@ def recalibrate(folder):
     code from the same precharge, so the switching steps at both edges are common to them.
     """
     _no_transient_fallback(folder, "the rest state's operating point")
+    _logic_in_step(folder)
     plot = raw.read_one(folder / "recalibrate.raw", "Transient")
     time, half = plot.scale, _supply() / 2
     held = plot["v(xdut.capp)"] - plot["v(xdut.capn)"]
@@ -151,6 +155,17 @@ def _no_transient_fallback(folder, what):
         raise measure.MeasureError(f"no simulator log to show how {what} was solved: {error.strerror}") from None
     if "Transient op started" in log:
         raise measure.MeasureError(f"{what} came from ngspice's transient fallback")
+
+
+def _logic_in_step(folder):
+    """The logic must never have been sent back in time nor handed an event from its past."""
+    try:
+        log = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise measure.MeasureError(f"no simulator log to show how the co-simulation ran: {error.strerror}") from None
+    for line in log.splitlines():
+        if any(message in line.lower() for message in OUT_OF_STEP):
+            raise measure.MeasureError(f"the co-simulation ran out of step with the solver: {line.strip()}")
 
 
 def _falling(time, values, level, after=0.0):

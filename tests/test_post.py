@@ -170,6 +170,43 @@ def test_calibration_from_a_transient_fallback_fails(tmp_path, monkeypatch):
         post.calibrate(tmp_path)
 
 
+def _out_of_step_messages():
+    """Each message of d_cosim or the Icarus shim in the test log, with the lines that follow it."""
+    return (CASES / "cosim_out_of_step.log").read_text().strip().split("\n\n")
+
+
+def test_the_test_log_holds_every_out_of_step_message_once():
+    messages = _out_of_step_messages()
+    assert sorted(kind for kind in post.OUT_OF_STEP for block in messages if kind in block.lower()) == sorted(post.OUT_OF_STEP)
+    assert len(messages) == len(post.OUT_OF_STEP)
+
+
+@pytest.mark.parametrize("message", _out_of_step_messages())
+def test_calibration_fails_when_the_logic_ran_out_of_step(tmp_path, monkeypatch, message):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _calibration_files(tmp_path)
+    (tmp_path / "run.log").write_text(f"Using KLU as Direct Linear Solver\n{message}\nNo. of Data Rows : 5543\n")
+    with pytest.raises(measure.MeasureError, match="out of step"):
+        post.calibrate(tmp_path)
+
+
+@pytest.mark.parametrize("message", _out_of_step_messages())
+def test_recalibration_fails_when_the_logic_ran_out_of_step(tmp_path, monkeypatch, message):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _recalibration_file(tmp_path, cold_mv=240.0, warm_mv=240.0)
+    (tmp_path / "run.log").write_text(f"Note: Starting dynamic gmin stepping\n{message}\n")
+    with pytest.raises(measure.MeasureError, match="out of step"):
+        post.recalibrate(tmp_path)
+
+
+def test_calibration_without_a_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    _calibration_files(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(measure.MeasureError, match="no simulator log"):
+        post.calibrate(tmp_path)
+
+
 # POWER-DOWN
 
 def _butterworth_step(time, start, corner, step=2e-3):

@@ -5,3 +5,5 @@ These inputs are written by the project for its own tests. The JSON files define
 The flow_* files stand for the reports that flow/run.py reads: flow_route.json and flow_slack.log are whole and valid, and the others are cut, garbled, in the wrong format, or time no path.
 
 rusage_two_blocks.txt is what ngspice's `rusage all >> rusage.txt` wrote for a small RC deck after a transient and again after a reset and an AC run, so it holds two blocks of solver counts.
+
+cosim_out_of_step.log holds, one paragraph each, the messages that ngspice's d_cosim and its Icarus shim print when the logic has run out of step with the analog solver. The output-delay message was copied from a calibrate run with d_cosim's default delay, and the others are written after the formats in the two sources.
