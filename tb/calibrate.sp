@@ -12,9 +12,8 @@
 * set for the AC run by the control block
 .param ac_hold=0
 .param code=0
-* largest time step, below the co-simulation's output delay
-.param step_cap=0.4u
-.param cosim_delay={step_cap + 10n}
+* co-simulation output delay, longer than the largest time step and shorter than half a clock period
+.param cosim_delay=0.41u
 
 * SUPPLY
 * The DC value serves the AC run's operating point only. The ramp starts at 10 mV, because from exactly
@@ -58,9 +57,9 @@ alogicin [rst_n comp pd_req] [d_rst_n d_comp d_pd_req] logic_in
 * solver's step. Otherwise it cuts the step back, and a step that the solver then shortens or rejects
 * sends the logic back in time, so the delay is longer than the largest step.
 * The logic's clock rises 95.5 ns into each microsecond, and its lines start to switch one delay later,
-* 5.5 ns after the half microsecond, where the analog clock's edges had them. The delay must stay below
-* half a period, so that the lines still follow the first clock edge after the release of rst_n half a
-* period after it. The logic samples comp 0.59 us after comp_clk rises on the lines, and before it falls.
+* 5.5 ns after each half microsecond. The delay must stay below half a period, so that the first clock
+* edge after the release of rst_n is the one whose lines switch half a period after the release. The logic
+* samples comp 0.59 us after comp_clk rises on the lines, and before it falls there.
 alogic [d_rst_n d_comp d_pd_req] [d_t4 d_t3 d_t2 d_t1 d_t0 d_en d_rs d_ch d_cc d_sm d_done d_pd d_ready d_mark]
 + lpf_cal_model
 .model lpf_cal_model d_cosim simulation="ivlng" delay={cosim_delay}
@@ -119,9 +118,10 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4 klu
-* The step is held below the co-simulation's delay. With steps up to 1 us one mismatch sample at slow had
-* also stopped with 'timestep too small' inside trial 3.
-.tran 1u {t_stop} 0 {step_cap} uic
+* The step is held at 0.2 us. With 0.4 us steps the replica tail's trial figures lay up to 0.003 percentage
+* points from those with 0.1 us steps, and with 0.2 us within 0.0003. With steps up to 1 us one mismatch
+* sample at slow had stopped with 'timestep too small' inside trial 3.
+.tran 1u {t_stop} 0 0.2u uic
 .control
 save v(vdd) v(rst_n) v(done) v(cal_rst) v(chop) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) @n.xdut.xdist.xpsr.nsg13_lv_pmos[ids]
 run

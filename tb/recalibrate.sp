@@ -13,9 +13,8 @@
 * the warm repeat's pulse starts 10 us after done, which comes 2 synchroniser and 398 search cycles after release
 .param t_again={t_wake + t_pulse + 410u}
 .param t_stop={t_again + t_pulse + 80u}
-* largest time step, below the co-simulation's output delay
-.param step_cap=0.4u
-.param cosim_delay={step_cap + 10n}
+* co-simulation output delay, longer than the largest time step and shorter than half a clock period
+.param cosim_delay=0.41u
 
 * SUPPLY
 * The rest state is the operating point with the replica off. It converges at slow only with
@@ -103,9 +102,9 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear klu
-* The step is held below the co-simulation's delay. With a free step the run had also stopped with
-* 'timestep too small' inside the first search at slow.
-.tran 1u {t_stop} 0 {step_cap}
+* The step is held at 0.2 us as in calibrate. With a free step the run had stopped with 'timestep too
+* small' inside the first search at slow.
+.tran 1u {t_stop} 0 0.2u
 .control
 save v(rst_n) v(done) v(cal_en) v(cal_rst) v(cal_sample) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.capp) v(xdut.capn)
 run
