@@ -25,6 +25,10 @@ TARGET_HZ = 10e3
 SWEEP_V = 0.05        # linear-range sweep, each way
 SWEEP_STEP_V = 0.0025
 OUTPUT_DRIVE_V = 0.05
+GRAY = tuple(code ^ (code >> 1) for code in CODES)
+RAMP = (0.25, 0.5, 0.75)  # steps of a trim bit's buffer input between two codes
+BIAS_DRIFT = 1e-3         # largest move of the bias current within one code
+BIAS_SPREAD = 0.1         # largest departure of I_ref (36 + code) from its median
 WORKERS = 3
 
 
@@ -136,14 +140,13 @@ BLOCKS = """\
 vsup VDD 0 {vdd}
 vgnd VSS 0 0
 
+* SWEEP
+* One DC sweep of index visits every point of the deck in turn, so that each point starts from the
+* solution of the one before. A nested sweep would solve the first point of every code from scratch.
+vindex index 0 0
+{tables}
+
 * CODE AND ENABLE THROUGH THE KIT BUFFERS, AS IN LPF
-* The code is a swept voltage, so that one DC sweep steps through every code from the last solution.
-vcode code 0 16
-bt4 t4_drv 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bt3 t3_drv 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bt2 t2_drv 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bt1 t1_drv 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bt0 t0_drv 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
 rt4 t4_drv trim4 1k
 rt3 t3_drv trim3 1k
 rt2 t2_drv trim2 1k
@@ -154,8 +157,7 @@ xbt1 tr1 trim1 VDD VSS sg13g2_buf_1
 xbt2 tr2 trim2 VDD VSS sg13g2_buf_1
 xbt3 tr3 trim3 VDD VSS sg13g2_buf_1
 xbt4 tr4 trim4 VDD VSS sg13g2_buf_1
-venable enable 0 0
-ben en_drv 0 v = {vdd} * v(enable)
+ven en_drv 0 {enable}
 ren en_drv cal_en 1k
 xben en cal_en VDD VSS sg13g2_buf_1
 rrs rst VSS 1k
@@ -174,16 +176,13 @@ rrefn refn_drv refn 1k
 * INPUTS
 * Stage A's pairs sit at vcm. Stage B's pair and the replica take a differential drive around it.
 vhold held 0 {vcm_level}
-vdif dif 0 0
 eintp intp held dif 0 0.5
 eintn intn held dif 0 -0.5
-vrdif rdif 0 0
 estepp stepp held rdif 0 0.5
 estepn stepn held rdif 0 -0.5
 
 * OUTPUTS HELD
 * Each stage's outputs sit at vcm with a differential drive, through an ammeter a side.
-vodif odif 0 0
 eouta_p a_p held odif 0 0.5
 eouta_n a_n held odif 0 -0.5
 vouta_p v1p a_p 0
@@ -192,58 +191,117 @@ eoutb_p b_p held odif 0 0.5
 eoutb_n b_n held odif 0 -0.5
 voutb_p outp b_p 0
 voutb_n outn b_n 0
-vrep_p capp 0 0.45
-vrep_n capn 0 0.45
 
 * BLOCKS
-xcore VDD VSS tr0 tr1 tr2 tr3 tr4 iref pd lpf_bias_core
+viref iref_core iref 0
+xcore VDD VSS tr0 tr1 tr2 tr3 tr4 iref_core pd lpf_bias_core
 xdist VDD VSS iref en pd t_in t_fb t_q t_int t_rep ib_a ib_b ib_rep ib_cma ib_cmb ib_cmr lpf_bias_dist
 xa VDD VSS held held held held held held t_in t_fb t_q v1p v1n cma ib_a vcm pd lpf_stage_a
 xb VDD VSS intp intn t_int outp outn cmb ib_b vcm pd lpf_stage_b
 xcma VDD VSS v1p v1n vcm vcm cma ib_cma pd lpf_cmfb
 xcmb VDD VSS outp outn vcm vcm cmb ib_cmb pd lpf_cmfb
-xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
-xcmr VDD VSS capp capn refp refn cmr ib_cmr pd lpf_cmfb
+{replica}
+* The bias core has a second operating point at zero current. Every block run checks the core's output
+* current at each point, so a point that falls back to a solution from scratch and settles there fails.
+* From a neighbour's solution a point stops after a few iterations, which leaves it near the edge of
+* reltol, so reltol is tightened. With the default the tanh range came out 0.27 % high at tt, 27 C, and
+* the run took four times the iterations. gmin is stepped by 2 for the first point, as in the idle bench.
+.option itl2=500 reltol=1e-4 gminfactor=2
 
-* The bias core has a second operating point at zero current. At slow and 0 C one code's first point, which
-* follows a jump of code and drive, fell back to gmin stepping and settled there with the default 50 Newton
-* iterations a point. A nodeset instead held every sweep at 27 C for several times as long.
-.option itl2=500
-
-{control}
+.control
+dc vindex 0 {last} 1
+write {name}.raw {vectors}
+rusage all >> rusage.txt
+.endc
 .end
 """
 
+REPLICA_ON = """\
+vrep_p capp 0 0.45
+vrep_n capn 0 0.45
+xrep VDD VSS stepp stepn refp refn t_rep rst ch smp capp capn cmr ib_rep en lpf_replica
+xcmr VDD VSS capp capn refp refn cmr ib_cmr pd lpf_cmfb
+"""
 
-# Each sweep runs as its own deck, so that the three run side by side. Every DC sweep starts from its own
-# operating point at code 0, so the split gives the points of one deck with the three sweeps in turn.
-SWEEPS = {
-    "sweep": """\
-.control
-* stage B's pair over its range, calibration path off
-dc vdif -{sweep} {sweep} {sweep_step} vcode 0 31 1
-write sweep.raw v(code) i(voutb_p) i(voutb_n)
-rusage all >> rusage.txt
-.endc
-""",
-    "out": """\
-.control
-* output conductances
-dc vodif -{drive} {drive} {drive} vcode 0 31 1
-write out.raw v(code) i(vouta_p) i(vouta_n) i(voutb_p) i(voutb_n)
-rusage all >> rusage.txt
-.endc
-""",
-    "replica": """\
-.control
-* the replica at the calibration step, calibration path on
-alter venable dc=1
-dc vrdif -{step} {step} {step} vcode 0 31 1
-write replica.raw v(code) i(vrep_p) i(vrep_n)
-rusage all >> rusage.txt
-.endc
-""",
+# While cal_en is low the replica and its CMFB are held by leakage alone. With them in, the filter's run
+# at slow, 0 C had not ended after 11 CPU-minutes against 75 s without them, so the filter's run leaves
+# them out and ties the gated lines low in their place.
+REPLICA_OFF = """\
+vrep_tail t_rep 0 0
+vrep_bias ib_rep 0 0
+vrep_cmfb ib_cmr 0 0
+"""
+
+PAIR_DRIVE = tuple(round(step * SWEEP_STEP_V, 9) for step in range(-round(SWEEP_V / SWEEP_STEP_V), round(SWEEP_V / SWEEP_STEP_V) + 1))
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    code: int           # -1 on the way between two codes
+    trim: tuple         # drive of trim0 to trim4, as fractions of vdd
+    dif: float = 0.0    # stage B's pair
+    odif: float = 0.0   # both stages' held outputs
+    rdif: float = 0.0   # the replica's step
+
+
+def _bits(code):
+    return tuple(float((code >> bit) & 1) for bit in range(5))
+
+
+def sweep_path(segment):
+    """The points of one block run: each code's segment of drives, the codes in Gray order.
+
+    Every step between codes changes one trim bit, whose buffer input is ramped through RAMP. With the bit
+    switched in one step the filter's run at slow, 27 C fell back to gmin stepping from scratch three times
+    and took 12746 Newton iterations, against 7270 with the ramp. Every other segment is run backwards, so
+    the drive never jumps.
+    """
+    points = []
+    for position, code in enumerate(GRAY):
+        drives = segment if position % 2 == 0 else segment[::-1]
+        if points:
+            last, new = points[-1].trim, _bits(code)
+            for fraction in RAMP:
+                trim = tuple(old + (bit - old) * fraction for old, bit in zip(last, new))
+                points.append(Point(-1, trim, **drives[0]))
+        points += [Point(code, _bits(code), **drive) for drive in drives]
+    return points
+
+
+def filter_path():
+    """Stage B's pair over its range, with both stages' held outputs driven either way at zero drive."""
+    middle = len(PAIR_DRIVE) // 2
+    segment = ([{"dif": value} for value in PAIR_DRIVE[:middle + 1]]
+               + [{"odif": -OUTPUT_DRIVE_V}, {"odif": OUTPUT_DRIVE_V}]
+               + [{"dif": value} for value in PAIR_DRIVE[middle + 1:]])
+    return sweep_path(segment)
+
+
+def replica_path():
+    return sweep_path([{"rdif": -STEP_V}, {"rdif": STEP_V}])
+
+
+RUNS = {
+    "filter": (filter_path, 0, REPLICA_OFF, "v(code) v(dif) v(odif) i(vouta_p) i(vouta_n) i(voutb_p) i(voutb_n) i(viref)"),
+    "replica": (replica_path, 1, REPLICA_ON, "v(code) v(rdif) i(vrep_p) i(vrep_n) i(viref)"),
 }
+
+
+def _table(node, values, supply=False):
+    """A source that gives node its value at each point of the sweep, as a fraction of vdd if supply."""
+    if len(set(values)) == 1:
+        value = f"{{vdd * {values[0]:.9g}}}" if supply else f"{values[0]:.9g}"
+        return f"v{node} {node} 0 {value}"
+    pairs = [f"{index},{value:.9g}" for index, value in enumerate(values)]
+    rows = [", ".join(pairs[at:at + 10]) for at in range(0, len(pairs), 10)]
+    return f"b{node} {node} 0 v = {'{vdd} * ' if supply else ''}pwl(v(index),\n+ " + ",\n+ ".join(rows) + ")"
+
+
+def sweep_tables(points):
+    lines = [_table("code", [point.code for point in points])]
+    lines += [_table(f"t{bit}_drv", [point.trim[bit] for point in points], supply=True) for bit in range(4, -1, -1)]
+    lines += [_table(name, [getattr(point, name) for point in points]) for name in ("dif", "odif", "rdif")]
+    return "\n".join(lines)
 
 
 NODES = """\
@@ -252,31 +310,24 @@ NODES = """\
 .param inject_stage_a_v=0 inject_stage_a_i=0
 .param inject_stage_b_v=0 inject_stage_b_i=0
 .param inject_replica_v=0 inject_replica_i=0
-.param drive_c1=0 drive_c2=0 drive_ccal=0
 
 vsup VDD 0 {{vdd}}
-idrive_c1 0 v1p dc 0 ac {{drive_c1}}
-idrive_c2 0 outp dc 0 ac {{drive_c2}}
-idrive_ccal 0 capp dc 0 ac {{drive_ccal}}
+idrive_c1 0 v1p dc 0 ac 1
+idrive_c2 0 outp dc 0 ac 0
+idrive_ccal 0 capp dc 0 ac 1
 
+* ngspice's counts run on without a reset, so they are written once, after the last run.
+* C1 and C_cal are driven in one run, because the replica shares only bias lines with the filter.
+* C2 takes a run of its own: through the stages' gm each filter node would move the other by about 1 %.
 .ac lin 5 1meg 3meg
 .control
-alterparam drive_c1=1
-reset
 run
-write c1.raw v(v1p)
-rusage all >> rusage.txt
-alterparam drive_c1=0
-alterparam drive_c2=1
-reset
+write c1_ccal.raw v(v1p) v(capp)
+alter idrive_c1 acmag=0
+alter idrive_ccal acmag=0
+alter idrive_c2 acmag=1
 run
 write c2.raw v(outp)
-rusage all >> rusage.txt
-alterparam drive_c2=0
-alterparam drive_ccal=1
-reset
-run
-write ccal.raw v(capp)
 rusage all >> rusage.txt
 .endc
 .end
@@ -305,10 +356,15 @@ def _deck(title, header, netlist, body):
     return f"* {title}\n{header}\n.include {netlist}\n.option method=gear\n{body}"
 
 
-def blocks_deck(header, netlist, temp, sweep):
-    body = BLOCKS.replace("{control}", SWEEPS[sweep]).replace("{sweep}", f"{SWEEP_V:g}").replace("{sweep_step}", f"{SWEEP_STEP_V:g}")
-    body = body.replace("{drive}", f"{OUTPUT_DRIVE_V:g}").replace("{step}", f"{STEP_V:g}")
-    return _deck(f"model blocks at {temp} C, {sweep}", _header(header, temp), netlist, body)
+def blocks_deck(header, netlist, temp, name):
+    make_path, enable, replica, vectors = RUNS[name]
+    points = make_path()
+    body = BLOCKS
+    for key, value in (("{tables}", sweep_tables(points)), ("{enable}", f"{{vdd * {enable}}}"),
+                       ("{replica}", replica), ("{last}", str(len(points) - 1)), ("{name}", name),
+                       ("{vectors}", vectors)):
+        body = body.replace(key, value)
+    return _deck(f"model blocks at {temp} C, {name}", _header(header, temp), netlist, body)
 
 
 def nodes_deck(header, netlist, temp):
@@ -317,70 +373,158 @@ def nodes_deck(header, netlist, temp):
 
 
 def whole_deck(header, netlist, codes):
-    # ngspice drops the save list at a reset, so it is given after each one.
+    # The trim sources are altered in place, because alterparam needs a reset, which reads the netlist again.
+    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", header, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ModelError("the corner's header must hold exactly one vdd parameter")
+    vdd = float(found[0])
     nodes = "v(inp) v(inn) v(outp) v(outn)"
-    runs = "".join(f"alterparam code={code}\nreset\nsave {nodes}\nrun\nwrite whole_{code}.raw {nodes}\n"
-                   "rusage all >> rusage.txt\n" for code in codes)
-    return _deck("whole circuit at the model's codes", header, netlist, WHOLE.format(root=ROOT, runs=runs))
+    runs = [f"save {nodes}"]
+    for code in codes:
+        runs += [f"alter vt{bit} dc={vdd * ((code >> bit) & 1):.9g}" for bit in range(5)]
+        runs += ["run", f"write whole_{code}.raw {nodes}"]
+    # without a reset ngspice's counts run on from one analysis to the next, so they are written once
+    runs.append("rusage all >> rusage.txt")
+    return _deck("whole circuit at the model's codes", header, netlist,
+                 WHOLE.format(root=ROOT, runs="".join(line + "\n" for line in runs)))
 
 
-def _by_code(folder, name, inner):
-    """A nested DC sweep as an array [code, inner point], checked against the swept code."""
-    plot = raw.read_one(Path(folder) / name, "DC")
-    points = len(CODES) * inner
-    if plot.data.shape[0] != points:
-        raise ModelError(f"{Path(folder) / name}: {plot.data.shape[0]} points where {points} were expected")
-    code = np.real(plot["code"]).reshape(len(CODES), inner)
-    if np.any(np.abs(code - np.array(CODES)[:, None]) > 1e-6):
-        raise ModelError(f"{Path(folder) / name}: the outer sweep is not the code")
-    return plot, np.real(plot.scale).reshape(len(CODES), inner)
+def _run_points(folder, name, columns):
+    """{column: array over the points} of one block run, checked against the path that made it."""
+    points = RUNS[name][0]()
+    path = Path(folder) / f"{name}.raw"
+    plot = raw.read_one(path, "DC")
+    if plot.data.shape[0] != len(points):
+        raise ModelError(f"{path}: {plot.data.shape[0]} points where {len(points)} were expected")
+    found = {column: np.real(plot[column]) for column in columns}
+    for column in ("code", "dif", "odif", "rdif"):
+        if column in found and np.any(np.abs(found[column] - [getattr(point, column) for point in points]) > 1e-9):
+            raise ModelError(f"{path}: {column} does not follow the sweep")
+    return points, found
 
 
-def _difference(plot, plus, minus, inner):
-    return np.real(plot[plus] - plot[minus]).reshape(len(CODES), inner)
+def _key(code, dif=0.0, odif=0.0, rdif=0.0):
+    return (code, round(dif, 9), round(odif, 9), round(rdif, 9))
 
 
-def read_blocks(folder, temp):
-    """The parameters at every code from one blocks run. A missing or garbled result raises."""
-    inner = int(round(2 * SWEEP_V / SWEEP_STEP_V)) + 1
+def _positions(points):
+    """{(code, dif, odif, rdif): index} of the points at a code; a point that occurs twice raises."""
+    found = {}
+    for index, point in enumerate(points):
+        if point.code < 0:
+            continue
+        key = _key(point.code, point.dif, point.odif, point.rdif)
+        if key in found:
+            raise ModelError(f"the sweep visits code {point.code} at one drive twice")
+        found[key] = index
+    return found
+
+
+def _at(positions, code, **drive):
+    """Index of the point at code with the given drive, the other drives at zero."""
     try:
-        sweep, drive = _by_code(folder, "sweep.raw", inner)
-        output, _ = _by_code(folder, "out.raw", 3)
-        replica, _ = _by_code(folder, "replica.raw", 3)
-        pair = _difference(sweep, "voutb_p", "voutb_n", inner)
-        stage_a = _difference(output, "vouta_p", "vouta_n", 3)
-        stage_b = _difference(output, "voutb_p", "voutb_n", 3)
-        step = _difference(replica, "vrep_n", "vrep_p", 3)
-    except (raw.RawError, KeyError, ValueError) as error:
-        raise ModelError(f"blocks run at {temp} C: {error}") from None
+        return positions[_key(code, **drive)]
+    except KeyError:
+        raise ModelError(f"the sweep holds no point at code {code}, {drive}") from None
 
-    gm, vl = np.empty(len(CODES)), np.empty(len(CODES))
-    middle = inner // 2
+
+def check_bias(iref, points, where):
+    """The bias core's output current at every point of a run: the trim law's, never the zero-current state.
+
+    Each code's points must agree, I_ref (36 + code) must lie within BIAS_SPREAD of its median, and a point
+    on the way between two codes must lie between their currents.
+    """
+    current = np.asarray(iref, float)
+    if len(current) != len(points) or not np.all(np.isfinite(current)) or np.any(current <= 0):
+        raise ModelError(f"{where}: the bias core's output current is not positive at every point")
+    codes = np.array([point.code for point in points])
+    per_code = np.empty(len(CODES))
     for code in CODES:
-        _, vl[code] = fit_tanh(drive[code], pair[code])
+        mine = current[codes == code]
+        if len(mine) == 0:
+            raise ModelError(f"{where}: the run holds no point at code {code}")
+        per_code[code] = np.median(mine)
+        if np.max(np.abs(mine / per_code[code] - 1)) > BIAS_DRIFT:
+            raise ModelError(f"{where}: the bias current moves with the drive at code {code}")
+    law = per_code * (36 + np.array(CODES))
+    if np.max(np.abs(law / np.median(law) - 1)) > BIAS_SPREAD:
+        worst = int(np.argmax(np.abs(law / np.median(law) - 1)))
+        raise ModelError(f"{where}: the bias current at code {worst} is {per_code[worst] * 1e9:.4g} nA, off the trim law")
+
+    # points between two codes
+    settled = np.flatnonzero(codes >= 0)
+    for index in np.flatnonzero(codes < 0):
+        before = settled[settled < index]
+        after = settled[settled > index]
+        if len(before) == 0 or len(after) == 0:
+            raise ModelError(f"{where}: point {index} lies outside every code")
+        ends = per_code[[codes[before[-1]], codes[after[0]]]]
+        if not ends.min() * (1 - BIAS_DRIFT) <= current[index] <= ends.max() * (1 + BIAS_DRIFT):
+            raise ModelError(f"{where}: the bias current at point {index}, between codes {codes[before[-1]]} "
+                             f"and {codes[after[0]]}, is {current[index] * 1e9:.4g} nA")
+    return per_code
+
+
+def read_blocks(folder, temp, replica=True):
+    """The parameters at every code from one temperature's block runs. A missing or garbled result raises.
+
+    Without the replica's run the replica current is left as NaN.
+    """
+    where = f"blocks run at {temp} C"
+    try:
+        filter_points, found = _run_points(folder, "filter", ("code", "dif", "odif", "vouta_p", "vouta_n",
+                                                              "voutb_p", "voutb_n", "viref"))
+        if replica:
+            replica_points, step = _run_points(folder, "replica", ("code", "rdif", "vrep_p", "vrep_n", "viref"))
+    except (raw.RawError, KeyError, ValueError) as error:
+        raise ModelError(f"{where}: {error}") from None
+    bias_off = check_bias(found["viref"], filter_points, f"{where}, filter")
+    if replica:
+        bias_on = check_bias(step["viref"], replica_points, f"{where}, replica")
+        if np.max(np.abs(bias_on / bias_off - 1)) > BIAS_DRIFT:
+            raise ModelError(f"{where}: the bias current differs between the filter's and the replica's run")
+
+    pair = found["voutb_p"] - found["voutb_n"]
+    stage_a = found["vouta_p"] - found["vouta_n"]
+    stage_b = found["voutb_p"] - found["voutb_n"]
+    filter_at = _positions(filter_points)
+    gm, vl = np.empty(len(CODES)), np.empty(len(CODES))
+    g1, g2 = np.empty(len(CODES)), np.empty(len(CODES))
+    replica_current = np.full(len(CODES), math.nan)
+    drive = np.array(PAIR_DRIVE)
+    middle = len(PAIR_DRIVE) // 2
+    for code in CODES:
+        sweep = [_at(filter_at, code, dif=value) for value in PAIR_DRIVE]
+        _, vl[code] = fit_tanh(drive, pair[sweep])
         # small-signal gm from the two points next to zero, less their tanh compression
-        h = drive[code, middle + 1]
+        h = drive[middle + 1]
         x = h / vl[code]
-        gm[code] = (pair[code, middle + 1] - pair[code, middle - 1]) / (2 * h) * x / math.tanh(x)
-    blocks = Blocks(temp, gm=gm, vl=vl,
-                    g1=-(stage_a[:, 2] - stage_a[:, 0]) / (2 * OUTPUT_DRIVE_V),
-                    g2=-(stage_b[:, 2] - stage_b[:, 0]) / (2 * OUTPUT_DRIVE_V),
-                    replica_current=(step[:, 2] - step[:, 0]) / 2)
-    for name in ("gm", "vl", "g1", "g2", "replica_current"):
+        gm[code] = (pair[sweep[middle + 1]] - pair[sweep[middle - 1]]) / (2 * h) * x / math.tanh(x)
+        low, high = _at(filter_at, code, odif=-OUTPUT_DRIVE_V), _at(filter_at, code, odif=OUTPUT_DRIVE_V)
+        g1[code] = -(stage_a[high] - stage_a[low]) / (2 * OUTPUT_DRIVE_V)
+        g2[code] = -(stage_b[high] - stage_b[low]) / (2 * OUTPUT_DRIVE_V)
+    if replica:
+        output = step["vrep_n"] - step["vrep_p"]
+        replica_at = _positions(replica_points)
+        for code in CODES:
+            low, high = _at(replica_at, code, rdif=-STEP_V), _at(replica_at, code, rdif=STEP_V)
+            replica_current[code] = (output[high] - output[low]) / 2
+    blocks = Blocks(temp, gm=gm, vl=vl, g1=g1, g2=g2, replica_current=replica_current)
+    for name in ("gm", "vl", "g1", "g2") + (("replica_current",) if replica else ()):
         values = getattr(blocks, name)
         if not np.all(np.isfinite(values) & (values > 0)):
-            raise ModelError(f"blocks run at {temp} C: {name} is not positive at every code")
+            raise ModelError(f"{where}: {name} is not positive at every code")
     if np.any(np.diff(blocks.gm) >= 0):
-        raise ModelError(f"blocks run at {temp} C: gm does not fall with the code")
+        raise ModelError(f"{where}: gm does not fall with the code")
     return blocks
 
 
 def read_nodes(folder, blocks):
     """Total capacitance per side of the v1, output and C_cal nodes, from their admittance."""
     found = {}
-    for node, probe in (("c1", "v1p"), ("c2", "outp"), ("ccal", "capp")):
+    for node, run, probe in (("c1", "c1_ccal", "v1p"), ("c2", "c2", "outp"), ("ccal", "c1_ccal", "capp")):
         try:
-            plot = raw.read_one(Path(folder) / f"{node}.raw", "AC")
+            plot = raw.read_one(Path(folder) / f"{run}.raw", "AC")
             found[node] = measure.node_capacitance(plot.scale, plot[probe])
         except (raw.RawError, KeyError, measure.MeasureError) as error:
             raise ModelError(f"node capacitances at {blocks.temp} C: {error}") from None
@@ -454,22 +598,36 @@ def _run(deck, folder, name, minutes=20):
     return folder
 
 
+def searched_temps(corner_temp):
+    """The temperatures whose replica current a figure reads: the corner's own, for its code, and 27 C."""
+    return {corner_temp, 27}
+
+
+def block_runs(corner_temp):
+    """(temperature, run) of every block run, the filter's at every temperature before the replica's."""
+    temps = sorted(set(TEMPERATURES) | {corner_temp})
+    return ([(temp, "filter") for temp in temps]
+            + [(temp, "replica") for temp in temps if temp in searched_temps(corner_temp)])
+
+
 def run(header, netlist, folder, corner_temp):
     folder = Path(folder)
     temps = sorted(set(TEMPERATURES) | {corner_temp})
-    # the coldest runs first, because they take the most Newton iterations a point
+    searched = searched_temps(corner_temp)
+    jobs = block_runs(corner_temp)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        sweep_jobs = {(temp, sweep): pool.submit(_run, blocks_deck(header, netlist, temp, sweep),
-                                                 folder / f"blocks_{temp:g}" / sweep, sweep)
-                      for temp in temps for sweep in SWEEPS}
+        sweep_jobs = {(temp, name): pool.submit(_run, blocks_deck(header, netlist, temp, name),
+                                                folder / f"blocks_{temp:g}" / name, name)
+                      for temp, name in jobs}
         node_jobs = {temp: pool.submit(_run, nodes_deck(header, netlist, temp), folder / f"nodes_{temp:g}", "nodes")
                      for temp in temps}
         blocks = {}
+        for temp, name in jobs:
+            done = sweep_jobs[temp, name].result()
+            shutil.copy(done / f"{name}.raw", done.parent / f"{name}.raw")
         for temp in temps:
-            for sweep in SWEEPS:
-                done = sweep_jobs[temp, sweep].result()
-                shutil.copy(done / f"{sweep}.raw", done.parent / f"{sweep}.raw")
-            blocks[temp] = read_nodes(node_jobs[temp].result(), read_blocks(folder / f"blocks_{temp:g}", temp))
+            blocks[temp] = read_nodes(node_jobs[temp].result(),
+                                      read_blocks(folder / f"blocks_{temp:g}", temp, replica=temp in searched))
 
     here = blocks[corner_temp]
     code = calibrated_code(here)

@@ -13,35 +13,72 @@ G2 = 20e-12 + 0 * CODES
 REPLICA = 6 * GM * VL * np.tanh(model.STEP_V / VL)
 
 
-def write_sweep(path, inner, drive_step, currents):
-    """A nested DC sweep over the drive (inner) and the code (outer), as ngspice writes it."""
-    drive = (np.arange(inner) - inner // 2) * drive_step
+IREF = 18.5e-9 * 52 / (36 + CODES)
+
+
+def pair(code, vd):
+    return 0.5 * GM[code] * VL[code] * math.tanh(vd / VL[code])
+
+
+def write_run(path, name, points, columns):
+    """One block run as ngspice writes it: the index sweep, then each vector at every point."""
     rows = []
-    for code in CODES:
-        for point, value in enumerate(drive):
-            rows.append([value, code] + [current(code, value) for current in currents.values()])
-    raw.write(path, "DC transfer characteristic", ["v(v-sweep)", "v(code)"] + list(currents), np.array(rows))
+    for index, point in enumerate(points):
+        rows.append([index] + [column(point) for column in columns.values()])
+    raw.write(path, "DC transfer characteristic", ["v(v-sweep)"] + list(columns), np.array(rows))
 
 
-def pair(sign):
-    return lambda code, vd: sign * 0.5 * GM[code] * VL[code] * math.tanh(vd / VL[code]) + 1e-9
+def bias(point):
+    # on the way between two codes the trim line is part way, and so is the current
+    code = sum(level * 2 ** bit for bit, level in enumerate(point.trim))
+    return 18.5e-9 * 52 / (36 + code)
 
 
-def conductance(values, sign):
+def make_blocks(folder, filter_bias=bias, replica_bias=bias):
     # The held output is driven by +-vd/2, and its source takes the current that the output conductance draws.
-    return lambda code, vd: -sign * values[code] * vd / 2 + 2e-9
+    filter_columns = {
+        "v(code)": lambda point: point.code,
+        "v(dif)": lambda point: point.dif,
+        "v(odif)": lambda point: point.odif,
+        "i(vouta_p)": lambda point: -G1[max(point.code, 0)] * point.odif / 2 + 2e-9,
+        "i(vouta_n)": lambda point: G1[max(point.code, 0)] * point.odif / 2 + 2e-9,
+        "i(voutb_p)": lambda point: pair(max(point.code, 0), point.dif) - G2[max(point.code, 0)] * point.odif / 2 + 1e-9,
+        "i(voutb_n)": lambda point: -pair(max(point.code, 0), point.dif) + G2[max(point.code, 0)] * point.odif / 2 + 1e-9,
+        "i(viref)": filter_bias,
+    }
+    write_run(folder / "filter.raw", "filter", model.filter_path(), filter_columns)
+    replica_columns = {
+        "v(code)": lambda point: point.code,
+        "v(rdif)": lambda point: point.rdif,
+        "i(vrep_p)": lambda point: -6 * pair(max(point.code, 0), point.rdif),
+        "i(vrep_n)": lambda point: 6 * pair(max(point.code, 0), point.rdif),
+        "i(viref)": replica_bias,
+    }
+    write_run(folder / "replica.raw", "replica", model.replica_path(), replica_columns)
 
 
-def make_blocks(folder):
-    inner = int(round(2 * model.SWEEP_V / model.SWEEP_STEP_V)) + 1
-    write_sweep(folder / "sweep.raw", inner, model.SWEEP_STEP_V,
-                {"i(voutb_p)": pair(1), "i(voutb_n)": pair(-1)})
-    write_sweep(folder / "out.raw", 3, model.OUTPUT_DRIVE_V,
-                {"i(vouta_p)": conductance(G1, 1), "i(vouta_n)": conductance(G1, -1),
-                 "i(voutb_p)": conductance(G2, 1), "i(voutb_n)": conductance(G2, -1)})
-    replica = {"i(vrep_p)": lambda code, vd: -0.5 * 6 * GM[code] * VL[code] * math.tanh(vd / VL[code]),
-               "i(vrep_n)": lambda code, vd: 0.5 * 6 * GM[code] * VL[code] * math.tanh(vd / VL[code])}
-    write_sweep(folder / "replica.raw", 3, model.STEP_V, replica)
+def test_path_steps_one_trim_bit_at_a_time_and_never_jumps_the_drive():
+    for points in (model.filter_path(), model.replica_path()):
+        for before, after in zip(points, points[1:]):
+            changed = [bit for bit in range(5) if before.trim[bit] != after.trim[bit]]
+            assert len(changed) <= 1
+            if changed:
+                assert (before.dif, before.odif, before.rdif) == (after.dif, after.odif, after.rdif)
+            if before.code >= 0 and after.code >= 0:
+                assert before.code == after.code
+        codes = [point.code for point in points if point.code >= 0]
+        assert sorted(set(codes)) == list(CODES)
+        for point in points:
+            if point.code >= 0:
+                assert point.trim == tuple(float((point.code >> bit) & 1) for bit in range(5))
+
+
+def test_filter_path_holds_every_drive_once_a_code():
+    points = model.filter_path()
+    for code in CODES:
+        mine = [(point.dif, point.odif) for point in points if point.code == code]
+        assert len(mine) == len(set(mine)) == len(model.PAIR_DRIVE) + 2
+        assert {dif for dif, odif in mine if odif == 0} == set(model.PAIR_DRIVE)
 
 
 def test_fit_recovers_known_tanh():
@@ -69,7 +106,7 @@ def test_blocks_give_known_gm_per_code_and_range(tmp_path):
     assert blocks.replica_current == pytest.approx(REPLICA, rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["sweep.raw", "out.raw", "replica.raw"])
+@pytest.mark.parametrize("name", ["filter.raw", "replica.raw"])
 def test_missing_block_result_fails(tmp_path, name):
     make_blocks(tmp_path)
     (tmp_path / name).unlink()
@@ -77,7 +114,7 @@ def test_missing_block_result_fails(tmp_path, name):
         model.read_blocks(tmp_path, 27)
 
 
-@pytest.mark.parametrize("name", ["sweep.raw", "out.raw", "replica.raw"])
+@pytest.mark.parametrize("name", ["filter.raw", "replica.raw"])
 def test_cut_block_result_fails(tmp_path, name):
     make_blocks(tmp_path)
     blob = (tmp_path / name).read_bytes()
@@ -88,9 +125,68 @@ def test_cut_block_result_fails(tmp_path, name):
 
 def test_garbled_block_header_fails(tmp_path):
     make_blocks(tmp_path)
-    path = tmp_path / "sweep.raw"
+    path = tmp_path / "filter.raw"
     path.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pionts:"))
     with pytest.raises(model.ModelError):
+        model.read_blocks(tmp_path, 27)
+
+
+@pytest.mark.parametrize("run", ["filter", "replica"])
+@pytest.mark.parametrize("code", [0, 17, 31])
+def test_a_run_at_the_zero_current_state_fails(tmp_path, run, code):
+    def fallen(point):
+        return 3e-13 if point.code == code else bias(point)
+    make_blocks(tmp_path, **{f"{run}_bias": fallen})
+    with pytest.raises(model.ModelError, match="bias"):
+        model.read_blocks(tmp_path, 27)
+
+
+def test_a_run_that_settles_elsewhere_at_one_point_fails(tmp_path):
+    points = model.filter_path()
+    moved = next(index for index, point in enumerate(points) if point.code == 9)
+    make_blocks(tmp_path, filter_bias=lambda point: bias(point) * (0.97 if point == points[moved] else 1))
+    with pytest.raises(model.ModelError, match="bias"):
+        model.read_blocks(tmp_path, 27)
+
+
+@pytest.mark.parametrize("run", ["filter", "replica"])
+def test_a_run_that_falls_between_two_codes_fails(tmp_path, run):
+    points = model.RUNS[run][0]()
+    between = next(index for index, point in enumerate(points) if point.code < 0)
+    make_blocks(tmp_path, **{f"{run}_bias": lambda point: 3e-13 if point == points[between] else bias(point)})
+    with pytest.raises(model.ModelError, match="between codes"):
+        model.read_blocks(tmp_path, 27)
+
+
+def test_a_run_without_the_replica_leaves_its_current_unknown(tmp_path):
+    make_blocks(tmp_path)
+    (tmp_path / "replica.raw").unlink()
+    blocks = model.read_blocks(tmp_path, 0, replica=False)
+    assert blocks.gm == pytest.approx(GM, rel=1e-6)
+    assert np.all(np.isnan(blocks.replica_current))
+
+
+@pytest.mark.parametrize("corner_temp, searched", [(27, {27}), (0, {0, 27}), (70, {27, 70})])
+def test_every_temperature_gets_the_filter_and_the_searched_ones_the_replica(corner_temp, searched):
+    runs = model.block_runs(corner_temp)
+    assert len(runs) == len(set(runs))
+    assert {temp for temp, name in runs if name == "filter"} == set(model.TEMPERATURES) | {corner_temp}
+    assert {temp for temp, name in runs if name == "replica"} == searched
+
+
+def test_a_point_visited_twice_fails():
+    points = model.replica_path()
+    with pytest.raises(model.ModelError, match="twice"):
+        model._positions(points + points[-1:])
+
+
+def test_a_run_off_its_path_fails(tmp_path):
+    make_blocks(tmp_path)
+    plot = raw.read_one(tmp_path / "replica.raw", "DC")
+    data = plot.data.copy()
+    data[5, plot.names.index("v(rdif)")] *= -1
+    raw.write(tmp_path / "replica.raw", "DC transfer characteristic", plot.names, np.real(data))
+    with pytest.raises(model.ModelError, match="does not follow"):
         model.read_blocks(tmp_path, 27)
 
 
