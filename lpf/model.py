@@ -203,10 +203,8 @@ xcmb VDD VSS outp outn vcm vcm cmb ib_cmb pd lpf_cmfb
 {replica}
 * The bias core has a second operating point at zero current. Every block run checks the core's output
 * current at each point, so a point that falls back to a solution from scratch and settles there fails.
-* From a neighbour's solution a point stops after a few iterations, which leaves it near the edge of
-* reltol, so reltol is tightened. With the default the tanh range came out 0.27 % high at tt, 27 C, and
-* the run took four times the iterations. gmin is stepped by 2 for the first point, as in the idle bench.
-.option itl2=500 reltol=1e-4 gminfactor=2
+* gmin is stepped by a factor of 2 for the first point: 1526 against 3726 iterations at slow, 0 C.
+.option itl2=500 gminfactor=2
 
 .control
 dc vindex 0 {last} 1
@@ -224,8 +222,8 @@ xcmr VDD VSS capp capn refp refn cmr ib_cmr pd lpf_cmfb
 """
 
 # While cal_en is low the replica and its CMFB are held by leakage alone. With them in, the filter's run
-# at slow, 0 C had not ended after 11 CPU-minutes against 75 s without them, so the filter's run leaves
-# them out and ties the gated lines low in their place.
+# at slow, 0 C had not ended after 11 CPU-minutes, against about a minute without them, so the filter's
+# run leaves them out and ties the gated lines low in their place.
 REPLICA_OFF = """\
 vrep_tail t_rep 0 0
 vrep_bias ib_rep 0 0
@@ -252,9 +250,9 @@ def sweep_path(segment):
     """The points of one block run: each code's segment of drives, the codes in Gray order.
 
     Every step between codes changes one trim bit, whose buffer input is ramped through RAMP. With the bit
-    switched in one step the filter's run at slow, 27 C fell back to gmin stepping from scratch three times
-    and took 12746 Newton iterations, against 7270 with the ramp. Every other segment is run backwards, so
-    the drive never jumps.
+    switched in one step a development run of the filter at slow, 27 C fell back to gmin stepping from
+    scratch three times and took 12746 Newton iterations, against 7270 with the ramp. Every other segment
+    is run backwards, so the drive never jumps.
     """
     points = []
     for position, code in enumerate(GRAY):

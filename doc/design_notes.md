@@ -127,9 +127,9 @@ The core is drawn by layout/lpf_bias_core.py and checked alone by signoff/lpf_bi
 - supply_shift wrote every node of the circuit, 10 MB a run, because ngspice drops the save list at a reset. It now saves its four nodes after each reset.
 - With power-down in, the model bench became the longest run of the faults group (the damping fault runs it at every corner) and a long one of the spec group. At slow it took 13.9 min on this machine, most of it the 0 C block run. There the pair sweep of 1312 points took 47055 Newton iterations (36 a point) with five fallbacks to gmin stepping, and the output-conductance sweep 25257 iterations for 96 points, 13725 with the default itl2 of 50 instead of 500. Driving the trim lines without the kit buffers gave one fallback instead of five but 57262 iterations, so the buffers are not the cost. The three sweeps of each temperature now run as decks of their own, coldest first, three at a time. Each DC sweep starts from its own operating point at code 0, so the split wrote the same points bit for bit at slow, and the bench took 10.4 min there.
 - ngspice solves the first point of every outer step of a nested DC sweep from scratch, so each block sweep made 32 such solves, and these were most of its cost and every gmin fallback. Each block run is now one DC sweep of an index source, and B-source tables give the code's trim lines and the drives at each index, so that every point after the first starts from the one before. The codes are visited in Gray order with every other code's drives run backwards. Between two codes the buffer input of the one bit that changes takes a quarter, a half and three quarters of vdd. Without these steps the filter's run at slow, 27 C fell back to gmin stepping three times (12746 against 7270 Newton iterations).
-- The filter's figures (pair sweep and output conductances) come from one run with the replica and its CMFB left out, because their nodes are held by leakage alone while cal_en is low. With them in, that run had not ended after 11 CPU-minutes at slow, 0 C, against 75 s, and at fast, 0 C it took 23228 against 6858 iterations for a unit gm 0.03 % lower. The replica's run is made at the corner's own temperature and at 27 C, the two whose replica current the search reads. C1 and C_cal are read in one AC run, so the node capacitances need two operating points a temperature instead of three.
-- Started from its neighbour, a point converges in a few iterations and stops near the edge of reltol. At the default reltol the tanh range at tt, 27 C came out 0.27 % above its value at 1e-4 and 1e-5, which agree within 0.002 %, and the run took 31340 against 7435 iterations. The block runs therefore use reltol=1e-4, and gminfactor=2 for the first point (1488 against 3248 iterations at slow, 0 C). The nested sweeps' unit gm lay 0.04 to 0.23 % above the value at 1e-5 (tt, 27 C, slow, 70 C and fast, 0 and 27 C), and by a different amount from code to code, because each code started from scratch.
-- The model bench now takes 28467, 36105 and 34942 Newton iterations at tt, slow and fast, against 157912, 178568 and 49866 (294, 332 and 313 CPU-s against 1790, 1723 and 584 on this machine). It finds codes 14, 6 and 25 as before, with corner errors of 0.118, 0.088 and 0.240 % against 0.154, 0.088 and 0.240 %. The drift moved from 0.512, 0.414 and 0.912 % to 0.552, 0.420 and 0.756 %, because the nested sweeps' gm error differed between temperatures (at fast +0.19 % at 0 C and +0.16 % at 27 C, against +0.00 % at 70 C, for code 25).
+- The filter's figures (pair sweep and output conductances) come from one run with the replica and its CMFB left out, because their nodes are held by leakage alone while cal_en is low. With them in, that run had not ended after 11 CPU-minutes at slow, 0 C, against 75 s, and at fast, 0 C it took 23228 against 6423 iterations for a unit gm 0.03 % lower (development runs with reltol=1e-4). The replica's run is made at the corner's own temperature and at 27 C, the two whose replica current the search reads. C1 and C_cal are read in one AC run, so the node capacitances need two operating points a temperature instead of three.
+- The block runs keep ngspice's default tolerances and step gmin by a factor of 2 for the first point (1526 against 3726 iterations at slow, 0 C). A development form with reltol=1e-4 put every unit gm 0.04 to 0.23 % below the nested sweeps' (tt, 27 C, slow, 70 C and fast, 0 and 27 C), within 0.03 % of the value at 1e-5, and at fast it moved the drift from 0.912 to 0.756 %. The index sweep at the default tolerance gives the nested sweeps' figures within their scatter, so the tighter tolerance was left out.
+- The model bench now takes 26785, 32656 and 34683 Newton iterations at tt, slow and fast, against 157912, 178568 and 49866 before. It finds codes 14, 6 and 25 as before, with corner errors of 0.119, 0.088 and 0.214 % against 0.154, 0.088 and 0.240 %, and a drift of 0.504, 0.421 and 0.904 % against 0.512, 0.414 and 0.912 %.
 
 ## Power-down
 
