@@ -49,7 +49,9 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4
-.tran 0.5u 200u 0 0.2u uic
+* The step is held at 2 us, because the mean of an idle current needs no finer grid and at a 0.2 us cap
+* Newton failed on every second or third step at slow, 20 iterations a point.
+.tran 0.5u 200u 0 2u uic
 .control
 save i(vsup) i(vcm_src) i(vlogic)
 run
