@@ -11,8 +11,9 @@
 * pd is held from power-up, so every node starts from rest, and falls once the supply has settled
 vsup VDD 0 pwl(0 0 10u {vdd})
 vgnd VSS 0 0
-vpd pd_drv 0 pwl(0 0 10u {vdd} {t_wake} {vdd} {t_wake + 10n} 0)
-rpd pd_drv pd 1k
+* pd is driven without the 1k of the other lines. Behind 1k the pd node stopped the run with 'timestep too
+* small' 3 ns into the falling edge at slow once the step was held at 0.5 us.
+vpd pd 0 pwl(0 0 10u {vdd} {t_wake} {vdd} {t_wake + 10n} 0)
 rt4 trim4 VSS 1k
 rt3 VDD trim3 1k
 rt2 VDD trim2 1k
@@ -56,7 +57,9 @@ xloadp outp VSS cap_cmim w=11.5u l=11.5u
 xloadn outn VSS cap_cmim w=11.5u l=11.5u
 
 .option method=gear reltol=1e-4
-.tran 0.5u 450u 0 0.1u uic
+* The step is held at 0.5 us. The wake times then stay within the 0.7 us by which a tenfold tighter
+* reltol moves them at the former 0.1 us.
+.tran 0.5u 450u 0 0.5u uic
 .control
 save v(pd) v(xdut.xcore.w) @n.xdut.xdist.xpcin.nsg13_lv_pmos[ids]
 run
