@@ -23,22 +23,25 @@ vsup VDD 0 dc {vdd} pwl(0 10m 10u {vdd})
 vgnd VSS 0 0
 
 * BENCH REFERENCES
-vcm_src vcm_drv 0 {vcm_level}
+* The references and inputs rise with the supply, as on the chip, and the AC run takes their dc values.
+* Held at their levels from t = 0 against a supply of 10 mV, vcm's RC edge cut the first step from 0.1 us
+* to about 1 ns, with some 40 rejected steps in the first 2 us at fast.
+vcm_src vcm_drv 0 dc {vcm_level} pwl(0 0 10u {vcm_level})
 rcm vcm_drv vcm 10k
 * The reference's own decoupling. Without it the slow start-up stopped with 'timestep too small' at vcm.
 xcvcm vcm VSS cap_cmim w=36u l=36u
-vstepp stepp_drv 0 {vcm_level + 0.005}
-vstepn stepn_drv 0 {vcm_level - 0.005}
+vstepp stepp_drv 0 dc {vcm_level + 0.005} pwl(0 0 10u {vcm_level + 0.005})
+vstepn stepn_drv 0 dc {vcm_level - 0.005} pwl(0 0 10u {vcm_level - 0.005})
 rstepp stepp_drv stepp 10k
 rstepn stepn_drv stepn 10k
-vrefp refp_drv 0 {0.45 + ref_level / 2}
-vrefn refn_drv 0 {0.45 - ref_level / 2}
+vrefp refp_drv 0 dc {0.45 + ref_level / 2} pwl(0 0 10u {0.45 + ref_level / 2})
+vrefn refn_drv 0 dc {0.45 - ref_level / 2} pwl(0 0 10u {0.45 - ref_level / 2})
 rrefp refp_drv refp 1k
 rrefn refn_drv refn 1k
 
 * SIGNAL SOURCE
-vinp inp_drv 0 dc {vcm_level} ac 0.5
-vinn inn_drv 0 dc {vcm_level} ac -0.5
+vinp inp_drv 0 dc {vcm_level} ac 0.5 pwl(0 0 10u {vcm_level})
+vinn inn_drv 0 dc {vcm_level} ac -0.5 pwl(0 0 10u {vcm_level})
 rinp inp_drv inp 10k
 rinn inn_drv inn 10k
 
