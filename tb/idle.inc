@@ -1,31 +1,52 @@
 * Bench around lpf with the logic idle at a fixed code (10000 unless code is set): supply, references, the signal source and the next stage
 vgnd VSS 0 0
-
-* REFERENCES
-* A bench that ramps the supply sets reference_start=0, so that the references and logic levels rise with
-* the supply as on the chip. The operating point and AC runs take the dc values.
-.param reference_start=1
-vcm_src vcm_drv 0 dc {vcm_level} pwl(0 {reference_start * (vcm_level)} 10u {vcm_level})
+* A bench that ramps the supply sets ramped_levels=1 after this file, so that the references and logic
+* levels rise with it as on the chip. The others keep plain sources, because a ramp's breakpoints moved
+* corner_match's step read.
+.param ramped_levels=0
+.if (ramped_levels == 1)
+vcm_src vcm_drv 0 pwl(0 0 10u {vcm_level})
+.else
+vcm_src vcm_drv 0 {vcm_level}
+.endif
 rcm vcm_drv vcm 10k
 * The reference's own decoupling. Without it the slow start-up stopped with 'timestep too small' at vcm.
 xcvcm vcm VSS cap_cmim w=36u l=36u
-vstepp stepp_drv 0 dc {vcm_level + 0.005} pwl(0 {reference_start * (vcm_level + 0.005)} 10u {vcm_level + 0.005})
-vstepn stepn_drv 0 dc {vcm_level - 0.005} pwl(0 {reference_start * (vcm_level - 0.005)} 10u {vcm_level - 0.005})
+.if (ramped_levels == 1)
+vstepp stepp_drv 0 pwl(0 0 10u {vcm_level + 0.005})
+vstepn stepn_drv 0 pwl(0 0 10u {vcm_level - 0.005})
+.else
+vstepp stepp_drv 0 {vcm_level + 0.005}
+vstepn stepn_drv 0 {vcm_level - 0.005}
+.endif
 rstepp stepp_drv stepp 10k
 rstepn stepn_drv stepn 10k
-vrefp refp_drv 0 dc {0.45 + ref_level / 2} pwl(0 {reference_start * (0.45 + ref_level / 2)} 10u {0.45 + ref_level / 2})
-vrefn refn_drv 0 dc {0.45 - ref_level / 2} pwl(0 {reference_start * (0.45 - ref_level / 2)} 10u {0.45 - ref_level / 2})
+.if (ramped_levels == 1)
+vrefp refp_drv 0 pwl(0 0 10u {0.45 + ref_level / 2})
+vrefn refn_drv 0 pwl(0 0 10u {0.45 - ref_level / 2})
+.else
+vrefp refp_drv 0 {0.45 + ref_level / 2}
+vrefn refn_drv 0 {0.45 - ref_level / 2}
+.endif
 rrefp refp_drv refp 1k
 rrefn refn_drv refn 1k
 
 * LOGIC LEVELS
 .include dut.inc
 .param code=16
-vt4 t4_drv 0 dc {vdd * supply_scale * code_bit(code, 16)} pwl(0 {reference_start * (vdd * supply_scale * code_bit(code, 16))} 10u {vdd * supply_scale * code_bit(code, 16)})
-vt3 t3_drv 0 dc {vdd * supply_scale * code_bit(code, 8)} pwl(0 {reference_start * (vdd * supply_scale * code_bit(code, 8))} 10u {vdd * supply_scale * code_bit(code, 8)})
-vt2 t2_drv 0 dc {vdd * supply_scale * code_bit(code, 4)} pwl(0 {reference_start * (vdd * supply_scale * code_bit(code, 4))} 10u {vdd * supply_scale * code_bit(code, 4)})
-vt1 t1_drv 0 dc {vdd * supply_scale * code_bit(code, 2)} pwl(0 {reference_start * (vdd * supply_scale * code_bit(code, 2))} 10u {vdd * supply_scale * code_bit(code, 2)})
-vt0 t0_drv 0 dc {vdd * supply_scale * code_bit(code, 1)} pwl(0 {reference_start * (vdd * supply_scale * code_bit(code, 1))} 10u {vdd * supply_scale * code_bit(code, 1)})
+.if (ramped_levels == 1)
+vt4 t4_drv 0 pwl(0 0 10u {vdd * supply_scale * code_bit(code, 16)})
+vt3 t3_drv 0 pwl(0 0 10u {vdd * supply_scale * code_bit(code, 8)})
+vt2 t2_drv 0 pwl(0 0 10u {vdd * supply_scale * code_bit(code, 4)})
+vt1 t1_drv 0 pwl(0 0 10u {vdd * supply_scale * code_bit(code, 2)})
+vt0 t0_drv 0 pwl(0 0 10u {vdd * supply_scale * code_bit(code, 1)})
+.else
+vt4 t4_drv 0 {vdd * supply_scale * code_bit(code, 16)}
+vt3 t3_drv 0 {vdd * supply_scale * code_bit(code, 8)}
+vt2 t2_drv 0 {vdd * supply_scale * code_bit(code, 4)}
+vt1 t1_drv 0 {vdd * supply_scale * code_bit(code, 2)}
+vt0 t0_drv 0 {vdd * supply_scale * code_bit(code, 1)}
+.endif
 rt4 t4_drv trim4 1k
 rt3 t3_drv trim3 1k
 rt2 t2_drv trim2 1k

@@ -2,7 +2,7 @@
 .include ../netlist/lpf_biquad.sp
 .include ../netlist/lpf.sp
 .include idle.inc
-.param reference_start=0
+.param ramped_levels=1
 
 .param vdd=1.2
 .param supply_scale=1
