@@ -20,17 +20,17 @@ Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` i
 |---|---|---|---|---|---|---|
 | Corner after calibration | 9.4 to 10.6 kHz | 10044 Hz (code 14) | 10003 Hz (code 6) | 9891 Hz (code 25) | calibrate | extracted core |
 | Corner after calibration, 4 mismatch samples a corner | 9.4 to 10.6 kHz | 9898 to 10026 Hz | 9837 to 9976 Hz | 9777 to 10046 Hz | calibrate | extracted core |
-| Model corner at the model's calibrated code | | 10060 Hz (code 14) | 10012 Hz (code 6) | 9914 Hz (code 25) | model | model |
+| Model corner at the model's calibrated code (2) | | 10056 Hz (code 14) | 10012 Hz (code 6) | 9911 Hz (code 25) | model | model |
 | AC corner of the whole circuit at that code | | 10044 Hz | 10003 Hz | 9890 Hz | model | extracted core |
-| Model corner against the transistors | at most 3 % | +0.15 % | +0.09 % | +0.24 % | model | model, extracted core |
-| Corner drift from 0 to 70 C, code found at 27 C (stretch) | at most 6 % | 0.50 % | 0.41 % | 0.91 % | model | model |
-| Corner before calibration, code 10000 | (recorded) | 9643 Hz model, 9628 Hz transistors | 8008 Hz model, 8001 Hz transistors | 11734 Hz model, 11707 Hz transistors | model | model, extracted core |
+| Model corner against the transistors (2) | at most 3 % | +0.12 % | +0.09 % | +0.21 % | model | model, extracted core |
+| Corner drift from 0 to 70 C, code found at 27 C (stretch) (2) | at most 6 % | 0.50 % | 0.42 % | 0.90 % | model | model |
+| Corner before calibration, code 10000 (2) | (recorded) | 9652 Hz model, 9628 Hz transistors | 8011 Hz model, 8001 Hz transistors | 11730 Hz model, 11707 Hz transistors | model | model, extracted core |
 | Corner before calibration, code 10000, 10 mismatch samples | (recorded) | 9313 to 9861 Hz | 7705 to 8218 Hz | 11397 to 11916 Hz | ac_response | extracted core |
-| Final corner error over the trim range (quantization.csv) | (recorded) | -1.33 to +1.51 % | -1.11 to +1.70 % | -1.62 to +1.26 % | model | model |
+| Final corner error over the trim range (quantization.csv) (2) | (recorded) | -1.38 to +1.47 % | -1.11 to +1.73 % | -1.66 to +1.24 % | model | model |
 | Step corner against AC corner, code 01110 | +-0.3 % | -0.039 % | -0.054 % | -0.022 % | corner_match | extracted core |
 | Cycles from rst_n release to done | at most 400 | 397.5 | 397.5 | 397.5 | calibrate | extracted core |
 | Charge error of trials 2 and 3 from bias settling | at most 0.2 % (tt) | 0.15 % | 0.13 % | 0.18 % | calibrate | extracted core |
-| Trial 1 charge error after a 250 us rst_n pulse from the rest state | +-0.2 % (slow) | | +0.003 % | | recalibrate | extracted core |
+| Trial 1 charge error after a 250 us rst_n pulse from the rest state (2) | +-0.2 % (slow) | | +0.002 % | | recalibrate | extracted core |
 | Passband gain at 100 Hz, code 10000, 10 mismatch samples | 0 +- 0.3 dB | -0.060 to +0.189 dB | -0.069 to +0.214 dB | -0.049 to +0.160 dB | ac_response | extracted core |
 | THD at 20 mVpp differential, 1 kHz | at most -45 dBc | -61.4 dBc | -58.0 dBc | -65.6 dBc | thd | extracted core |
 | Corner shift over 0.9 to 1.1 vdd, code frozen | at most 3 % (tt) | 0.15 % | | | supply_shift | extracted core |
@@ -39,9 +39,9 @@ Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` i
 | Supply power, calibration path off, code 10000 | at most 1.3 uW (tt) | 0.99 uW | | | power | extracted core |
 | Supply power, calibration path off, calibrated code (1) | (recorded) | 1.03 uW (code 14) | 0.89 uW (code 6) | 1.37 uW (code 25) | power | extracted core |
 | CMFB phase margin, stage A / B / replica | at least 60 deg | 86.5 / 87.5 / 79.6 | 87.4 / 88.1 / 83.4 | 86.4 / 87.5 / 77.9 | cmfb_loop | extracted core |
-| Supply current in pd, from power-up | at most 10 nA (own row) | 0.67 nA | 0.26 nA | 9.47 nA | pd_current | extracted core |
+| Supply current in pd, from power-up (2) | at most 10 nA (own row) | 0.68 nA | 0.26 nA | 9.47 nA | pd_current | extracted core |
 | Bias within 10 % / 0.1 % after a 100 us pd | 200 us / 250 us (own rows) | 48.8 / 87.3 us | 21.7 / 187.8 us | 60.5 / 81.7 us | pd_wake | extracted core |
-| Bias within 10 % / 0.1 % after a long pd, w preset at VDD | 200 us / 250 us (own rows) | 49.9 / 88.4 us | 24.0 / 186.1 us | 60.5 / 81.6 us | pd_wake_long | extracted core |
+| Bias within 10 % / 0.1 % after a long pd, w preset at VDD (2) | 200 us / 250 us (own rows) | 50.2 / 89.2 us | 23.7 / 186.3 us | 60.6 / 82.6 us | pd_wake_long | extracted core |
 | Corner after the wake against before pd, code 01110 kept | +-0.3 % (own row) | +0.0001 % | -0.0021 % | -0.0022 % | pd_wake | extracted core |
 | Replica C_cal difference lost over the window, no step | +-0.3 % | 0.054 % | 0.027 % | 0.225 % | replica_window | extracted core |
 | C_cal step at the chop, no step | +-0.12 mV | -0.002 mV | -0.002 mV | -0.004 mV | replica_window | extracted core |
@@ -57,11 +57,13 @@ Every figure below comes from one sign-off run, `signoff run signoff/lpf.toml` i
 
 (1) `signoff sim signoff/lpf.toml power --corner C --at code=N` on 96d023a, one run a corner.
 
+(2) `.ci/run` on a clean clone of 922a628, after the cuts of the model bench and the power-down benches (doc/design_notes.md, "CI on a two-core machine").
+
 The planted faults are each caught in the same run: cal_en tied high (supply_power, 1.77 uW at tt), one finger missing from the damping tail string (model_agreement, 9.4 to 9.6 % against 3 %), the comparator's sense inverted in lpf_cal (logic_bench, 28 of 28 tests fail), the core's w discharge switch left out of the netlist and the layout (pd_wake_long_settle, the core stays off at slow), and, in the core's own configuration, the isolated cascodes' wells strapped to their drains (LVS).
 
 The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` in the same `.ci/run`: KLayout DRC without a violation, netgen LVS of Magic's extraction with 158 devices and 9 ports matched, and core_startup at 24.0, 23.5 and 23.0 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) found no LU.b and no wide-metal spacing violation on the redrawn core (development run).
 
-The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt and slow and 1.1 % low at fast, where the corner at code 25 moved 0.34 % lower, for filter and replica alike, when power-down was added (design notes). Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.25 %, and the logic passes its bench, reset test and flow. The power-down draws at most 9.5 nA from the supply (fast), wakes within 0.1 % before ready rises at every corner and keeps the corner within 0.003 %. Not met: the noise stretch row, and the fold rule of the ECG mode (stretch until that mode is added; three resizes were taken back, the third because of its start-up and balance at slow and a THD bench that gave no figure, design notes). The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on a3489d3, 16 samples a corner with seed 2, extracted core) puts 47 of the 48 calibrated samples within 9622 to 10204 Hz, with sigma 132, 105 and 125 Hz at tt, slow and fast. Slow sample 20006 gave no figure, because its AC run's operating point fell back to the bias core's zero current, and calibrate's AC run has shunted every node with 1e15 Ohm since (design notes). In the crossings record (doc/records/crossings.md, `make crossings` on a5cb5d5, extracted core) every row is met at all six crossings but supply_power at tt transistors, wcs passives and 0 C, where the power bench stopped in its supply ramp and gave no figure. The calibrated corner lies from 9865 to 10021 Hz and the supply power is at most 1.29 uW (tt transistors, bcs passives, 70 C). signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
+The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt and slow and 1.1 % low at fast, where the corner at code 25 moved 0.34 % lower, for filter and replica alike, when power-down was added (design notes). Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.22 %, and the logic passes its bench, reset test and flow. The power-down draws at most 9.5 nA from the supply (fast), wakes within 0.1 % before ready rises at every corner and keeps the corner within 0.003 %. Not met: CI's CPU budget for a 2-core machine (make test took 162.9 of 120 CPU-minutes on 922a628), the noise stretch row, and the fold rule of the ECG mode (stretch until that mode is added; three resizes were taken back, the third because of its start-up and balance at slow and a THD bench that gave no figure, design notes). The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on a3489d3, 16 samples a corner with seed 2, extracted core) puts 47 of the 48 calibrated samples within 9622 to 10204 Hz, with sigma 132, 105 and 125 Hz at tt, slow and fast. Slow sample 20006 gave no figure, because its AC run's operating point fell back to the bias core's zero current, and calibrate's AC run has shunted every node with 1e15 Ohm since (design notes). In the crossings record (doc/records/crossings.md, `make crossings` on 922a628, extracted core) every bench gives its figures and every row is met at all six crossings. The calibrated corner lies from 9865 to 10021 Hz and the supply power is at most 1.29 uW (tt transistors, bcs passives, 70 C). signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
 
 ## Running it
 
@@ -76,7 +78,7 @@ make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/l
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of f1366cc with an empty HOME took 40.5 min on the 8 cores of the machine at hand (make test 2420 s, the spec runs of lpf.toml 1800 s and its faults 617 s), and both configurations ended SIGNOFF PASS. The same command took 31.4 min on b6fbc2a on an earlier machine, so CI time stands in signoff/pending. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of 922a628 with an empty HOME took 23.3 min on the 8 cores of the machine at hand, make test 1386 s of wall time and 162.9 CPU-minutes (spec group of lpf.toml 1109 s, its faults 272 s), against 225.8 CPU-minutes on 837ddbe, and both configurations ended SIGNOFF PASS. .ci/run prints make test's CPU time and its split by bench and group. A machine with 2 cores needs make test within 120 CPU-minutes, so CI time stands in signoff/pending. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Design
 

@@ -314,3 +314,54 @@ Failures met on the way, and the three that stopped the resize:
 - The balance bench at slow read -21.9 % against 0.6 %. Its first trial, the 10 mV step at 300 us after the supply ramp, discharged C_cal by 150.0 mV against 193.5 mV of small-signal discharge, and the two halves moved unevenly (capn up 43 mV, capp down 5 mV in the first 30 us), so the replica's common mode moved with the trial. The small-step trials at 400 and 500 us gave 193.5 mV, as with the present sizes (193.3 mV). The cause was not traced. The late start-up at slow above may reach into the first window.
 - The calibrated corner at tt moved from 10044 to 10122 Hz (+0.78 %) at the same code 14. replica_window and corner_match were not run, so the share of the replica's output conductance in that shift is not known.
 - fold_rule's cascode group also matches lpf_cmfb's XMB2, so its minimum (5.71) is that of the lpf_cmfb self-cascode bottom. The cascodes themselves read 5.94 to 6.08 (XMB2) and 7.67 to 7.93 (XMK).
+
+## CI on a two-core machine
+
+CI must land on a machine that may have only two cores, within 120 minutes, so `make test` is held to 120 CPU-minutes and 30 minutes on eight cores with every row, sample, corner and fault. `.ci/run` prints make test's CPU time (GNU time, user and system of every process it waits for) beside its wall time, and lpf.cost splits it by bench and by the plan's groups. The counts come from `rusage all`, which every deck appends to rusage.txt, and the CPU time of each run from lpf.cpu_watch, which samples every ngspice process, because ngspice's own analysis time is wall time.
+
+The table compares two named runs. Before is `signoff run signoff/lpf.toml -j 2` on a clean clone of c4744e0, at nice 10 beside other simulations on the same eight cores; its CPU times are inflated by that load, and the damping fault's fast model run is missing from its model row. After is `.ci/run` on a clean clone of 922a628 with an empty HOME. The counts are exact in both. A clean-clone `.ci/run` of 837ddbe, which has the same benches as c4744e0, took 225.8 CPU-minutes in make test (2749 s of wall time), and the one of 922a628 162.9 CPU-minutes (1386 s of wall time, .ci/run 23.3 min, both configurations SIGNOFF PASS).
+
+| Bench | Runs | CPU s before | CPU s after | Time points before | Time points after | Newton iterations before | Newton iterations after |
+|---|---|---|---|---|---|---|---|
+| calibrate | 15 | 7517 | 3415 | 260005 | 125665 | 746617 | 397765 |
+| model (with the damping fault) | 6 | 7471 (5 runs) | 2046 | | | 610946 (5 runs), 792343 (6 runs, 837ddbe) | 190608 |
+| pd_wake | 3 | 934 | 1048 | 38945 | 38945 | 87134 | 87134 |
+| pd_wake_long (with the w fault) | 6 | 1269 | 455 | 30545 | 8772 | 118678 | 38431 |
+| pd_current | 3 | 614 | 42 | 4711 | 673 | 58531 | 2787 |
+| recalibrate | 1 | 475 | 257 | 18082 | 7899 | 51031 | 23863 |
+| ac_response | 30 | 459 | 243 | | | 32249 | 21886 |
+| thd | 3 | 419 | 317 | 20099 | 17090 | 48282 | 41735 |
+| replica_window | 3 | 268 | 321 | 10523 | 10523 | 27734 | 27734 |
+| cmfb_loop | 3 | 254 | 221 | | | 19704 | 13908 |
+| corner_match | 3 | 240 | 206 | 6348 | 6357 | 21723 | 18084 |
+| balance | 3 | 200 | 269 | 9164 | 9164 | 24996 | 24996 |
+| power (with the cal_en fault) | 2 | 196 | 205 | 8209 | 8178 | 18239 | 18206 |
+| fold_gm | 3 | 187 | 104 | | | 14060 | 7880 |
+| startup | 3 | 134 | 124 | 5601 | 5601 | 14177 | 14177 |
+| node_cap | 3 | 96 | 59 | | | 6568 | 4636 |
+| noise | 3 | 47 | 20 | | | 3290 | 1794 |
+| supply_shift | 1 | 32 | 19 | | | 2777 | 1710 |
+
+By the plan's groups, the run of 922a628 spent 56.9 CPU-minutes on calibrate (allocation 45), 34.1 on the model bench (25), 25.8 on the power-down benches (12) and 46.1 on everything else, pytest, the logic flow and signoff itself (38). The cuts, each measured on its own:
+
+- lpf has no clock pin, so lpf_cal's 1 MHz clock is now made inside the co-simulation (tb/lpf_cal_cosim.sv, its phase given by +clock_phase_ns). d_cosim advances the logic only on a converged step and hands an output on at once only if the step has passed the output's time by less than its delay. Otherwise it cuts the step back, and a step that the solver then rejects sends the logic back in time ('time reversal' in Icarus's shim). The delay is therefore 0.41 us, above the 0.2 us step cap and below half a clock period, and the phase puts the lines' edges 5.5 ns after each half microsecond, where the analog clock had them. A mark output that toggles with the lines and reaches its own bridge 50 ps later forces a short step into each switching. Without it the run at tt stopped with 'timestep too small' at 321.5 us, where trim3 rises.
+- calibrate at tt took 8369 time points and 24412 iterations against 17396 and 47858, and recalibrate at slow 7899 and 22704 against 18082 and 49872. A 0.4 us cap gave 6989 points at tt, but the trial charge errors then lay up to 0.003 points from a 0.1 us run, against 0.0003 with 0.2 us. The posts now fail a log with any message of d_cosim or its shim that shows the two out of step (tests/cases/cosim_out_of_step.log).
+- Codes and corners are the same at tt, slow, fast and three fast samples. The cycles to done read 397.504 everywhere against 397.509 to 397.519. In the old deck some lines switched 37 to 43 ns late where d_cosim recovered from a cut step, and that also moved recalibrate's two trial discharges by 0.108 mV (0.056 %, 37 ns of the 64 us window). The trial charge errors moved by up to 0.0003 points at tt and slow, where the old deck's own figures moved by up to 0.0006 with its step cap alone, and by up to 0.003 points at fast. Of these only trial 3 at tt is a row (0.14957 % before and after), and trial 1 of recalibrate (0.00253 against 0.00230 %).
+- The model bench's block runs became index sweeps (entries in "CI time" above): 26785, 32656 and 34683 Newton iterations at tt, slow and fast against 157912, 178568 and 49866. The damping fault still fails model_agreement with 9.56, 9.39 and 9.53 % at tt, slow and fast (run of 922a628).
+- pd_current held its step at 0.2 us. At slow that cap met a step at which Newton failed on every second or third point from 10 us on (481 rejected points), while 0.1, 0.5, 1, 2 and 4 us ran clean, so the cap is now 2 us (52310 against 862 iterations at slow). The pd current moved by 2.3 pA at tt, at ngspice's 1 pA abstol, about the point-to-point jitter of 1.1 pA rms.
+- pd_wake_long's cap went from 0.1 to 0.5 us, and pd is driven without its 1 kOhm, behind which the run at slow stopped with 'timestep too small' at pd 3 ns into the wake edge at caps of 0.2, 0.4 and 1 us. The ready times moved by +0.84 us at tt and +0.95 us at fast. reltol=1e-5 alone moves them by 0.62 us, and a figure of this kind at fast moved by 4 us between caps of 0.1 and 0.5 us in the start-up bench, so we take these as the figure's own scatter. The w fault still fails pd_wake_long_settle at slow (399.995 us, the core never starts).
+- pd_wake keeps its 0.1 us cap. Gear's damping on the 2 mV step adds about 0.12 %·(h/1 us)² to the corner read, so a 0.5 us cap (26560 against 87134 iterations) raised both step corners by 0.02 to 0.03 % and moved the shift at slow from -0.0021 to -0.0057 %, beyond that figure's 0.0001 % scatter. ngspice holds one cap for a whole run, so the 400 us before the first step cannot run at a larger one.
+- `.option noopiter gminfactor=2` in tb/idle.inc, tb/unfolded.inc and tb/fold_gm.sp: ac_response's 30 runs took 21886 against 32249 iterations, cmfb_loop 13908 against 19704, fold_gm 7880 against 14060, every figure within the operating point's tolerance. The THD transient ends at 5 ms instead of 6 ms, with the same figures to 0.001 dB.
+- Tried and dropped: KLU in replica_window and balance (5 % less CPU), a TSTEP of 0.5 us in corner_match (the difference moved by 0.02 %), and no step cap in the power bench, which still stopped with 'timestep too small' at vcm, 50.7 us into the run at tt transistors, wcs passives and 0 C and 33.1 us with the cal_en fault at tt.
+
+make test is still 43 CPU-minutes over its budget. The calibrate runs cost about 27 ms of CPU a time point, with about 8400 points a run against a floor of about 3300 that the 0.2 us cap sets over the 656 us run. pd_wake needs a step cap that can change inside one run. Both stand in signoff/pending.
+
+The counts of calibrate at tt and of the model bench at tt are own rows (cost_calibrate_time_points, cost_model_newton_iterations), 25 % above the cut runs, so a bench whose cost creeps back fails CI on any machine.
+
+## Starts that stopped
+
+Three benches had stopped at their start, each with 'timestep too small' at vcm. The calibrate, power and THD benches held vcm at 0.35 V from t = 0 through 10 kOhm into its 36 um x 36 um cap_cmim, and the other references, the inputs and the logic levels at their final levels, while the supply stood at 10 mV (0 V in THD) and every device of lpf was off. vcm's edge, with a time constant of about 20 ns, then fell inside the first step of 0.1 us.
+
+- The power deck of a5cb5d5 stopped 3.8 us into the ramp at tt transistors, wcs passives and 0 C, and still did with the present circuit. With the references, inputs and logic levels rising with the supply over the same 10 us, as they do on the chip, it runs through and reads 0.81546 uW. The same deck with the operating-point options of tb/idle.inc (noopiter, gminfactor=2) had run through with stepped references too (0.81548 uW), so those options only hid the stop. The power and THD benches now ramp their references (they set ramped_levels=1 for tb/idle.inc). The benches of tb/idle.inc that start from an operating point keep plain sources, because with the ramp's breakpoints in corner_match its step read at fast moved from -0.0205 to -0.0235 %. Power at tt reads 0.99023 uW as before and THD -61.373 and -65.603 dBc at tt and fast against -61.371 and -65.600 dBc.
+- The calibrate stop at the first time point at fast did not come back in 54 mismatch samples of seeds 1 to 9 (samples 10001 to 90006, each run to 2 us), so its draw was not found again. In every sample the solver cut the first step from 0.1 us to about 1.25 ns and rejected 30 to 48 steps in the first 2 us, with vcm the node that moved. With the references and inputs rising with the supply the first 2 us of sample 90001 took 72 time points with 11 rejected, against 231 with 48. calibrate now ramps them, and reads the same codes, corners and charge errors at tt and fast (8371 and 8323 time points).
+- The THD stop at fast came with the third fold resize, which was taken back, so it was not repeated. The THD deck ramps its references now as well.
