@@ -319,30 +319,32 @@ Failures met on the way, and the three that stopped the resize:
 
 CI must land on a machine that may have only two cores, within 120 minutes, so `make test` is held to 120 CPU-minutes and 30 minutes on eight cores with every row, sample, corner and fault. `.ci/run` prints make test's CPU time (GNU time, user and system of every process it waits for) beside its wall time, and lpf.cost splits it by bench and by the plan's groups. The counts come from `rusage all`, which every deck appends to rusage.txt, and the CPU time of each run from lpf.cpu_watch, which samples every ngspice process, because ngspice's own analysis time is wall time.
 
-The table compares two named runs. Before is `signoff run signoff/lpf.toml -j 2` on a clean clone of c4744e0, at nice 10 beside other simulations on the same eight cores; its CPU times are inflated by that load, and the damping fault's fast model run is missing from its model row. After is `.ci/run` on a clean clone of 922a628 with an empty HOME. The counts are exact in both. A clean-clone `.ci/run` of 837ddbe, which has the same benches as c4744e0, took 225.8 CPU-minutes in make test (2749 s of wall time), and the one of 922a628 162.9 CPU-minutes (1386 s of wall time, .ci/run 23.3 min, both configurations SIGNOFF PASS).
+The table compares two clean-clone `.ci/run` runs with an empty HOME on the same eight-core machine on the same day, each with nothing else running. Before is 837ddbe, which adds the counts to 34c7d53 and takes the power bench's mean in its control block: make test took 307.2 CPU-minutes and 2625 s of wall time, and .ci/run 43.9 min. After is 2b26197: make test took 97.1 CPU-minutes and 800 s of wall time, and .ci/run 13.5 min. Both ended SIGNOFF PASS in both configurations. The counts are exact. 837ddbe has no CPU watch, so its times per bench are ngspice's own analysis time, a wall time, which on that run summed to about 7 % more than make test's CPU time. The times after are the CPU time of every ngspice process (lpf.cpu_watch).
 
-| Bench | Runs | CPU s before | CPU s after | Time points before | Time points after | Newton iterations before | Newton iterations after |
+CPU time depends on the machine and its load. A clean-clone run of 922a628, whose benches differ from those of 2b26197 only in the sources of tb/idle.inc, took 162.9 CPU-minutes on the same machine while other simulations ran beside it, with calibrate at 27 ms a time point against 16 ms here, and a run of 837ddbe on the machine of an earlier day took 225.8 CPU-minutes against 307.2 here. The before and after figures are therefore taken from runs on the same quiet machine, and the counts, which do not depend on the machine, hold the cuts in CI.
+
+| Bench | Runs | Analysis s before | CPU s after | Time points before | Time points after | Newton iterations before | Newton iterations after |
 |---|---|---|---|---|---|---|---|
-| calibrate | 15 | 7517 | 3415 | 260005 | 125665 | 746617 | 397765 |
-| model (with the damping fault) | 6 | 7471 (5 runs) | 2046 | | | 610946 (5 runs), 792343 (6 runs, 837ddbe) | 190608 |
-| pd_wake | 3 | 934 | 1048 | 38945 | 38945 | 87134 | 87134 |
-| pd_wake_long (with the w fault) | 6 | 1269 | 455 | 30545 | 8772 | 118678 | 38431 |
-| pd_current | 3 | 614 | 42 | 4711 | 673 | 58531 | 2787 |
-| recalibrate | 1 | 475 | 257 | 18082 | 7899 | 51031 | 23863 |
-| ac_response | 30 | 459 | 243 | | | 32249 | 21886 |
-| thd | 3 | 419 | 317 | 20099 | 17090 | 48282 | 41735 |
-| replica_window | 3 | 268 | 321 | 10523 | 10523 | 27734 | 27734 |
-| cmfb_loop | 3 | 254 | 221 | | | 19704 | 13908 |
-| corner_match | 3 | 240 | 206 | 6348 | 6357 | 21723 | 18084 |
-| balance | 3 | 200 | 269 | 9164 | 9164 | 24996 | 24996 |
-| power (with the cal_en fault) | 2 | 196 | 205 | 8209 | 8178 | 18239 | 18206 |
-| fold_gm | 3 | 187 | 104 | | | 14060 | 7880 |
-| startup | 3 | 134 | 124 | 5601 | 5601 | 14177 | 14177 |
-| node_cap | 3 | 96 | 59 | | | 6568 | 4636 |
-| noise | 3 | 47 | 20 | | | 3290 | 1794 |
-| supply_shift | 1 | 32 | 19 | | | 2777 | 1710 |
+| calibrate | 15 | 6701 | 2055 | 260005 | 125665 | 746617 | 397765 |
+| model (with the damping fault) | 6 | 7457 | 1201 | | | 792343 | 190608 |
+| pd_wake | 3 | 1047 | 590 | 38945 | 38945 | 87134 | 87134 |
+| pd_wake_long (with the w fault) | 6 | 1040 | 254 | 30545 | 8772 | 118678 | 38431 |
+| pd_current | 3 | 690 | 25 | 4711 | 673 | 58531 | 2787 |
+| recalibrate | 1 | 439 | 165 | 18082 | 7899 | 51031 | 23863 |
+| thd | 3 | 385 | 213 | 20099 | 17090 | 48282 | 41735 |
+| cmfb_loop | 3 | 327 | 120 | | | 19704 | 13908 |
+| ac_response | 30 | 311 | 149 | | | 32249 | 21886 |
+| replica_window | 3 | 246 | 173 | 10523 | 10523 | 27734 | 27734 |
+| corner_match | 3 | 211 | 127 | 6348 | 6348 | 21723 | 18066 |
+| power (with the cal_en fault) | 2 | 203 | 124 | 8209 | 8178 | 18239 | 18206 |
+| balance | 3 | 198 | 155 | 9164 | 9164 | 24996 | 24996 |
+| startup | 3 | 131 | 85 | 5601 | 5601 | 14177 | 14177 |
+| fold_gm | 3 | 109 | 66 | | | 14060 | 7880 |
+| noise | 3 | 62 | 19 | | | 3290 | 1794 |
+| node_cap | 3 | 53 | 37 | | | 6568 | 4636 |
+| supply_shift | 1 | 25 | 12 | | | 2777 | 1710 |
 
-By the plan's groups, the run of 922a628 spent 56.9 CPU-minutes on calibrate (allocation 45), 34.1 on the model bench (25), 25.8 on the power-down benches (12) and 46.1 on everything else, pytest, the logic flow and signoff itself (38). The cuts, each measured on its own:
+By the plan's groups, the run of 2b26197 spent 34.2 CPU-minutes on calibrate (allocation 45), 20.0 on the model bench (25), 14.5 on the power-down benches (12) and 28.4 on everything else, pytest, the logic flow and signoff itself (38); the run of 837ddbe 111.7, 124.3, 46.3 and 24.9 (its last share is the remainder after the analysis times above, so it is low). The cuts, each measured on its own:
 
 - lpf has no clock pin, so lpf_cal's 1 MHz clock is now made inside the co-simulation (tb/lpf_cal_cosim.sv, its phase given by +clock_phase_ns). d_cosim advances the logic only on a converged step and hands an output on at once only if the step has passed the output's time by less than its delay. Otherwise it cuts the step back, and a step that the solver then rejects sends the logic back in time ('time reversal' in Icarus's shim). The delay is therefore 0.41 us, above the 0.2 us step cap and below half a clock period, and the phase puts the lines' edges 5.5 ns after each half microsecond, where the analog clock had them. A mark output that toggles with the lines and reaches its own bridge 50 ps later forces a short step into each switching. Without it the run at tt stopped with 'timestep too small' at 321.5 us, where trim3 rises.
 - calibrate at tt took 8369 time points and 24412 iterations against 17396 and 47858, and recalibrate at slow 7899 and 22704 against 18082 and 49872. A 0.4 us cap gave 6989 points at tt, but the trial charge errors then lay up to 0.003 points from a 0.1 us run, against 0.0003 with 0.2 us. The posts now fail a log with any message of d_cosim or its shim that shows the two out of step (tests/cases/cosim_out_of_step.log).
@@ -354,7 +356,7 @@ By the plan's groups, the run of 922a628 spent 56.9 CPU-minutes on calibrate (al
 - `.option noopiter gminfactor=2` in tb/idle.inc, tb/unfolded.inc and tb/fold_gm.sp: ac_response's 30 runs took 21886 against 32249 iterations, cmfb_loop 13908 against 19704, fold_gm 7880 against 14060, every figure within the operating point's tolerance. The THD transient ends at 5 ms instead of 6 ms, with the same figures to 0.001 dB.
 - Tried and dropped: KLU in replica_window and balance (5 % less CPU), a TSTEP of 0.5 us in corner_match (the difference moved by 0.02 %), and no step cap in the power bench, which still stopped with 'timestep too small' at vcm, 50.7 us into the run at tt transistors, wcs passives and 0 C and 33.1 us with the cal_en fault at tt.
 
-make test is still 43 CPU-minutes over its budget. The calibrate runs cost about 27 ms of CPU a time point, with about 8400 points a run against a floor of about 3300 that the 0.2 us cap sets over the 656 us run. pd_wake needs a step cap that can change inside one run. Both stand in signoff/pending.
+make test is within its budgets: 97.1 of 120 CPU-minutes and 13.5 of 30 minutes of .ci/run on eight cores. The power-down benches stay 2.5 CPU-minutes over their share of 12, because pd_wake needs its 0.1 us step cap for the whole 1250 us run (above), and calibrate still takes about 8400 points a run against a floor of about 3300 that the 0.2 us cap sets over the 656 us run: most of the rest are 60 to 220 points at each of the 25 instants at which the logic lines switch.
 
 The counts of calibrate at tt and of the model bench at tt are own rows (cost_calibrate_time_points, cost_model_newton_iterations), 25 % above the cut runs, so a bench whose cost creeps back fails CI on any machine.
 
@@ -365,3 +367,4 @@ Three benches had stopped at their start, each with 'timestep too small' at vcm.
 - The power deck of a5cb5d5 stopped 3.8 us into the ramp at tt transistors, wcs passives and 0 C, and still did with the present circuit. With the references, inputs and logic levels rising with the supply over the same 10 us, as they do on the chip, it runs through and reads 0.81546 uW. The same deck with the operating-point options of tb/idle.inc (noopiter, gminfactor=2) had run through with stepped references too (0.81548 uW), so those options only hid the stop. The power and THD benches now ramp their references (they set ramped_levels=1 for tb/idle.inc). The benches of tb/idle.inc that start from an operating point keep plain sources, because with the ramp's breakpoints in corner_match its step read at fast moved from -0.0205 to -0.0235 %. Power at tt reads 0.99023 uW as before and THD -61.373 and -65.603 dBc at tt and fast against -61.371 and -65.600 dBc.
 - The calibrate stop at the first time point at fast did not come back in 54 mismatch samples of seeds 1 to 9 (samples 10001 to 90006, each run to 2 us), so its draw was not found again. In every sample the solver cut the first step from 0.1 us to about 1.25 ns and rejected 30 to 48 steps in the first 2 us, with vcm the node that moved. With the references and inputs rising with the supply the first 2 us of sample 90001 took 72 time points with 11 rejected, against 231 with 48. calibrate now ramps them, and reads the same codes, corners and charge errors at tt and fast (8371 and 8323 time points).
 - The THD stop at fast came with the third fold resize, which was taken back, so it was not repeated. The THD deck ramps its references now as well.
+- After these changes the calibrate bench at fast ran 24 mismatch samples of seed 7 (samples 70001 to 70024) and the run without mismatch, each to its end (`signoff sim signoff/lpf.toml calibrate --corner fast --samples 24 --seed 7` on 2b26197). Every run gave its figures, and no log holds 'timestep too small' or a message of d_cosim or its shim. The samples found codes 23 to 26 and calibrated to 9720.5 to 10162 Hz (sigma 119 Hz), in 8265 to 8543 time points a run. The crossings record on 922a628 (doc/records/crossings.md) has a figure for every bench at all six crossings, with supply_power 0.81546 uW at tt transistors, wcs passives and 0 C, where a5cb5d5 had stopped.
