@@ -63,7 +63,7 @@ The planted faults are each caught in the same run: cal_en tied high (supply_pow
 
 The drawn core alone passes its own configuration, `signoff run signoff/lpf_bias_core.toml` in the same `.ci/run`: KLayout DRC without a violation, netgen LVS of Magic's extraction with 158 devices and 9 ports matched, and core_startup at 24.0, 23.5 and 23.0 us at tt, slow and fast (at most 200 us). The own rule check (`make layout-rules`) found no LU.b and no wide-metal spacing violation on the redrawn core (development run).
 
-The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt and slow and 1.1 % low at fast, where the corner at code 25 moved 0.34 % lower, for filter and replica alike, when power-down was added (design notes). Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.22 %, and the logic passes its bench, reset test and flow. The power-down draws at most 9.5 nA from the supply (fast), wakes within 0.1 % before ready rises at every corner and keeps the corner within 0.003 %. Not met: the noise stretch row and the fold rule of the ECG mode (stretch until that mode is added; three resizes were taken back, the third because of its start-up and balance at slow and a THD bench that gave no figure, design notes). The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on a3489d3, 16 samples a corner with seed 2, extracted core) puts 47 of the 48 calibrated samples within 9622 to 10204 Hz, with sigma 132, 105 and 125 Hz at tt, slow and fast. Slow sample 20006 gave no figure, because its AC run's operating point fell back to the bias core's zero current, and calibrate's AC run has shunted every node with 1e15 Ohm since (design notes). In the crossings record (doc/records/crossings.md, `make crossings` on 922a628, extracted core) every bench gives its figures and every row is met at all six crossings. The calibrated corner lies from 9865 to 10021 Hz and the supply power is at most 1.29 uW (tt transistors, bcs passives, 70 C). signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
+The whole circuit calibrates itself at every corner, and every calibrated mismatch sample lies within 9.4 to 10.6 kHz. Without mismatch the calibrated corner lies within 10 kHz +-1 % at tt and slow and 1.1 % low at fast, where the corner at code 25 moved 0.34 % lower, for filter and replica alike, when power-down was added (design notes). Every binding row is met at every corner with its samples, the model agrees with the transistors within 0.22 %, and the logic passes its bench, reset test and flow. The power-down draws at most 9.5 nA from the supply (fast), wakes within 0.1 % before ready rises at every corner and keeps the corner within 0.003 %. Not met: CI's CPU budget for a 2-core machine on the machine's slower hours (make test 97.1 CPU-minutes in one run and 166.2 in another, against 120), the noise stretch row, and the fold rule of the ECG mode (stretch until that mode is added; three resizes were taken back, the third because of its start-up and balance at slow and a THD bench that gave no figure, design notes). The Monte Carlo record (doc/records/monte_carlo.md, `make monte-carlo` on a3489d3, 16 samples a corner with seed 2, extracted core) puts 47 of the 48 calibrated samples within 9622 to 10204 Hz, with sigma 132, 105 and 125 Hz at tt, slow and fast. Slow sample 20006 gave no figure, because its AC run's operating point fell back to the bias core's zero current, and calibrate's AC run has shunted every node with 1e15 Ohm since (design notes). In the crossings record (doc/records/crossings.md, `make crossings` on 922a628, extracted core) every bench gives its figures and every row is met at all six crossings. The calibrated corner lies from 9865 to 10021 Hz and the supply power is at most 1.29 uW (tt transistors, bcs passives, 70 C). signoff/pending lists what is still not met, with its reason. doc/datasheet.md gives the figures as a datasheet, with the response, the corner against code and the Monte Carlo histogram as plots.
 
 ## Running it
 
@@ -78,7 +78,7 @@ make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/l
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of 2b26197 with an empty HOME took 13.5 min on the 8 cores of the machine at hand with nothing else running, make test 800 s of wall time and 97.1 CPU-minutes (spec group of lpf.toml 651 s, its faults 146 s), against 307.2 CPU-minutes for 837ddbe on the same machine, and both configurations ended SIGNOFF PASS. A machine with 2 cores needs make test within 120 CPU-minutes to land within 120 minutes. .ci/run prints make test's CPU time and its split by bench and group, and own rows hold the time points of calibrate and the Newton iterations of the model bench at tt. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of 2b26197 with an empty HOME took 13.5 min on the 8 cores of the machine at hand with nothing else running, make test 800 s of wall time and 97.1 CPU-minutes (spec group of lpf.toml 651 s, its faults 146 s), and both configurations ended SIGNOFF PASS. On a clean clone of 71373af pinned to 2 cores later the same morning, .ci/run took 84.1 min and make test 166.2 CPU-minutes for the same solver counts, because the machine itself had slowed by about 1.8. A machine with 2 cores needs make test within 120 CPU-minutes, so CI time stands in signoff/pending. .ci/run prints make test's CPU time and its split by bench and group, and own rows hold the time points of calibrate and the Newton iterations of the model bench at tt. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Design
 

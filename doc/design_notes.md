@@ -321,7 +321,7 @@ CI must land on a machine that may have only two cores, within 120 minutes, so `
 
 The table compares two clean-clone `.ci/run` runs with an empty HOME on the same eight-core machine on the same day, each with nothing else running. Before is 837ddbe, which adds the counts to 34c7d53 and takes the power bench's mean in its control block: make test took 307.2 CPU-minutes and 2625 s of wall time, and .ci/run 43.9 min. After is 2b26197: make test took 97.1 CPU-minutes and 800 s of wall time, and .ci/run 13.5 min. Both ended SIGNOFF PASS in both configurations. The counts are exact. 837ddbe has no CPU watch, so its times per bench are ngspice's own analysis time, a wall time, which on that run summed to about 7 % more than make test's CPU time. The times after are the CPU time of every ngspice process (lpf.cpu_watch).
 
-CPU time depends on the machine and its load. A clean-clone run of 922a628, whose benches differ from those of 2b26197 only in the sources of tb/idle.inc, took 162.9 CPU-minutes on the same machine while other simulations ran beside it, with calibrate at 27 ms a time point against 16 ms here, and a run of 837ddbe on the machine of an earlier day took 225.8 CPU-minutes against 307.2 here. The before and after figures are therefore taken from runs on the same quiet machine, and the counts, which do not depend on the machine, hold the cuts in CI.
+CPU time depends on the machine and its load. A clean-clone run of 922a628, whose benches differ from those of 2b26197 only in the sources of tb/idle.inc, took 162.9 CPU-minutes on the same machine while other simulations ran beside it, with calibrate at 27 ms a time point against 16 ms here, and a run of 837ddbe on the machine of an earlier day took 225.8 CPU-minutes against 307.2 here. The before and after figures are therefore taken from runs on the same quiet machine, and the counts, which do not depend on the machine, hold the cuts in CI. Even so the machine's speed moved between the two: pd_wake, startup, replica_window and balance, whose counts did not change, took 1.8, 1.5, 1.4 and 1.3 times as long in the run of 837ddbe. At the speed of the run of 2b26197 that run would have taken some 200 to 240 CPU-minutes, as the earlier day's 225.8 suggests, so the cut is about 2.3 times and not 3.2.
 
 | Bench | Runs | Analysis s before | CPU s after | Time points before | Time points after | Newton iterations before | Newton iterations after |
 |---|---|---|---|---|---|---|---|
@@ -356,7 +356,7 @@ By the plan's groups, the run of 2b26197 spent 34.2 CPU-minutes on calibrate (al
 - `.option noopiter gminfactor=2` in tb/idle.inc, tb/unfolded.inc and tb/fold_gm.sp: ac_response's 30 runs took 21886 against 32249 iterations, cmfb_loop 13908 against 19704, fold_gm 7880 against 14060, every figure within the operating point's tolerance. The THD transient ends at 5 ms instead of 6 ms, with the same figures to 0.001 dB.
 - Tried and dropped: KLU in replica_window and balance (5 % less CPU), a TSTEP of 0.5 us in corner_match (the difference moved by 0.02 %), and no step cap in the power bench, which still stopped with 'timestep too small' at vcm, 50.7 us into the run at tt transistors, wcs passives and 0 C and 33.1 us with the cal_en fault at tt.
 
-make test is within its budgets: 97.1 of 120 CPU-minutes and 13.5 of 30 minutes of .ci/run on eight cores. The power-down benches stay 2.5 CPU-minutes over their share of 12, because pd_wake needs its 0.1 us step cap for the whole 1250 us run (above), and calibrate still takes about 8400 points a run against a floor of about 3300 that the 0.2 us cap sets over the 656 us run: most of the rest are 60 to 220 points at each of the 25 instants at which the logic lines switch.
+On the clean clone of 2b26197 make test took 97.1 CPU-minutes, within its 120, and .ci/run 13.5 of 30 minutes on eight cores. A clean clone of 71373af pinned to two cores (taskset -c 0,1, so that signoff ran two jobs at a time) later the same morning did the same work, every count equal, in 166.2 CPU-minutes, and its .ci/run took 84.1 min, within the 120 minutes of a two-core machine. The THD deck at tt, run alone on an idle core during and after it, took 120 to 127 s against 67 s in the run of 2b26197, so the machine had slowed by about 1.8 and the work had not grown. The CPU budget thus holds on the machine's faster hours only and stays in signoff/pending. calibrate still takes about 8400 points a run against a floor of about 3300 that the 0.2 us cap sets over the 656 us run. Most of the rest are the 60 to 220 points at each of the 25 instants at which the logic lines switch, where the kit buffers on the lines and the comparator's regeneration take steps of 3 to 50 ps. pd_wake keeps its 0.1 us cap for the whole 1250 us run, and the power-down benches stay over their share of 12 CPU-minutes (14.5 and 20.0 in the two runs).
 
 The counts of calibrate at tt and of the model bench at tt are own rows (cost_calibrate_time_points, cost_model_newton_iterations), 25 % above the cut runs, so a bench whose cost creeps back fails CI on any machine.
 
@@ -367,4 +367,4 @@ Three benches had stopped at their start, each with 'timestep too small' at vcm.
 - The power deck of a5cb5d5 stopped 3.8 us into the ramp at tt transistors, wcs passives and 0 C, and still did with the present circuit. With the references, inputs and logic levels rising with the supply over the same 10 us, as they do on the chip, it runs through and reads 0.81546 uW. The same deck with the operating-point options of tb/idle.inc (noopiter, gminfactor=2) had run through with stepped references too (0.81548 uW), so those options only hid the stop. The power and THD benches now ramp their references (they set ramped_levels=1 for tb/idle.inc). The benches of tb/idle.inc that start from an operating point keep plain sources, because with the ramp's breakpoints in corner_match its step read at fast moved from -0.0205 to -0.0235 %. Power at tt reads 0.99023 uW as before and THD -61.373 and -65.603 dBc at tt and fast against -61.371 and -65.600 dBc.
 - The calibrate stop at the first time point at fast did not come back in 54 mismatch samples of seeds 1 to 9 (samples 10001 to 90006, each run to 2 us), so its draw was not found again. In every sample the solver cut the first step from 0.1 us to about 1.25 ns and rejected 30 to 48 steps in the first 2 us, with vcm the node that moved. With the references and inputs rising with the supply the first 2 us of sample 90001 took 72 time points with 11 rejected, against 231 with 48. calibrate now ramps them, and reads the same codes, corners and charge errors at tt and fast (8371 and 8323 time points).
 - The THD stop at fast came with the third fold resize, which was taken back, so it was not repeated. The THD deck ramps its references now as well.
-- After these changes the calibrate bench at fast ran 24 mismatch samples of seed 7 (samples 70001 to 70024) and the run without mismatch, each to its end (`signoff sim signoff/lpf.toml calibrate --corner fast --samples 24 --seed 7` on 2b26197). Every run gave its figures, and no log holds 'timestep too small' or a message of d_cosim or its shim. The samples found codes 23 to 26 and calibrated to 9720.5 to 10162 Hz (sigma 119 Hz), in 8265 to 8543 time points a run. The crossings record on 922a628 (doc/records/crossings.md) has a figure for every bench at all six crossings, with supply_power 0.81546 uW at tt transistors, wcs passives and 0 C, where a5cb5d5 had stopped.
+- After these changes the calibrate bench at fast ran 24 mismatch samples of seed 7 (samples 70001 to 70024) and the run without mismatch, each to its end (`signoff sim signoff/lpf.toml calibrate --corner fast --samples 24 --seed 7` on 2b26197). Every run gave its figures, and no log holds 'timestep too small' or one of the out-of-step messages of d_cosim and its shim on which the post fails. The samples found codes 23 to 26 and calibrated to 9720.5 to 10162 Hz (sigma 119 Hz), in 8265 to 8543 time points a run. The crossings record on 922a628 (doc/records/crossings.md) has a figure for every bench at all six crossings, with supply_power 0.81546 uW at tt transistors, wcs passives and 0 C, where a5cb5d5 had stopped.
