@@ -78,7 +78,7 @@ make test     # pytest, then the sign-off runs of signoff/lpf.toml and signoff/l
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of 2b26197 with an empty HOME took 13.5 min on the 8 cores of the machine at hand with nothing else running, make test 800 s of wall time and 97.1 CPU-minutes (spec group of lpf.toml 651 s, its faults 146 s), and both configurations ended SIGNOFF PASS. On a clean clone of 71373af pinned to 2 cores later the same morning, .ci/run took 84.1 min and make test 166.2 CPU-minutes for the same solver counts, because the machine itself had slowed by about 1.8. A machine with 2 cores needs make test within 120 CPU-minutes, so CI time stands in signoff/pending. .ci/run prints make test's CPU time and its split by bench and group, and own rows hold the time points of calibrate and the Newton iterations of the model bench at tt. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs the `signoff` command, which judges every locked row of signoff/lpf.limits.toml and the project's own rows through signoff/lpf.toml, and the drawn core alone (DRC, LVS and core_startup) through signoff/lpf_bias_core.toml. Only a last line of SIGNOFF PASS is signed off. A row that fails and stands in signoff/pending ends the run SIGNOFF OPEN. Both configurations end SIGNOFF PASS; the stretch rows print their misses as notes. `make test` runs the two configurations side by side. `.ci/run` on a clean clone of 2b26197 with an empty HOME took 13.5 min on the 8 cores of the machine at hand with nothing else running, make test 800 s of wall time and 97.1 CPU-minutes (spec group of lpf.toml 651 s, its faults 146 s), and both configurations ended SIGNOFF PASS. On a clean clone of 71373af pinned to 2 cores later the same morning, .ci/run took 84.1 min and make test 166.2 CPU-minutes for the same solver counts, again with both configurations at SIGNOFF PASS; the machine itself had slowed by about 1.8 (the THD deck at tt, alone on an idle core, took 120 to 127 s against 67 s in the first run). A machine with 2 cores needs make test within 120 CPU-minutes, so CI time stands in signoff/pending. .ci/run prints make test's CPU time and its split by bench and group, and own rows hold the time points of calibrate and the Newton iterations of the model bench at tt. `signoff sim signoff/lpf.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Design
 
