@@ -321,7 +321,7 @@ CI must land on a machine that may have only two cores, within 120 minutes, so `
 
 The table compares two clean-clone `.ci/run` runs with an empty HOME on the same eight-core machine on the same day, each with nothing else running. Before is 837ddbe, which adds the counts to 34c7d53 and takes the power bench's mean in its control block: make test took 307.2 CPU-minutes and 2625 s of wall time, and .ci/run 43.9 min. After is 2b26197: make test took 97.1 CPU-minutes and 800 s of wall time, and .ci/run 13.5 min. Both ended SIGNOFF PASS in both configurations. The counts are exact. 837ddbe has no CPU watch, so its times per bench are ngspice's own analysis time, a wall time, which on that run summed to about 7 % more than make test's CPU time. The times after are the CPU time of every ngspice process (lpf.cpu_watch).
 
-CPU time depends on the machine and its load. A clean-clone run of 922a628, whose benches differ from those of 2b26197 only in the sources of tb/idle.inc, took 162.9 CPU-minutes on the same machine while other simulations ran beside it, with calibrate at 27 ms a time point against 16 ms here, and a run of 837ddbe on the machine of an earlier day took 225.8 CPU-minutes against 307.2 here. The before and after figures are therefore taken from runs on the same quiet machine, and the counts, which do not depend on the machine, hold the cuts in CI. Even so the machine's speed moved between the two: pd_wake, startup, replica_window and balance, whose counts did not change, took 1.8, 1.5, 1.4 and 1.3 times as long in the run of 837ddbe. At the speed of the run of 2b26197 that run would have taken some 200 to 240 CPU-minutes, as the earlier day's 225.8 suggests, so the cut is about 2.3 times and not 3.2.
+CPU time depends on the machine and its load. A clean-clone run of 922a628, whose benches differ from those of 2b26197 only in the sources of tb/idle.inc, took 162.9 CPU-minutes earlier the same day on the machine of that time while other simulations ran beside it, with calibrate at 27 ms a time point against 16 ms here, and a run of 837ddbe on that machine took 225.8 CPU-minutes against 307.2 here. The before and after figures are therefore taken from runs on the same quiet machine, and the counts, which do not depend on the machine, hold the cuts in CI. Even so the machine's speed moved between the two: pd_wake, startup, replica_window and balance, whose counts did not change, took 1.8, 1.5, 1.4 and 1.3 times as long in the run of 837ddbe. At the speed of the run of 2b26197 that run would have taken some 200 to 240 CPU-minutes, as the 225.8 of the earlier machine suggests, so the cut is about 2.3 times and not 3.2.
 
 | Bench | Runs | Analysis s before | CPU s after | Time points before | Time points after | Newton iterations before | Newton iterations after |
 |---|---|---|---|---|---|---|---|
