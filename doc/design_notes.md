@@ -356,7 +356,7 @@ By the plan's groups, the run of 2b26197 spent 34.2 CPU-minutes on calibrate (al
 - `.option noopiter gminfactor=2` in tb/idle.inc, tb/unfolded.inc and tb/fold_gm.sp: ac_response's 30 runs took 21886 against 32249 iterations, cmfb_loop 13908 against 19704, fold_gm 7880 against 14060, every figure within the operating point's tolerance. The THD transient ends at 5 ms instead of 6 ms, with the same figures to 0.001 dB.
 - Tried and dropped: KLU in replica_window and balance (5 % less CPU), a TSTEP of 0.5 us in corner_match (the difference moved by 0.02 %), and no step cap in the power bench, which still stopped with 'timestep too small' at vcm, 50.7 us into the run at tt transistors, wcs passives and 0 C and 33.1 us with the cal_en fault at tt.
 
-On the clean clone of 2b26197 make test took 97.1 CPU-minutes, within its 120, and .ci/run 13.5 of 30 minutes on eight cores. A clean clone of 71373af pinned to two cores (taskset -c 0,1, so that signoff ran two jobs at a time) later the same morning did the same work, every count equal, in 166.2 CPU-minutes, and its .ci/run took 84.1 min, within the 120 minutes of a two-core machine. The THD deck at tt, run alone on an idle core during and after it, took 120 to 127 s against 67 s in the run of 2b26197, so the machine had slowed by about 1.8 and the work had not grown. The CPU budget thus holds on the machine's faster hours only and stays in signoff/pending. calibrate still takes about 8400 points a run against a floor of about 3300 that the 0.2 us cap sets over the 656 us run. Most of the rest are the 60 to 220 points at each of the 25 instants at which the logic lines switch, where the kit buffers on the lines and the comparator's regeneration take steps of 3 to 50 ps. pd_wake keeps its 0.1 us cap for the whole 1250 us run, and the power-down benches stay over their share of 12 CPU-minutes (14.5 and 20.0 in the two runs).
+On the clean clone of 2b26197 make test took 97.1 CPU-minutes, within its 120, and .ci/run 13.5 of 30 minutes on eight cores. A clean clone of 71373af pinned to two cores (taskset -c 0,1, so that signoff ran two jobs at a time) later the same morning did the same work, every count equal, in 166.2 CPU-minutes, and its .ci/run took 84.1 min, within the 120 minutes of a two-core machine. The THD deck at tt, run alone on an idle core during and after it, took 120 to 127 s against 67 s in the run of 2b26197, so the machine had slowed by about 1.8 and the work had not grown. The CPU budget thus holds on the machine's faster hours only and stays in signoff/pending. calibrate still takes about 8400 points a run against a floor of about 3300 that the 0.2 us cap sets over the 656 us run. Most of the rest are the 60 to 220 points at each of the 25 instants at which the logic lines switch, where the steps fall to 3 to 50 ps for 2 to 70 ns by truncation error (one tt run read point by point). We take the kit buffers on the lines and the comparator's regeneration to set them, but which device limits each step was not read. pd_wake keeps its 0.1 us cap for the whole 1250 us run, and the power-down benches stay over their share of 12 CPU-minutes (14.5 and 20.0 in the two runs).
 
 The counts of calibrate at tt and of the model bench at tt are own rows (cost_calibrate_time_points, cost_model_newton_iterations), 25 % above the cut runs, so a bench whose cost creeps back fails CI on any machine.
 
