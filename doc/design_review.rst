@@ -102,6 +102,11 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - A PMOS parks the replica's load gate line pb at VDD while its en port is low, which also turns off its cascode boosters. The sinks' leakage at V_GS = 0 is left, because a pull-down on ib_rep would leak about 1 nA itself at fast (tables).
      - Bench power at fast, code 25, before the boosters: 1.31 uW before the change and 1.26 uW after (development runs, schematic).
+   * - D6
+     - No document named the calibration inputs' source impedance; 1 MOhm gave code 31, 7.41 kHz at tt.
+     - moderate
+     - Datasheet limits: 1 kOhm on cal_refp/n, 10 kOhm on cal_stepp/n.
+     - Benches drive these values; 1 MOhm: calibrate, development run on eb73363.
    * - E1
      - After a power-down the core would not restart at slow. Its start-up sense node w sits at VDD while the core runs, and in pd its only pull-down is pA of leakage into the sense capacitor, so on release the injectors see V_SG of 0 or less.
      - serious

@@ -97,8 +97,8 @@ The project needs the `signoff` command, which judges every locked row of signof
 | inp, inn | input | differential input around vcm |
 | outp, outn | output | differential output, loaded by the next stage (0.2 pF a side) |
 | vcm | input | common-mode reference, 0.35 V |
-| cal_stepp, cal_stepn | input | calibration step, vcm +- 5 mV |
-| cal_refp, cal_refn | input | calibration reference, 0.45 V +- 118.2 mV (236.4 mV for a 10 mV step) |
+| cal_stepp, cal_stepn | input | calibration step, vcm +- 5 mV, driven from at most 10 kOhm |
+| cal_refp, cal_refn | input | calibration reference, 0.45 V +- 118.2 mV (236.4 mV for a 10 mV step), driven from at most 1 kOhm |
 | trim0 to trim4 | input | trim code from lpf_cal |
 | cal_en, cal_rst, chop, comp_clk, cal_sample | input | calibration controls from lpf_cal (cal_sample holds the replica and connects the comparator) |
 | pd | input | power-down from lpf_cal, high: every current stops, the outputs are held at vcm and the trim code is kept |

@@ -26,8 +26,8 @@ lpf, the analog macro:
 | inp, inn | input | differential input around vcm |
 | outp, outn | output | differential output, for a load of 0.2 pF a side |
 | vcm | input | common-mode reference, 0.35 V |
-| cal_stepp, cal_stepn | input | calibration step, vcm + 5 mV and vcm - 5 mV |
-| cal_refp, cal_refn | input | calibration reference, 0.45 V + 118.2 mV and 0.45 V - 118.2 mV |
+| cal_stepp, cal_stepn | input | calibration step, vcm + 5 mV and vcm - 5 mV, driven from at most 10 kOhm |
+| cal_refp, cal_refn | input | calibration reference, 0.45 V + 118.2 mV and 0.45 V - 118.2 mV, driven from at most 1 kOhm |
 | trim0 to trim4 | input | trim code from lpf_cal |
 | cal_en, cal_rst, chop, comp_clk, cal_sample | input | calibration controls from lpf_cal |
 | pd | input | power-down from lpf_cal, high: every current stops, the outputs are held at vcm and the trim code is kept |
@@ -64,6 +64,10 @@ The parameters INTEGRATE_CYCLES (64) and COMPARE_CYCLES (2) must stay at their d
 | Clock clk | | 1 | | MHz |
 | vcm | | 0.35 | | V |
 | Load on outp and outn | | 0.2 | | pF a side |
+| Source impedance of cal_refp and cal_refn | | | 1 | kOhm |
+| Source impedance of cal_stepp and cal_stepn | | | 10 | kOhm |
+
+The replica's step current flows into cal_refp and cal_refn through the precharge switches while cal_rst is high, so a reference of higher impedance moves the calibrated code. With 1 MOhm behind all four of these inputs the calibration fails: at tt the search ends at code 31 and the corner at 7.41 kHz (calibrate bench with the four resistors changed, development run on eb73363, extracted core). Every bench of the project drives these inputs through the resistances above.
 
 Every figure below is given at three corners:
 
